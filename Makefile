@@ -1,0 +1,41 @@
+CELLS := master ota fbnet pdctl
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SCHEMATICS := $(CELLS:%=build/sch/%.sch)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/bias_driver.toml
+
+.PHONY: all netlists schematics main test pytest signoff clean
+
+all: main
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# fresh copies from the generators, which sign-off compares with the committed ones
+schematics: $(SCHEMATICS)
+
+build/sch/%.sch: xschem/%.py
+	@mkdir -p $(dir $@)
+	python3 $< $@
+
+main: netlists
+	signoff sim $(CONFIG) main --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: netlists schematics
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

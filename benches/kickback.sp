@@ -1,0 +1,33 @@
+* Kickback: 0.5 pC injected at the far end
+.include ../spice/bias_driver.spice
+.include line_load.spice
+.param cload=10p
+
+* bench supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vddr vddr 0 {vdd}
+vddd vddd 0 {vdd}
+
+xref vddr iref iref_source
+xdut vdd 0 iref pd line sense bias_driver
+xload line sense vddl 0 line_load
+vpd pdin 0 0
+xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+
+* 0.5 mA for 1 ns, counting half of each 100 ps edge
+ikick 0 sense pulse(0 0.5m 1u 100p 100p 900p 1)
+
+.control
+tran 1n 6u
+meas tran v0 find v(sense) at=0.99u
+meas tran vpeak max v(sense) from=1u to=1.2u
+meas tran vlow min v(sense) from=1u to=6u
+meas tran vend find v(sense) at=6u
+let err = abs(v(sense) - v0)
+meas tran trec when err=1m cross=last from=1.001u
+let recovery_us = (trec - 1u)*1e6
+let overshoot_pct = 100*(abs(v0 - vlow) + v0 - vlow)/2/(vpeak - v0)
+let disturbance_mv = (vpeak - v0)*1000
+print disturbance_mv overshoot_pct recovery_us
+.endc

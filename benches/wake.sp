@@ -1,0 +1,39 @@
+* Wake-up: power-down released into the full load
+.include ../spice/bias_driver.spice
+.include line_load.spice
+.param cload=100p
+
+* bench supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vddr vddr 0 {vdd}
+vddd vddd 0 {vdd}
+
+xref vddr iref iref_source
+xdut vdd 0 iref pd line sense bias_driver
+xload line sense vddl 0 line_load
+
+* low for the operating point; high until 1 us in the transient (set below)
+vpd pdin 0 dc 0 pulse(0 0 1u 100p 100p 1 2)
+xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+
+.control
+op
+let vfinal = v(sense)
+let band = 0.01*vfinal
+set vfinal_text = "$&vfinal"
+set band_text = "$&band"
+let supply = v(vdd)
+set supply_text = "$&supply"
+print vfinal
+alter @vpd[pulse] = [ $supply_text 0 1u 100p 100p 1 2 ]
+tran 2n 11u
+let err = abs(v(sense) - $vfinal_text)
+let half = 0.5*v(vddd)
+meas tran trel when v(pd)=half fall=1
+meas tran tset when err=$band_text cross=last
+let settle_us = (tset - trel)*1e6
+meas tran vline_end find v(sense) at=11u
+let final_error_mv = (vline_end - $vfinal_text)*1000
+print settle_us final_error_mv
+.endc

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Write master.sch, the cascoded diode master, from its device table."""
+import sys
+from pathlib import Path
+
+KIT = "sky130_fd_pr/"
+AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+         'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+         'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 mult=1')
+PORTS = "iref vg vref vcasc ibias itime fast vss".split()
+
+lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+labels = 0
+
+
+def label(x, y, net, flip=False):
+    global labels
+    labels += 1
+    rotation = "0 1" if flip else "0 0"
+    lines.append(f'C {{lab_pin.sym}} {x} {y} {rotation} '
+                 f'{{name=l{labels} sig_type=std_logic lab={net}}}')
+
+
+def text(x, y, words):
+    lines.append(f'T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}')
+
+
+def transistor(name, model, x, y, width, length, fingers, drain, gate, source, body, note):
+    lines.append(f'C {{{KIT}{model}.sym}} {x} {y} 0 0 {{name={name} W={width} L={length} '
+                 f'nf={fingers} {AREAS} model={model} spiceprefix=X}}')
+    label(x + 20, y - 30, drain, True)
+    label(x - 20, y, gate)
+    label(x + 20, y + 30, source, True)
+    label(x + 20, y, body, True)
+    if note:
+        text(x + 70, y - 50, note)
+
+
+def resistor(name, x, y, width, length, plus, minus, body, note=None):
+    lines.append(f'C {{{KIT}res_high_po.sym}} {x} {y} 0 0 {{name={name} W={width} L={length} '
+                 f'model=res_high_po spiceprefix=X mult=1}}')
+    label(x, y - 30, plus, True)
+    label(x, y + 30, minus, True)
+    label(x - 20, y, body)
+    if note:
+        text(x + 20, y + 40, note)
+
+
+def mim(name, x, y, width, length, top, bottom, note):
+    lines.append(f'C {{{KIT}cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 '
+                 f'W={width} L={length} MF=1 spiceprefix=X}}')
+    label(x, y - 30, top, True)
+    label(x, y + 30, bottom, True)
+    text(x + 20, y + 40, note)
+
+
+def wire_load(name, x, y, value, plus, minus, note):
+    lines.append(f'C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} '
+                 f'footprint=1206 device="ceramic capacitor"}}')
+    label(x, y - 30, plus, True)
+    label(x, y + 30, minus, True)
+    text(x + 20, y + 40, note)
+
+
+text(-600, -420, "Typed out by master.py beside this file; edit the script, not this file.")
+
+# ports
+for index, port in enumerate(PORTS):
+    lines.append(f'C {{iopin.sym}} -600 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}')
+text(-600, -380, "master: cascoded diode, 20 uA reference, filtered vref")
+
+# cascoded diode
+resistor("R0", 0, -200, 0.35, 12, "iref", "vg", "vss", "cascode bias, 0.27 V at 20 uA")
+transistor("MC", "nfet_01v8", 0, -60, 20, 0.5, 4, "vg", "iref", "nm", "vss", "cascode, low Vdsat")
+transistor("MM", "nfet_01v8", 0, 60, 5, 1, 1, "nm", "vg", "vss", "vss", "master, slave unit 5/1")
+resistor("RL", -200, -200, 0.35, 1, "iref", "vcasc", "vss", "vcasc port link, no DC")
+
+# ibias mirror, series stack
+WIDTH_IBIAS, WIDTH_ITIME = 5.6, 5.7
+transistor("MCB", "nfet_01v8", 300, -60, 5, 0.5, 1, "ibias", "vcasc", "nb", "vss",
+           "cascode, 1/4 of MC")
+stack = ["nb", "b1", "b2", "b3", "vss"]
+notes = ["ibias 5 uA: 4 in series", "W 5.6 trims DIBL", "", ""]
+for index in range(4):
+    transistor(f"MB{index + 1}", "nfet_01v8", 300, 60 + 100 * index, WIDTH_IBIAS, 1, 1,
+               stack[index], "vg", stack[index + 1], "vss", notes[index])
+
+# itime mirror, series stack
+transistor("MCT", "nfet_01v8", 600, -60, 2, 0.5, 1, "itime", "vcasc", "nt", "vss",
+           "cascode, 1/10 of MC")
+stack = ["nt"] + [f"t{index}" for index in range(1, 10)] + ["vss"]
+notes = ["itime 2 uA: 10 in series", "never gated"] + [""] * 8
+for index in range(10):
+    transistor(f"MT{index + 1}", "nfet_01v8", 600 + 300 * (index // 5), 60 + 100 * (index % 5),
+               WIDTH_ITIME, 1, 1, stack[index], "vg", stack[index + 1], "vss", notes[index])
+
+# reference filter
+chain = ["vg"] + [f"f{index}" for index in range(1, 8)] + ["vref"]
+for index in range(8):
+    resistor(f"RF{index + 1}", 100 + 120 * index, 700, 0.35, 250, chain[index], chain[index + 1],
+             "vss")
+text(100, 780, "filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1")
+mim("C1", 1100, 700, 114, 114, "vref", "vss", "26 pF: filter R noise 7.3 nV at 100 kHz, 110 C")
+transistor("MSW", "nfet_01v8_lvt", 1600, 700, 4, 0.15, 2, "vref", "fast", "vg", "vss",
+           "fast bypass, lvt for 1.62 V gate")
+text(1670, 760, "vref on the shared drain: 5 pA at 110 C")
+
+# wire loads
+wire_load("CW1", 1300, -100, "30f", "vg", "vss", "est. wire load")
+wire_load("CW2", 1450, -100, "20f", "vref", "vss", "est. wire load")
+
+output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("master.sch")
+output.write_text("\n".join(lines) + "\n")

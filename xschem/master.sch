@@ -1,0 +1,176 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by master.py beside this file; edit the script, not this file.} -600 -420 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=iref}
+C {iopin.sym} -600 -260 0 0 {name=p2 lab=vg}
+C {iopin.sym} -600 -220 0 0 {name=p3 lab=vref}
+C {iopin.sym} -600 -180 0 0 {name=p4 lab=vcasc}
+C {iopin.sym} -600 -140 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -600 -100 0 0 {name=p6 lab=itime}
+C {iopin.sym} -600 -60 0 0 {name=p7 lab=fast}
+C {iopin.sym} -600 -20 0 0 {name=p8 lab=vss}
+T {master: cascoded diode, 20 uA reference, filtered vref} -600 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R0 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -230 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 0 -170 0 1 {name=l2 sig_type=std_logic lab=vg}
+C {lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {cascode bias, 0.27 V at 20 uA} 20 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MC W=20 L=0.5 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l4 sig_type=std_logic lab=vg}
+C {lab_pin.sym} -20 -60 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 20 -60 0 1 {name=l7 sig_type=std_logic lab=vss}
+T {cascode, low Vdsat} 70 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MM W=5 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=nm}
+C {lab_pin.sym} -20 60 0 0 {name=l9 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 20 90 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=vss}
+T {master, slave unit 5/1} 70 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=RL W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 -230 0 1 {name=l12 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -200 -170 0 1 {name=l13 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} -220 -200 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {vcasc port link, no DC} -180 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MCB W=5 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -90 0 1 {name=l15 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 280 -60 0 0 {name=l16 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 320 -30 0 1 {name=l17 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 -60 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {cascode, 1/4 of MC} 370 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MB1 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l19 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 60 0 0 {name=l20 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 90 0 1 {name=l21 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 320 60 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {ibias 5 uA: 4 in series} 370 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MB2 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 130 0 1 {name=l23 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 280 160 0 0 {name=l24 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 190 0 1 {name=l25 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 320 160 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {W 5.6 trims DIBL} 370 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MB3 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 230 0 1 {name=l27 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 280 260 0 0 {name=l28 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 290 0 1 {name=l29 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 320 260 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=MB4 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 330 0 1 {name=l31 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 280 360 0 0 {name=l32 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 390 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 360 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MCT W=2 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -90 0 1 {name=l35 sig_type=std_logic lab=itime}
+C {lab_pin.sym} 580 -60 0 0 {name=l36 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 620 -30 0 1 {name=l37 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 620 -60 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {cascode, 1/10 of MC} 670 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MT1 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l39 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 580 60 0 0 {name=l40 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 90 0 1 {name=l41 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 620 60 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {itime 2 uA: 10 in series} 670 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MT2 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 130 0 1 {name=l43 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 580 160 0 0 {name=l44 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 190 0 1 {name=l45 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 620 160 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {never gated} 670 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MT3 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 230 0 1 {name=l47 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 580 260 0 0 {name=l48 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 290 0 1 {name=l49 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 620 260 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 360 0 0 {name=MT4 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 330 0 1 {name=l51 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 580 360 0 0 {name=l52 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 390 0 1 {name=l53 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 620 360 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 460 0 0 {name=MT5 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 430 0 1 {name=l55 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 580 460 0 0 {name=l56 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 490 0 1 {name=l57 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 620 460 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MT6 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l59 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 880 60 0 0 {name=l60 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 90 0 1 {name=l61 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 920 60 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=MT7 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l63 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 880 160 0 0 {name=l64 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 190 0 1 {name=l65 sig_type=std_logic lab=t7}
+C {lab_pin.sym} 920 160 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MT8 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 230 0 1 {name=l67 sig_type=std_logic lab=t7}
+C {lab_pin.sym} 880 260 0 0 {name=l68 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 290 0 1 {name=l69 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 920 260 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MT9 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 330 0 1 {name=l71 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 880 360 0 0 {name=l72 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 390 0 1 {name=l73 sig_type=std_logic lab=t9}
+C {lab_pin.sym} 920 360 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 460 0 0 {name=MT10 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 430 0 1 {name=l75 sig_type=std_logic lab=t9}
+C {lab_pin.sym} 880 460 0 0 {name=l76 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 490 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 460 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 700 0 0 {name=RF1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 670 0 1 {name=l79 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 100 730 0 1 {name=l80 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 80 700 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 670 0 1 {name=l82 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 220 730 0 1 {name=l83 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 200 700 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 700 0 0 {name=RF3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 340 670 0 1 {name=l85 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 340 730 0 1 {name=l86 sig_type=std_logic lab=f3}
+C {lab_pin.sym} 320 700 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 700 0 0 {name=RF4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 670 0 1 {name=l88 sig_type=std_logic lab=f3}
+C {lab_pin.sym} 460 730 0 1 {name=l89 sig_type=std_logic lab=f4}
+C {lab_pin.sym} 440 700 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 580 700 0 0 {name=RF5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 670 0 1 {name=l91 sig_type=std_logic lab=f4}
+C {lab_pin.sym} 580 730 0 1 {name=l92 sig_type=std_logic lab=f5}
+C {lab_pin.sym} 560 700 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 700 0 0 {name=RF6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 670 0 1 {name=l94 sig_type=std_logic lab=f5}
+C {lab_pin.sym} 700 730 0 1 {name=l95 sig_type=std_logic lab=f6}
+C {lab_pin.sym} 680 700 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 700 0 0 {name=RF7 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 820 670 0 1 {name=l97 sig_type=std_logic lab=f6}
+C {lab_pin.sym} 820 730 0 1 {name=l98 sig_type=std_logic lab=f7}
+C {lab_pin.sym} 800 700 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 700 0 0 {name=RF8 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 940 670 0 1 {name=l100 sig_type=std_logic lab=f7}
+C {lab_pin.sym} 940 730 0 1 {name=l101 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1} 100 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 700 0 0 {name=C1 model=cap_mim_m3_1 W=114 L=114 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 670 0 1 {name=l103 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 730 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {26 pF: filter R noise 7.3 nV at 100 kHz, 110 C} 1120 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=MSW W=4 L=0.15 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l105 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1580 700 0 0 {name=l106 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1620 730 0 1 {name=l107 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1620 700 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {fast bypass, lvt for 1.62 V gate} 1670 650 0 0 0.2 0.2 {}
+T {vref on the shared drain: 5 pA at 110 C} 1670 760 0 0 0.2 0.2 {}
+C {capa.sym} 1300 -100 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 -130 0 1 {name=l109 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1300 -70 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {est. wire load} 1320 -60 0 0 0.2 0.2 {}
+C {capa.sym} 1450 -100 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1450 -130 0 1 {name=l111 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1450 -70 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {est. wire load} 1470 -60 0 0 0.2 0.2 {}

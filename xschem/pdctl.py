@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Write pdctl.sch, the power-down control, from its device table."""
+import sys
+from pathlib import Path
+
+PORTS = ['vdd', 'vss', 'pd', 'itime', 'out', 'line', 'fb', 'en', 'fast']
+AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+         'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+         'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 mult=1')
+FINGERS = {'MNB': 8, 'MPB': 2}
+SYMBOLS = {'nfet': 'nfet_01v8', 'nfet_lvt': 'nfet_01v8_lvt', 'pfet': 'pfet_01v8'}
+NFET_PINS = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0))
+PFET_PINS = dict(S=(20, -30), G=(-20, 0), D=(20, 30), B=(20, 0))
+PIN_OFFSETS = {'nfet': NFET_PINS, 'nfet_lvt': NFET_PINS, 'pfet': PFET_PINS}
+
+# (name, kind, nets, W, L, note)
+devices = []
+
+
+def nfet(name, drain, gate, source, width, length, note, body='vss'):
+    devices.append((name, 'nfet', dict(D=drain, G=gate, S=source, B=body), width, length, note))
+
+
+def nfet_lvt(name, drain, gate, source, width, length, note, body='vss'):
+    devices.append((name, 'nfet_lvt', dict(D=drain, G=gate, S=source, B=body), width, length,
+                    note))
+
+
+def pfet(name, drain, gate, source, width, length, note, body='vdd'):
+    devices.append((name, 'pfet', dict(D=drain, G=gate, S=source, B=body), width, length, note))
+
+
+def inverter(suffix, input_net, output_net, width_n, width_p, length, note):
+    pfet('MPI' + suffix, output_net, input_net, 'vdd', width_p, length, note)
+    nfet('MNI' + suffix, output_net, input_net, 'vss', width_n, length, note)
+
+
+# bias from itime
+for index in range(1, 5):
+    pfet('MPD%d' % index, 'itime', 'itime', 'vdd', '0.42', '0.5', 'itime diode, 4 units of 0.5 uA')
+pfet('MPZ', 'z', 'itime', 'vdd', '0.42', '0.5', 'mirror unit, 0.5 uA')
+nfet('MNZ', 'z', 'z', 'vss', '0.5', '0.5', 'sink diode, low gate area')
+
+# supply-good comparator
+pfet('MPC', 'x', 'vss', 'vdd', '0.42', '7.4', 'threshold: Vsg = vdd at 0.55 uA')
+nfet('MNC', 'x', 'z', 'vss', '0.5', '0.5', 'sink 0.5 uA')
+nfet('MNH', 'xh', 'z', 'vss', '0.42', '8', 'hysteresis leg, 50 mV')
+nfet('MNS', 'x', 'xb', 'xh', '0.42', '0.15', 'hysteresis switch')
+pfet('MPIX', 'xb', 'x', 'vdd', '1', '0.15', 'skewed: xb high at low vdd')
+nfet('MNIX', 'xb', 'x', 'vss', '0.42', '1', 'skewed, weak')
+
+# itime present detector
+pfet('MPY1', 'ym', 'vss', 'vdd', '0.42', '8', 'reference pull-up, 0.7 uA')
+pfet('MPY2', 'y', 'vss', 'ym', '0.42', '8', 'reference pull-up, stacked')
+nfet('MNY', 'y', 'z', 'vss', '3', '0.5', 'sink 3 uA')
+
+# pd input
+inverter('P1', 'pd', 'pdb', '0.42', '0.84', '0.15', 'pd input')
+inverter('P2', 'pdb', 'pdi', '0.42', '0.84', '0.15', 'pd input')
+
+# release NOR3
+pfet('MPRI', 'r0', 'itime', 'vdd', '0.42', '0.5', 'release pull-up fed by itime mirror')
+pfet('MPR1', 'r1', 'pdi', 'r0', '2', '0.15', 'NOR3, series pfet')
+pfet('MPR2', 'r2', 'xb', 'r1', '2', '0.15', 'NOR3, series pfet')
+pfet('MPR3', 'rel', 'y', 'r2', '2', '0.15', 'NOR3, series pfet')
+nfet('MNR1', 'rel', 'pdi', 'vss', '0.42', '0.15', 'NOR3')
+nfet('MNR2', 'rel', 'xb', 'vss', '0.42', '0.15', 'NOR3')
+nfet('MNR3', 'rel', 'y', 'vss', '0.42', '0.15', 'NOR3')
+pfet('MPIH', 'hold', 'rel', 'vdd', '2', '0.15', 'skewed high, power-up in hold')
+nfet('MNIH', 'hold', 'rel', 'vss', '0.42', '0.5', 'skewed, weak')
+inverter('E', 'hold', 'en', '1', '2', '0.15', 'en driver')
+
+# wake one-shot
+pfet('MPT', 't', 'itime', 'vdd', '0.42', '1', 'timing 0.17 uA, 2.5 us')
+nfet('MNT', 't', 'hold', 'vss', '1', '0.15', 'discharge in power-down')
+inverter('T', 't', 'd', '0.42', '0.42', '1', 'timing threshold, long L')
+inverter('D', 'd', 'db', '0.42', '0.84', '0.15', 'switch pfet gates')
+inverter('F', 'db', 'fast', '1', '2', '0.15', 'fast driver')
+
+# switches
+nfet('MNK', 'out', 'hold', 'vss', '1', '0.15', 'clamp out')
+pfet('MPK', 'out', 'en', 'vss', '0.42', '0.15', 'clamp, complementary half')
+nfet_lvt('MNB', 'out', 'fast', 'ob', '32', '0.15', 'bypass, Ron << Rb')
+pfet('MPB', 'out', 'db', 'ob', '4', '0.15', 'bypass, complementary half')
+nfet_lvt('MNF', 'out', 'fast', 'fb', '1', '0.15', 'CF short, lvt for 0.8 V at ss')
+pfet('MPF', 'out', 'db', 'fb', '0.42', '0.15', 'CF short, minimum')
+
+# passives
+RESISTORS = [('RB', dict(P='ob', M='line', B='vss'), '1.41', '3.4', 'Rb poly part, 1.05 kOhm')]
+MIMS = [('CT', dict(c0='t', c1='vss'), '17', '17',
+         'timing MIM 17x17, bottom plate on vss (2% estimate shorted)')]
+WIRE_LOADS = [('CW1', 'en', '20f'), ('CW2', 'fast', '20f'), ('CW3', 'itime', '10f')]
+
+lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+lines.append('T {Typed out by pdctl.py beside this file; edit the script, not this file.} '
+             '0 -320 0 0 0.2 0.2 {}')
+lines.append('T {pdctl: power-down control, supply-good hold, 2.5 us wake one-shot, '
+             'out/line/fb switches} 0 -260 0 0 0.4 0.4 {}')
+lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through an itime mirror.\n'
+             'vdd low: x compares a pfet with Vsg = vdd against 1/4 of itime '
+             '(1.45 V, 50 mV hysteresis).\n'
+             'no itime: y compares two stacked pfets with Vsg = vdd against 3/2 of itime.\n'
+             'Modes: power-down en=0 clamp/bypass/short/fast on; wake (t below inverter threshold) '
+             'en=1 bypass/short/fast on; normal en=1 all off.} 0 -220 0 0 0.25 0.25 {}')
+for index, port in enumerate(PORTS):
+    lines.append('C {iopin.sym} %d -100 0 0 {name=p%d lab=%s}' % (index * 120, index + 1, port))
+
+labels = 0
+
+
+def label(x, y, net):
+    global labels
+    labels += 1
+    lines.append('C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}'
+                 % (x, y, labels, net))
+
+
+for index, (name, kind, nets, width, length, note) in enumerate(devices):
+    x, y = (index % 6) * 400, 100 + (index // 6) * 200
+    symbol = SYMBOLS[kind]
+    lines.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s\nW=%s\nL=%s\nnf=%d\n%s\nmodel=%s\n'
+                 'spiceprefix=X\n}'
+                 % (symbol, x, y, name, width, length, FINGERS.get(name, 1), AREAS, symbol))
+    for pin, (dx, dy) in PIN_OFFSETS[kind].items():
+        label(x + dx, y + dy, nets[pin])
+    lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 60, y + 30))
+
+y = 100 + (len(devices) // 6 + 1) * 200
+for index, (name, nets, width, length, note) in enumerate(RESISTORS):
+    x = index * 400
+    lines.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%s\nL=%s\n'
+                 'model=res_high_po\nspiceprefix=X\nmult=1}' % (x, y, name, width, length))
+    label(x, y - 30, nets['P'])
+    label(x, y + 30, nets['M'])
+    label(x - 20, y, nets['B'])
+    lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+for index, (name, nets, width, length, note) in enumerate(MIMS):
+    x = 800 + index * 400
+    lines.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 '
+                 'W=%s L=%s MF=1 spiceprefix=X}' % (x, y, name, width, length))
+    label(x, y - 30, nets['c0'])
+    label(x, y + 30, nets['c1'])
+    lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+for index, (name, net, value) in enumerate(WIRE_LOADS):
+    x = 1200 + index * 300
+    lines.append('C {capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nfootprint=1206\n'
+                 'device="est. wire load"}' % (x, y, name, value))
+    label(x, y - 30, net)
+    label(x, y + 30, 'vss')
+    lines.append('T {est. wire load} %d %d 0 0 0.2 0.2 {}' % (x + 30, y))
+
+output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name('pdctl.sch')
+output.write_text('\n'.join(lines) + '\n')
