@@ -4,7 +4,7 @@ SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics main test pytest signoff clean
+.PHONY: all netlists schematics main test pytest signoff plots clean
 
 all: main
 
@@ -36,6 +36,11 @@ signoff: netlists schematics
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# datasheet plots; needs matplotlib
+plots: netlists
+	signoff sim $(CONFIG) stability wake --corner tt --out build/plots
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

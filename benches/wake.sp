@@ -28,6 +28,8 @@ set supply_text = "$&supply"
 print vfinal
 alter @vpd[pulse] = [ $supply_text 0 1u 100p 100p 1 2 ]
 tran 2n 11u
+set filetype=ascii
+write wake.raw v(sense) v(pd)
 let err = abs(v(sense) - $vfinal_text)
 let half = 0.5*v(vddd)
 meas tran trel when v(pd)=half fall=1

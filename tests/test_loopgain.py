@@ -103,7 +103,6 @@ def test_several_crossings_in_both_orders(name):
     assert ascending["pm_deg"] == min(margin for _, margin in ascending["crossings"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_ideal_ngspice_loop(tmp_path):
     shutil.copy(CASES / "ideal_loop.sp", tmp_path)
     done = subprocess.run(["ngspice", "-b", "ideal_loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)

@@ -35,24 +35,25 @@ def inverter(suffix, input_net, output_net, width_n, width_p, length, note):
     nfet('MNI' + suffix, output_net, input_net, 'vss', width_n, length, note)
 
 
-# bias from itime
+# bias from itime: units of W = 1.68, L = 2 (mirror error about 2%)
 for index in range(1, 5):
-    pfet('MPD%d' % index, 'itime', 'itime', 'vdd', '0.42', '0.5', 'itime diode, 4 units of 0.5 uA')
-pfet('MPZ', 'z', 'itime', 'vdd', '0.42', '0.5', 'mirror unit, 0.5 uA')
-nfet('MNZ', 'z', 'z', 'vss', '0.5', '0.5', 'sink diode, low gate area')
+    pfet('MPD%d' % index, 'itime', 'itime', 'vdd', '1.68', '2', 'itime diode, 4 units of 0.5 uA')
+pfet('MPZ', 'z', 'itime', 'vdd', '1.68', '2', 'mirror unit, 0.5 uA')
+nfet('MNZ', 'z', 'z', 'vss', '1', '4', 'sink diode, strong inversion')
 
-# supply-good comparator
-pfet('MPC', 'x', 'vss', 'vdd', '0.42', '7.4', 'threshold: Vsg = vdd at 0.55 uA')
-nfet('MNC', 'x', 'z', 'vss', '0.5', '0.5', 'sink 0.5 uA')
-nfet('MNH', 'xh', 'z', 'vss', '0.42', '8', 'hysteresis leg, 50 mV')
-nfet('MNS', 'x', 'xb', 'xh', '0.42', '0.15', 'hysteresis switch')
+# supply-good comparator: a pfet stack with Vsg = vdd against 1/4 of itime
+pfet('MPC1', 'c1', 'vss', 'vdd', '1.6', '7.4', 'threshold stack, 1.42 V at tt')
+pfet('MPC2', 'ch', 'vss', 'c1', '1.6', '7.4', 'threshold stack, 1.42 V at tt')
+pfet('MPCH', 'x', 'vss', 'ch', '1.6', '2', 'L/7.4 of stack: 50 mV hysteresis')
+pfet('MPS', 'x', 'xb', 'ch', '0.42', '0.15', 'shorts MPCH once vdd is good')
+nfet('MNC', 'x', 'z', 'vss', '1', '4', 'sink 0.5 uA, copy of MNZ')
 pfet('MPIX', 'xb', 'x', 'vdd', '1', '0.15', 'skewed: xb high at low vdd')
 nfet('MNIX', 'xb', 'x', 'vss', '0.42', '1', 'skewed, weak')
 
 # itime present detector
 pfet('MPY1', 'ym', 'vss', 'vdd', '0.42', '8', 'reference pull-up, 0.7 uA')
 pfet('MPY2', 'y', 'vss', 'ym', '0.42', '8', 'reference pull-up, stacked')
-nfet('MNY', 'y', 'z', 'vss', '3', '0.5', 'sink 3 uA')
+nfet('MNY', 'y', 'z', 'vss', '2', '2', 'sink 2 uA, ratio need not match')
 
 # pd input
 inverter('P1', 'pd', 'pdb', '0.42', '0.84', '0.15', 'pd input')
@@ -71,7 +72,9 @@ nfet('MNIH', 'hold', 'rel', 'vss', '0.42', '0.5', 'skewed, weak')
 inverter('E', 'hold', 'en', '1', '2', '0.15', 'en driver')
 
 # wake one-shot
-pfet('MPT', 't', 'itime', 'vdd', '0.42', '1', 'timing 0.17 uA, 2.5 us')
+pfet('MPT1', 't1', 'itime', 'vdd', '1.68', '2', 'timing stack of 3 units, 0.17 uA')
+pfet('MPT2', 't2', 'itime', 't1', '1.68', '2', 'timing stack of 3 units, 0.17 uA')
+pfet('MPT3', 't', 'itime', 't2', '1.68', '2', 'timing stack of 3 units, 0.17 uA')
 nfet('MNT', 't', 'hold', 'vss', '1', '0.15', 'discharge in power-down')
 inverter('T', 't', 'd', '0.42', '0.42', '1', 'timing threshold, long L')
 inverter('D', 'd', 'db', '0.42', '0.84', '0.15', 'switch pfet gates')
@@ -88,7 +91,9 @@ pfet('MPF', 'out', 'db', 'fb', '0.42', '0.15', 'CF short, minimum')
 # passives
 RESISTORS = [('RB', dict(P='ob', M='line', B='vss'), '1.41', '3.4', 'Rb poly part, 1.05 kOhm')]
 MIMS = [('CT', dict(c0='t', c1='vss'), '17', '17',
-         'timing MIM 17x17, bottom plate on vss (2% estimate shorted)')]
+         'timing MIM 17x17, bottom plate on vss (2% estimate shorted)'),
+        ('CX', dict(c0='x', c1='vss'), '8', '8',
+         'slows x until z settles on a fast ramp; bottom plate on vss')]
 WIRE_LOADS = [('CW1', 'en', '20f'), ('CW2', 'fast', '20f'), ('CW3', 'itime', '10f')]
 
 lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
@@ -97,9 +102,9 @@ lines.append('T {Typed out by pdctl.py beside this file; edit the script, not th
 lines.append('T {pdctl: power-down control, supply-good hold, 2.5 us wake one-shot, '
              'out/line/fb switches} 0 -260 0 0 0.4 0.4 {}')
 lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through an itime mirror.\n'
-             'vdd low: x compares a pfet with Vsg = vdd against 1/4 of itime '
-             '(1.45 V, 50 mV hysteresis).\n'
-             'no itime: y compares two stacked pfets with Vsg = vdd against 3/2 of itime.\n'
+             'vdd low: x compares a pfet stack with Vsg = vdd against 1/4 of itime '
+             '(rising 1.42 V at tt, 50 mV hysteresis by shorting MPCH).\n'
+             'no itime: y compares two stacked pfets with Vsg = vdd against about 1x itime.\n'
              'Modes: power-down en=0 clamp/bypass/short/fast on; wake (t below inverter threshold) '
              'en=1 bypass/short/fast on; normal en=1 all off.} 0 -220 0 0 0.25 0.25 {}')
 for index, port in enumerate(PORTS):
@@ -142,7 +147,7 @@ for index, (name, nets, width, length, note) in enumerate(MIMS):
     label(x, y + 30, nets['c1'])
     lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
 for index, (name, net, value) in enumerate(WIRE_LOADS):
-    x = 1200 + index * 300
+    x = 2000 + index * 300
     lines.append('C {capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nfootprint=1206\n'
                  'device="est. wire load"}' % (x, y, name, value))
     label(x, y - 30, net)
