@@ -19,8 +19,9 @@ it is, what was done, and the run or test that now covers it. Benches are named 
      - The master's flicker noise reaches ``inp`` unfiltered and the OTA passes it to the far end
        with a gain of 1 at 100 kHz: 52 nV/rtHz at tt against the 40 nV/rtHz limit.
      - serious
-     - An RC reference filter (about 2 MOhm of res_high_po and 20 pF) between ``vg`` and ``inp``,
-       shorted by ``fast`` in power-down and during wake-up.
+     - An RC reference filter between ``vg`` and ``inp``, shorted by ``fast`` in power-down and
+       during wake-up. As built it is 2 MOhm of res_high_po and 26 pF of MIM, a corner of 3 kHz,
+       since 20 pF left the filter resistor's own noise over its share at ff_hot.
      - ``noise`` at 10 and 100 pF on every corner, which prints each block's share.
    * - R2
      - A supply ramp with ``pd`` tied low lets the one-shot run before the OTA can regulate, so
