@@ -2,9 +2,12 @@ CELLS := master ota fbnet pdctl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ota fbnet
+GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics main test pytest signoff plots clean
+.PHONY: all netlists schematics layout main test pytest signoff plots clean
 
 all: main
 
@@ -23,6 +26,14 @@ schematics: $(SCHEMATICS)
 build/sch/%.sch: xschem/%.py
 	@mkdir -p $(dir $@)
 	python3 $< $@
+
+# each script draws its block in the current folder and writes NAME.gds there
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 main: netlists
 	signoff sim $(CONFIG) main --corner tt

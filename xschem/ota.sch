@@ -14,8 +14,8 @@ C {iopin.sym} -400 -400 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=en}
 T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on} -400 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB
-W=10
-L=2
+W=40
+L=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
@@ -27,8 +27,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {ibias diode, 5 uA} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPM1
-W=10
-L=2
+W=40
+L=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
@@ -40,8 +40,8 @@ C {lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {x2 mirror, 10 uA} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPM2
-W=10
-L=2
+W=40
+L=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8

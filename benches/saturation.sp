@@ -1,0 +1,57 @@
+* Saturation: Vds - Vdsat of every device meant to be saturated, awake, 33 pF
+.include ../spice/bias_driver.spice
+.include line_load.spice
+.param cload=33p
+
+* bench supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vddr vddr 0 {vdd}
+vddd vddd 0 {vdd}
+
+xref vddr iref iref_source
+xdut vdd 0 iref pd line sense bias_driver
+xload line sense vddl 0 line_load
+vpd pdin 0 0
+xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+
+* Device names are the schematic's, so this runs with --schematic only.
+* A series stack is shown by its top device, the one whose drain moves.
+.control
+op
+let worst = 1e9
+
+foreach dev mc mm mcb mb1 mct mt1
+  let sat = 1000*(abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo sat_mv_master_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+foreach dev mnb mt1 mt2 mt3 mt4 m7a m7b m7c m7d m7e m7f m7g m7h
+  let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo sat_mv_ota_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+foreach dev m1a m2a m2b m1b
+  let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo sat_mv_ota_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+foreach dev mpb mpm1 mpm2 m3 m4 m6a m6b m6c m6d
+  let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo sat_mv_ota_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+echo sat_mv_worst = $&worst
+.endc
