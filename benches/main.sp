@@ -23,9 +23,13 @@ xclk clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 tran 2n 42u
 let line_minus_vg = v(sense) - v(xdut.x1.vg)
 meas tran line_error avg line_minus_vg from=40u to=42u
+meas tran error_before avg line_minus_vg from=39.5u to=40u
+meas tran error_end avg line_minus_vg from=41.9u to=42u
 meas tran ripple pp v(sense) from=40u to=42u
 meas tran vg_end find v(xdut.x1.vg) at=42u
 let line_error_mv = line_error*1000
 let ripple_mv = ripple*1000
-print line_error_mv ripple_mv vg_end
+let error_before_clock_mv = error_before*1000
+let error_end_mv = error_end*1000
+print line_error_mv error_before_clock_mv error_end_mv ripple_mv vg_end
 .endc

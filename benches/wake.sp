@@ -37,5 +37,19 @@ meas tran tset when err=$band_text cross=last
 let settle_us = (tset - trel)*1e6
 meas tran vline_end find v(sense) at=11u
 let final_error_mv = (vline_end - $vfinal_text)*1000
-print settle_us final_error_mv
+meas tran vpeak max v(sense) from=1u to=11u
+let overshoot_mv = (vpeak - $vfinal_text)*1000
+print settle_us final_error_mv overshoot_mv
+
+* the same release into the lightest load, for its overshoot
+alterparam cload=10p
+reset
+op
+let vfinal_light = v(sense)
+set light_text = "$&vfinal_light"
+alter @vpd[pulse] = [ $supply_text 0 1u 100p 100p 1 2 ]
+tran 2n 6u
+meas tran vpeak_light max v(sense) from=1u to=6u
+let overshoot_10p_mv = (vpeak_light - $light_text)*1000
+print overshoot_10p_mv
 .endc
