@@ -7,7 +7,7 @@ LAYOUTS := ota fbnet
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout main test pytest signoff plots clean
+.PHONY: all netlists schematics layout main test pytest signoff plots crossings clean
 
 all: main
 
@@ -47,6 +47,20 @@ signoff: netlists schematics
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# every bench once at each crossing of the specification's ranges, without mismatch, and the
+# saturation margins of the schematic at those and the sign-off corners; outside CI
+CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_plow,ff_hot_phigh,sf_cold,fs_cold,sf_hot,fs_hot,sf_lowv_hot,fs_lowv_hot
+CROSSING_BENCHES := stability noise kickback wake supply main late_ref ref_start ref_return_10u ref_return_100u
+crossings: netlists layout
+	@mkdir -p build/crossings
+	signoff sim crossings/bias_driver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/benches > build/crossings/benches.log
+	signoff sim crossings/bias_driver.toml saturation --corner tt,ss_cold,ff_hot,$(CROSSINGS) --schematic \
+	    --out build/crossings/saturation > build/crossings/saturation.log
+	python3 crossings/table.py build/crossings/benches build/crossings/saturation Crossings \
+	    > build/crossings/table.rst
+	@grep '^row' build/crossings/benches.log
 
 # datasheet plots; needs matplotlib
 plots: netlists
