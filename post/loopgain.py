@@ -92,57 +92,6 @@ def margins(freq, gain):
     return {"pm_deg": pm, "ugf_hz": ugf, "gm_db": gm, "crossings": crossings}
 
 
-def pm_from_overshoot(overshoot):
-    """Phase margin of the second-order loop whose closed-loop step overshoots by this fraction.
-
-    No overshoot means a damping of 1 or more, so the figure returned (76.3 deg) is a lower bound.
-    """
-    if not math.isfinite(overshoot):
-        raise LoopError("overshoot is not finite")
-    if overshoot >= 1:
-        raise LoopError(f"an overshoot of {overshoot:.3g} of the step is no second-order response")
-    if overshoot <= 0:
-        zeta = 1.0
-    else:
-        log = math.log(overshoot)
-        zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
-
-
-def step_overshoot(time, value, t_step):
-    """Overshoot of a step response as a fraction of the step, from the last sample before t_step to the end."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    before = np.nonzero(time < t_step)[0]
-    if len(before) == 0 or before[-1] >= len(time) - 3:
-        raise LoopError("the record needs samples before and well after the step")
-    start, final = value[before[-1]], value[-1]
-    step = final - start
-    if step == 0:
-        raise LoopError("the response did not move")
-    after = value[before[-1] + 1:]
-    peak = np.max(after) if step > 0 else np.min(after)
-    return max(0.0, (peak - final) / step)
-
-
-def step_difference(stepped, base):
-    """(time, injected step, response of fb) of a stepped run less the same run without the step."""
-    time = _vector(stepped, "time", "stepped run").real
-    moved = {}
-    for name in ("v(inn)", "v(fb)"):
-        other = np.interp(time, _vector(base, "time", "base run").real, _vector(base, name, "base run").real)
-        moved[name] = _vector(stepped, name, "stepped run").real - other
-    return time, moved["v(inn)"] - moved["v(fb)"], moved["v(fb)"]
-
-
-def injection_time(time, injected):
-    """When the injected step passes half its final value."""
-    final = injected[-1]
-    if final == 0:
-        raise LoopError("nothing was injected")
-    index = np.nonzero(injected / final > 0.5)[0]
-    return float(time[index[0]])
-
-
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m post.loopgain RUN_FOLDER")
@@ -160,17 +109,6 @@ def main(argv):
     else:
         print(f"gm_db = {found['gm_db']:.4g}")
     print(f"crossings = {len(found['crossings'])}")
-
-    # The wake follower's figures are printed only; a record that is no clean step is said so.
-    try:
-        time, injected, response = step_difference(rawfile.read(folder / "wake_step.raw"), rawfile.read(folder / "wake_base.raw"))
-        overshoot = step_overshoot(time, response, injection_time(time, injected))
-        margin = pm_from_overshoot(overshoot)
-    except (rawfile.RawError, LoopError) as error:
-        print(f"wake follower not measured: {error}")
-        return
-    print(f"wake_overshoot_pct = {100 * overshoot:.4g}")
-    print(f"wake_pm_deg = {margin:.4g}")
 
 
 if __name__ == "__main__":

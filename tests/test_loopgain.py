@@ -1,4 +1,3 @@
-import math
 import shutil
 import subprocess
 import tomllib
@@ -113,26 +112,6 @@ def test_ideal_ngspice_loop(tmp_path):
     assert found["pm_deg"] == pytest.approx(want, abs=0.5)
 
 
-def second_order_step(zeta, sign=1):
-    wn = 2 * np.pi * 1e6
-    time = np.linspace(0, 5e-6, 20001)
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    after = 1 - np.exp(-zeta * wn * (time - 1e-6)) * (np.cos(wd * (time - 1e-6)) + zeta * wn / wd * np.sin(wd * (time - 1e-6)))
-    return time, 0.6 + sign * 1e-3 * np.where(time < 1e-6, 0, after)
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
-def test_step_overshoot(sign):
-    time, value = second_order_step(0.5, sign)
-    overshoot = loopgain.step_overshoot(time, value, 1e-6)
-    assert overshoot == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.01)
-    assert loopgain.pm_from_overshoot(overshoot) == pytest.approx(51.8, abs=0.3)
-
-
-def test_no_overshoot_is_a_bound():
-    assert loopgain.pm_from_overshoot(0.0) == pytest.approx(76.3, abs=0.1)
-
-
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(rawfile.RawError):
         rawfile.read(tmp_path / "absent.raw")
@@ -144,20 +123,3 @@ def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(SystemExit) as stop:
         loopgain.main(["loopgain", str(tmp_path)])
     assert stop.value.code != 0
-
-
-def test_step_less_its_baseline():
-    time, value = second_order_step(0.5)
-    drift = 0.05 * np.exp(-time / 0.4e-6)
-    step = np.where(time < 1e-6, 0, 1e-3)
-    stepped = {"time": time, "v(fb)": value + drift, "v(inn)": value + drift + step}
-    coarse = time[::3]
-    base = {"time": coarse, "v(inn)": 0.6 + drift[::3], "v(fb)": 0.6 + drift[::3]}
-    moment, injected, response = loopgain.step_difference(stepped, base)
-    overshoot = loopgain.step_overshoot(moment, response, loopgain.injection_time(moment, injected))
-    assert overshoot == pytest.approx(0.163, abs=0.003)
-
-
-def test_runaway_step_is_refused():
-    with pytest.raises(loopgain.LoopError):
-        loopgain.pm_from_overshoot(5.7)
