@@ -43,10 +43,11 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists schematics
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# every configuration runs whole, and any that fails fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlists schematics layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # every bench once at each crossing of the specification's ranges, without mismatch, and the
 # saturation margins of the schematic at those and the sign-off corners; outside CI

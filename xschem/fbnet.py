@@ -4,13 +4,12 @@ import sys
 from pathlib import Path
 
 PORTS = ["out", "line", "sense", "fb", "vss"]
-POLY_WIDTH = 0.35
-RISO_LENGTH = 19.1
-RF_SEGMENTS = 10
-RF_SEGMENT_LENGTH = 210
-CF_UNITS = 4
-CF_UNIT_SIDE = 31.5
-BOTTOM_PLATE = "160f"
+POLY_WIDTH = 0.35          # narrowest res_high_po
+RISO_LENGTH = 19.1         # 20 kOhm, 10x OTA rout
+RF_SEGMENTS = 10           # RF/Riso = 105
+RF_SEGMENT_LENGTH = 210    # straight strips, joined in metal 1
+CF_UNITS = 6               # 7.7 pF, 8.0 pF extracted: RF·CF = 8.4 Riso·100 pF
+CF_UNIT_SIDE = 25.2        # the MIM generator stops at 30 um
 
 lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 labels = 0
@@ -63,13 +62,7 @@ for index in range(RF_SEGMENTS):
 # feedback capacitor
 for index in range(CF_UNITS):
     mim(f"C{index + 1}", 160 * index, 300, "fb", "out",
-        "CF 8p, 2x2 units; bottom plate on out" if index == 0 else None)
-
-# bottom plate estimate
-lines.append(f"C {{capa.sym}} 700 300 0 0 {{name=C{CF_UNITS + 1} m=1 value={BOTTOM_PLATE}}}")
-label(700, 270, "out")
-label(700, 330, "vss")
-text(730, 290, "est. bottom plate, 2% of CF")
+        "CF 7.7p, one column of 6 units; bottom plate on out" if index == 0 else None)
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("fbnet.sch")
 output.write_text("\n".join(lines) + "\n")

@@ -56,20 +56,22 @@ C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=R11 W=0.35 L=210 model=res_hig
 C {lab_pin.sym} 1080 -30 0 0 {name=l31 sig_type=std_logic lab=rf9}
 C {lab_pin.sym} 1080 30 0 0 {name=l32 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1060 0 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l34 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 0 330 0 0 {name=l35 sig_type=std_logic lab=out}
-T {CF 8p, 2x2 units; bottom plate on out} 30 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 300 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {CF 7.7p, one column of 6 units; bottom plate on out} 30 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 300 0 0 {name=C2 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 270 0 0 {name=l36 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 160 330 0 0 {name=l37 sig_type=std_logic lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=C3 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l38 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 300 0 0 {name=C4 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 300 0 0 {name=C4 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l40 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 480 330 0 0 {name=l41 sig_type=std_logic lab=out}
-C {capa.sym} 700 300 0 0 {name=C5 m=1 value=160f}
-C {lab_pin.sym} 700 270 0 0 {name=l42 sig_type=std_logic lab=out}
-C {lab_pin.sym} 700 330 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {est. bottom plate, 2% of CF} 730 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 300 0 0 {name=C5 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 270 0 0 {name=l42 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 640 330 0 0 {name=l43 sig_type=std_logic lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C6 model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l44 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 800 330 0 0 {name=l45 sig_type=std_logic lab=out}
