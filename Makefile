@@ -7,7 +7,7 @@ LAYOUTS := ota fbnet
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout main test pytest signoff plots crossings clean
+.PHONY: all netlists schematics layout layout-plots main test pytest signoff plots crossings clean
 
 all: main
 
@@ -34,6 +34,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# layout pictures for the README; needs KLayout's Python module in $PYTHON_EXE
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUTS)
 
 main: netlists
 	signoff sim $(CONFIG) main --corner tt
