@@ -3,15 +3,20 @@
 import sys
 from pathlib import Path
 
-# sizes as (W, L) in um
+# sizes as (W, L) in um, and the drawn finger counts
 PAIR = (150, 0.5)            # common-centroid quad
+PAIR_FINGERS = 20            # a slot of 10 in each row
 LOAD = (100, 1)
+LOAD_FINGERS = 8             # four units of 2
 DEGENERATION = (1.41, 10)    # res_high_po
 SECOND_STAGE = (75, 0.75)
 SECOND_STAGE_UNITS = 4
+SECOND_STAGE_FINGERS = 6
 NFET_UNIT = (30, 1)          # diode 1, tail 4, sink 8
 PFET_UNIT = (40, 1)          # diode 1, mirror 2; wide for the ibias cascode
-MILLER = (47, 47)
+UNIT_FINGERS = 4             # both units
+MILLER = (23.5, 23.5)        # 2 x 2 units, the area of one 47 x 47
+MILLER_UNITS = 4
 ZERO = (1.41, 10)
 SWITCH = (1, 0.15)
 
@@ -37,10 +42,10 @@ def text(x, y, words):
     lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
 
-def transistor(name, model, x, y, drain, gate, source, body, size, note):
+def transistor(name, model, x, y, drain, gate, source, body, size, note, fingers=1):
     width, length = size
     lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nW={width}\n"
-                 f"L={length}\nnf=1\n{AREAS}\nmodel={model}\nspiceprefix=X\n}}")
+                 f"L={length}\nnf={fingers}\n{AREAS}\nmodel={model}\nspiceprefix=X\n}}")
     if model.startswith("pfet"):
         label(x + 20, y - 30, source, True)
         label(x + 20, y + 30, drain, True)
@@ -71,14 +76,6 @@ def mim(name, x, y, top, bottom, size, note):
     text(x + 90, y - 20, note)
 
 
-def wire_load(name, x, y, plus, minus, value, note="est. wire load"):
-    lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n"
-                 f"footprint=1206\ndevice=\"ceramic capacitor\"}}")
-    label(x, y - 30, plus, True)
-    label(x, y + 30, minus, True)
-    text(x + 40, y - 10, note)
-
-
 def column(index):
     return 420 * index
 
@@ -96,30 +93,30 @@ text(-400, -700, "ota: two-stage Miller OTA, nfet lvt input, degenerated pfet lo
 
 # bias
 transistor("MPB", "pfet_01v8", column(0), row(0), "ibias", "pb", "vdd", "vdd", PFET_UNIT,
-           "ibias diode, 5 uA")
+           "ibias diode, 5 uA", UNIT_FINGERS)
 transistor("MPM1", "pfet_01v8", column(0), row(1), "nb", "pb", "vdd", "vdd", PFET_UNIT,
-           "x2 mirror, 10 uA")
+           "x2 mirror, 10 uA", UNIT_FINGERS)
 transistor("MPM2", "pfet_01v8", column(0), row(2), "nb", "pb", "vdd", "vdd", PFET_UNIT,
-           "x2 mirror, 10 uA")
+           "x2 mirror, 10 uA", UNIT_FINGERS)
 transistor("MNB", "nfet_01v8", column(0), row(3), "nb", "nb", "vss", "vss", NFET_UNIT,
-           "nfet diode, 10 uA unit")
+           "nfet diode, 10 uA unit", UNIT_FINGERS)
 
 # tail
 for index in range(4):
     transistor(f"MT{index + 1}", "nfet_01v8", column(1), row(4 + index), "tail", "nb", "vss",
-               "vss", NFET_UNIT, "tail 4 units, 38 uA at Vds 0.3 V")
+               "vss", NFET_UNIT, "tail 4 units, 38 uA at Vds 0.3 V", UNIT_FINGERS)
 
 # input pair
 halves = [("M1A", "n1", "inp"), ("M2A", "nd", "inn"), ("M2B", "nd", "inn"), ("M1B", "n1", "inp")]
 for index, (name, drain, gate) in enumerate(halves):
     transistor(name, "nfet_01v8_lvt", column(1), row(index), drain, gate, "tail", "vss", PAIR,
-               "pair half, 75 um2, gm/Id 25")
+               "pair half, 75 um2, gm/Id 25", PAIR_FINGERS)
 
 # load mirror
 transistor("M3", "pfet_01v8", column(2), row(0), "nd", "nd", "s3", "vdd", LOAD,
-           "load 100 um2, low Vsg, n1 headroom")
+           "load 100 um2, low Vsg, n1 headroom", LOAD_FINGERS)
 transistor("M4", "pfet_01v8", column(2), row(1), "n1", "nd", "s4", "vdd", LOAD,
-           "load 100 um2, low Vsg, n1 headroom")
+           "load 100 um2, low Vsg, n1 headroom", LOAD_FINGERS)
 resistor("RD3", column(2), row(2) + 40, "vdd", "s3", "vdd", DEGENERATION,
          "2.6 kOhm, Gm = 0.3 x gm1")
 resistor("RD4", column(2), row(3) + 80, "vdd", "s4", "vdd", DEGENERATION,
@@ -130,17 +127,19 @@ for index in range(SECOND_STAGE_UNITS):
     unit = chr(65 + index)
     transistor(f"M6{unit}", "pfet_01v8", column(3), row(2 * index), "out", "n1",
                f"s6{unit.lower()}", "vdd", SECOND_STAGE,
-               "unit = load W/L, 20 uA, L 0.75 nulls offset")
+               "unit = load W/L, 20 uA, L 0.75 nulls offset", SECOND_STAGE_FINGERS)
     resistor(f"RD6{unit}", column(3), row(2 * index + 1), "vdd", f"s6{unit.lower()}", "vdd",
              DEGENERATION, "= load RD, matched unit")
 for index in range(8):
     transistor(f"M7{chr(65 + index)}", "nfet_01v8", column(4), row(3 + index), "out", "nb",
-               "vss", "vss", NFET_UNIT, "sink 8 units, 80 uA")
+               "vss", "vss", NFET_UNIT, "sink 8 units, 80 uA", UNIT_FINGERS)
 
 # compensation
 resistor("RZ", column(4), row(0), "n1", "cz", "vss", ZERO,
          "2.5 kOhm > 1/Gm6 1.6 kOhm, LHP zero")
-mim("CC", column(4), row(1) + 40, "cz", "out", MILLER, "Cc 4.4 pF, 13 MHz crossover")
+for index in range(MILLER_UNITS):
+    mim(f"CC{index + 1}", column(4), row(1) + 40 + 160 * index, "cz", "out", MILLER,
+        "Cc 4.4 pF, 13 MHz crossover" if index == 0 else "Cc unit")
 
 # power-down
 transistor("MSU", "pfet_01v8", column(5), row(0), "pb", "en", "vdd", "vdd", SWITCH,
@@ -157,17 +156,6 @@ transistor("MIP", "pfet_01v8", column(5), row(5), "enb", "en", "vdd", "vdd", SWI
            "en inverter")
 transistor("MIN", "nfet_01v8", column(5), row(6), "enb", "en", "vss", "vss", SWITCH,
            "en inverter")
-
-# estimated parasitics
-miller_capacitance = 2e-15 * MILLER[0] * MILLER[1]
-wire_load("CBP", column(6), row(0), "out", "vss", f"{0.02 * miller_capacitance * 1e15:.0f}f",
-          "est. MIM bottom plate, 2% of Cc")
-wire_load("CWO", column(6), row(1), "out", "vss", "30f")
-wire_load("CWP", column(6), row(2), "inp", "vss", "20f")
-wire_load("CWN", column(6), row(3), "inn", "vss", "20f")
-wire_load("CWB", column(6), row(4), "nb", "vss", "20f")
-wire_load("CWT", column(6), row(5), "tail", "vss", "10f")
-wire_load("CW1", column(6), row(6), "n1", "vss", "10f")
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ota.sch")
 output.write_text("\n".join(lines) + "\n")

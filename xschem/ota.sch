@@ -16,7 +16,7 @@ T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = o
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB
 W=40
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -29,7 +29,7 @@ T {ibias diode, 5 uA} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPM1
 W=40
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -42,7 +42,7 @@ T {x2 mirror, 10 uA} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPM2
 W=40
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -55,7 +55,7 @@ T {x2 mirror, 10 uA} 90 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNB
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -68,7 +68,7 @@ T {nfet diode, 10 uA unit} 90 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MT1
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -81,7 +81,7 @@ T {tail 4 units, 38 uA at Vds 0.3 V} 510 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1000 0 0 {name=MT2
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -94,7 +94,7 @@ T {tail 4 units, 38 uA at Vds 0.3 V} 510 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=MT3
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -107,7 +107,7 @@ T {tail 4 units, 38 uA at Vds 0.3 V} 510 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1400 0 0 {name=MT4
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -120,7 +120,7 @@ T {tail 4 units, 38 uA at Vds 0.3 V} 510 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M1A
 W=150
 L=0.5
-nf=1
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -133,7 +133,7 @@ T {pair half, 75 um2, gm/Id 25} 510 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=M2A
 W=150
 L=0.5
-nf=1
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -146,7 +146,7 @@ T {pair half, 75 um2, gm/Id 25} 510 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M2B
 W=150
 L=0.5
-nf=1
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -159,7 +159,7 @@ T {pair half, 75 um2, gm/Id 25} 510 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 600 0 0 {name=M1B
 W=150
 L=0.5
-nf=1
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -172,7 +172,7 @@ T {pair half, 75 um2, gm/Id 25} 510 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M3
 W=100
 L=1
-nf=1
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -185,7 +185,7 @@ T {load 100 um2, low Vsg, n1 headroom} 930 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M4
 W=100
 L=1
-nf=1
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -218,7 +218,7 @@ T {2.6 kOhm, Gm = 0.3 x gm1} 930 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M6A
 W=75
 L=0.75
-nf=1
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -241,7 +241,7 @@ T {= load RD, matched unit} 1350 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=M6B
 W=75
 L=0.75
-nf=1
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -264,7 +264,7 @@ T {= load RD, matched unit} 1350 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=M6C
 W=75
 L=0.75
-nf=1
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -287,7 +287,7 @@ T {= load RD, matched unit} 1350 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=M6D
 W=75
 L=0.75
-nf=1
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -310,7 +310,7 @@ T {= load RD, matched unit} 1350 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=M7A
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -323,7 +323,7 @@ T {sink 8 units, 80 uA} 1770 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=M7B
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -336,7 +336,7 @@ T {sink 8 units, 80 uA} 1770 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1000 0 0 {name=M7C
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -349,7 +349,7 @@ T {sink 8 units, 80 uA} 1770 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=M7D
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -362,7 +362,7 @@ T {sink 8 units, 80 uA} 1770 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1400 0 0 {name=M7E
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -375,7 +375,7 @@ T {sink 8 units, 80 uA} 1770 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=M7F
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -388,7 +388,7 @@ T {sink 8 units, 80 uA} 1770 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=M7G
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -401,7 +401,7 @@ T {sink 8 units, 80 uA} 1770 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=M7H
 W=30
 L=1
-nf=1
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -421,10 +421,22 @@ C {lab_pin.sym} 1680 -30 0 1 {name=l123 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1680 30 0 1 {name=l124 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1660 0 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {2.5 kOhm > 1/Gm6 1.6 kOhm, LHP zero} 1770 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 240 0 0 {name=CC model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 240 0 0 {name=CC1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 210 0 1 {name=l126 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1680 270 0 1 {name=l127 sig_type=std_logic lab=out}
 T {Cc 4.4 pF, 13 MHz crossover} 1770 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 400 0 0 {name=CC2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 370 0 1 {name=l128 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 1680 430 0 1 {name=l129 sig_type=std_logic lab=out}
+T {Cc unit} 1770 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 560 0 0 {name=CC3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 530 0 1 {name=l130 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 1680 590 0 1 {name=l131 sig_type=std_logic lab=out}
+T {Cc unit} 1770 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 720 0 0 {name=CC4 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 690 0 1 {name=l132 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 1680 750 0 1 {name=l133 sig_type=std_logic lab=out}
+T {Cc unit} 1770 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MSU
 W=1
 L=0.15
@@ -433,10 +445,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 30 0 1 {name=l129 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 0 0 0 {name=l130 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 0 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -30 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 30 0 1 {name=l135 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2080 0 0 0 {name=l136 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 0 0 1 {name=l137 sig_type=std_logic lab=vdd}
 T {off: pb to vdd} 2190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MSN
 W=1
@@ -446,10 +458,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 170 0 1 {name=l132 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2120 230 0 1 {name=l133 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 200 0 0 {name=l134 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 200 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 170 0 1 {name=l138 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 230 0 1 {name=l139 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2080 200 0 0 {name=l140 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 200 0 1 {name=l141 sig_type=std_logic lab=vss}
 T {diode link, open when off} 2190 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MSP
 W=1
@@ -459,10 +471,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 370 0 1 {name=l136 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2120 430 0 1 {name=l137 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 400 0 0 {name=l138 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 400 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 370 0 1 {name=l142 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 430 0 1 {name=l143 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2080 400 0 0 {name=l144 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 400 0 1 {name=l145 sig_type=std_logic lab=vdd}
 T {diode link, open when off} 2190 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MSD
 W=1
@@ -472,10 +484,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 570 0 1 {name=l140 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2120 630 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 600 0 0 {name=l142 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 600 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 570 0 1 {name=l146 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2120 630 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 600 0 0 {name=l148 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 600 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {off: nb to vss} 2190 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MSO
 W=1
@@ -485,10 +497,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 770 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 830 0 1 {name=l145 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2080 800 0 0 {name=l146 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 800 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 770 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 830 0 1 {name=l151 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2080 800 0 0 {name=l152 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 800 0 1 {name=l153 sig_type=std_logic lab=vdd}
 T {off: stage 2 gate to vdd} 2190 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MIP
 W=1
@@ -498,10 +510,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 970 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1030 0 1 {name=l149 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2080 1000 0 0 {name=l150 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 1000 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 970 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1030 0 1 {name=l155 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2080 1000 0 0 {name=l156 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 1000 0 1 {name=l157 sig_type=std_logic lab=vdd}
 T {en inverter} 2190 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MIN
 W=1
@@ -511,64 +523,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1170 0 1 {name=l152 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 1230 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1200 0 0 {name=l154 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 1200 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1170 0 1 {name=l158 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 1230 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 1200 0 0 {name=l160 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 1200 0 1 {name=l161 sig_type=std_logic lab=vss}
 T {en inverter} 2190 1180 0 0 0.2 0.2 {}
-C {capa.sym} 2520 0 0 0 {name=CBP
-m=1
-value=88f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 -30 0 1 {name=l156 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2520 30 0 1 {name=l157 sig_type=std_logic lab=vss}
-T {est. MIM bottom plate, 2% of Cc} 2560 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2520 200 0 0 {name=CWO
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 170 0 1 {name=l158 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2520 230 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 190 0 0 0.2 0.2 {}
-C {capa.sym} 2520 400 0 0 {name=CWP
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 370 0 1 {name=l160 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2520 430 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 390 0 0 0.2 0.2 {}
-C {capa.sym} 2520 600 0 0 {name=CWN
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 570 0 1 {name=l162 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2520 630 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 590 0 0 0.2 0.2 {}
-C {capa.sym} 2520 800 0 0 {name=CWB
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 770 0 1 {name=l164 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2520 830 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 790 0 0 0.2 0.2 {}
-C {capa.sym} 2520 1000 0 0 {name=CWT
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 970 0 1 {name=l166 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2520 1030 0 1 {name=l167 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 990 0 0 0.2 0.2 {}
-C {capa.sym} 2520 1200 0 0 {name=CW1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2520 1170 0 1 {name=l168 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2520 1230 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {est. wire load} 2560 1190 0 0 0.2 0.2 {}
