@@ -63,9 +63,11 @@ crossings: netlists layout
 	    --out build/crossings/benches > build/crossings/benches.log
 	signoff sim crossings/bias_driver.toml saturation --corner tt,ss_cold,ff_hot,$(CROSSINGS) --schematic \
 	    --out build/crossings/saturation > build/crossings/saturation.log
+	signoff sim crossings/ota.toml follower --corner $(CROSSINGS) --out build/crossings/ota > build/crossings/ota.log
+	signoff sim crossings/fbnet.toml network --corner $(CROSSINGS) --out build/crossings/fbnet > build/crossings/fbnet.log
 	python3 crossings/table.py build/crossings/benches build/crossings/saturation Crossings \
 	    > build/crossings/table.rst
-	@grep '^row' build/crossings/benches.log
+	@grep -h '^row' build/crossings/benches.log build/crossings/ota.log build/crossings/fbnet.log
 
 # datasheet plots; needs matplotlib
 plots: netlists
