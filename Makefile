@@ -66,7 +66,7 @@ crossings: netlists layout
 	signoff sim crossings/ota.toml follower --corner $(CROSSINGS) --out build/crossings/ota > build/crossings/ota.log
 	signoff sim crossings/fbnet.toml network --corner $(CROSSINGS) --out build/crossings/fbnet > build/crossings/fbnet.log
 	python3 crossings/table.py build/crossings/benches build/crossings/saturation Crossings \
-	    > build/crossings/table.rst
+	    build/crossings/ota build/crossings/fbnet > build/crossings/table.rst
 	@grep -h '^row' build/crossings/benches.log build/crossings/ota.log build/crossings/fbnet.log
 
 # datasheet plots; needs matplotlib

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Print the crossings record as an RST table: each row's worst figure over its loads, per corner.
 
-usage: crossings/table.py RUN_FOLDER SATURATION_FOLDER TITLE
-RUN_FOLDER and SATURATION_FOLDER are the --out folders of the two `signoff sim` runs of
-`make crossings`. Rows come from signoff's spec/values.csv; the printed extras (the worst
-saturation margin and the wake overshoot at 10 pF) from the decks' own run logs.
+usage: crossings/table.py RUN_FOLDER SATURATION_FOLDER TITLE [BLOCK_FOLDER ...]
+The folders are the --out folders of the `signoff sim` runs of `make crossings`: the macro's
+benches, its saturation margins, and the drawn blocks' own benches. Rows come from signoff's
+spec/values.csv; the printed extras (the worst saturation margin and the wake overshoot at
+10 pF) from the decks' own run logs.
 """
 
 import csv
@@ -13,15 +14,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = ["signoff/bias_driver.limits.toml", "signoff/bias_driver.toml"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def rows():
     """{row name: (min, max)} of every row, in the order of the files."""
     found = {}
-    for path in LIMITS:
-        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+    for path in sorted(Path("signoff").glob("*.toml")):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
             found[spec["name"]] = (spec.get("min"), spec.get("max"))
     return found
 
@@ -43,23 +43,25 @@ def printed(log, name):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 4:
         raise SystemExit(__doc__)
     runs, saturation, title = Path(argv[1]), Path(argv[2]), argv[3]
-    values = runs / "spec" / "values.csv"
-    if not values.is_file():
-        raise SystemExit(f"table: no {values}")
 
     table, corners, netlists = {}, [], set()
-    with values.open() as handle:
-        for record in csv.DictReader(handle):
+    for folder in [runs] + [Path(extra) for extra in argv[4:]]:
+        values = folder / "spec" / "values.csv"
+        if not values.is_file():
+            raise SystemExit(f"table: no {values}")
+        with values.open() as handle:
+            records = list(csv.DictReader(handle))
+        if not records:
+            raise SystemExit(f"table: {values} holds no rows")
+        for record in records:
             corner = record["where"].split()[0]
             if corner not in corners:
                 corners.append(corner)
             table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
             netlists.add(record["netlist"])
-    if not table:
-        raise SystemExit(f"table: {values} holds no rows")
     limits = rows()
 
     extras = {"wake overshoot at 10 pF (mV)": {}, "worst saturation margin (mV)": {}}
