@@ -23,7 +23,7 @@ ren en vdd 1k
 * pdctl's Riso bypass and CF short at their wake levels (nfet gates high, pfet gates low)
 xmnb out vdd ob 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906
 xmpb out 0 ob vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725
-xrb ob line 0 sky130_fd_pr__res_high_po w=1.41 l=3.4
+xrb ob line 0 sky130_fd_pr__res_high_po w=1.41 l=7
 xmnf out vdd fb 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xmpf out 0 fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 

@@ -57,7 +57,7 @@ def main(argv):
         if not records:
             raise SystemExit(f"table: {values} holds no rows")
         for record in records:
-            corner = record["where"].split()[0]
+            corner = re.split(r"[ ,]", record["where"])[0]
             if corner not in corners:
                 corners.append(corner)
             table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))

@@ -78,22 +78,58 @@ pfet('MPT3', 't', 'itime', 't2', '1.68', '2', 'timing stack of 3 units, 0.17 uA'
 nfet('MNT', 't', 'hold', 'vss', '1', '0.15', 'discharge in power-down')
 inverter('T', 't', 'd', '0.42', '0.42', '1', 'timing threshold, long L')
 inverter('D', 'd', 'db', '0.42', '0.84', '0.15', 'switch pfet gates')
-inverter('F', 'db', 'fast', '1', '2', '0.15', 'fast driver')
+inverter('F', 'db', 'wake', '1', '2', '0.15', 'wake driver')
+
+# reference-rising detector: a copy of itime against its own low-passed copy (RS, CS)
+nfet('MNIC1', 'ic', 'z', 'n1', '1', '4', 'itime copy, 2 units of MNZ')
+nfet('MNIC2', 'n1', 'z', 'vss', '1', '4', 'itime copy, 2 units of MNZ')
+pfet('MPIC1', 'i1', 'ic', 'vdd', '1.68', '2', 'copy diode: keeps RS off itime')
+pfet('MPIC2', 'ic', 'ic', 'i1', '1.68', '2', 'copy diode, 2-unit stack')
+pfet('MPA1', 'a1', 'ic', 'vdd', '1.68', '2', 'present copy, 2-unit stack')
+pfet('MPA2', 'rise', 'ic', 'a1', '1.68', '2', 'present copy, 2-unit stack')
+pfet('MPL1', 'l1', 'slow', 'vdd', '1.68', '2', 'low-passed itime, 2-unit stack')
+pfet('MPL2', 'sd', 'slow', 'l1', '1.68', '2', 'low-passed itime, 2-unit stack')
+for index in range(1, 5):
+    nfet('MNL%d' % index, 'sd', 'sd', 'vss', '1', '4', 'slow diode, 4 units')
+for index in range(1, 7):
+    nfet('MNS%d' % index, 'rise', 'sd', 'vss', '1', '4', 'sink 6/4 of slow: off at rest')
+inverter('R', 'rise', 'riseb', '0.42', '0.42', '1', 'rising threshold, long L')
+
+# While no itime flows the low-passed copy is parked at zero current, so a returning reference
+# reads as rising from its start; a copy still half charged from before the loss would start the
+# detector after the one-shot. RS then draws up to 0.2 uA, which the copy diode keeps off itime.
+inverter('Y', 'y', 'yb', '0.42', '0.42', '1', 'reference present, long L')
+nfet('MNQ', 's0', 'yb', 'ic', '0.42', '1', 'opens the filter while no itime')
+pfet('MPQ', 'slow', 'yb', 'vdd', '0.42', '1', 'copy to zero current while no itime')
+
+# master filter bypass: wake or still rising
+pfet('MPO1', 'fast', 'db', 'vdd', '1', '0.15', 'NAND2')
+pfet('MPO2', 'fast', 'riseb', 'vdd', '1', '0.15', 'NAND2')
+nfet('MNO1', 'fast', 'db', 'o1', '1', '0.15', 'NAND2')
+nfet('MNO2', 'o1', 'riseb', 'vss', '1', '0.15', 'NAND2')
 
 # switches
 nfet('MNK', 'out', 'hold', 'vss', '1', '0.15', 'clamp out')
 pfet('MPK', 'out', 'en', 'vss', '0.42', '0.15', 'clamp, complementary half')
-nfet_lvt('MNB', 'out', 'fast', 'ob', '32', '0.15', 'bypass, Ron << Rb')
+nfet_lvt('MNB', 'out', 'wake', 'ob', '32', '0.15', 'bypass, Ron << Rb')
 pfet('MPB', 'out', 'db', 'ob', '4', '0.15', 'bypass, complementary half')
-nfet_lvt('MNF', 'out', 'fast', 'fb', '1', '0.15', 'CF short, lvt for 0.8 V at ss')
+nfet_lvt('MNF', 'out', 'wake', 'fb', '1', '0.15', 'CF short, lvt for 0.8 V at ss')
 pfet('MPF', 'out', 'db', 'fb', '0.42', '0.15', 'CF short, minimum')
 
 # passives
-RESISTORS = [('RB', dict(P='ob', M='line', B='vss'), '1.41', '3.4', 'Rb poly part, 1.05 kOhm')]
+RESISTORS = [('RB', dict(P='ob', M='line', B='vss'), '1.41', '7',
+              'Rb poly part, 2.1 kOhm: follower margin at 10 pF')]
+SLOW_CHAIN = ['s0'] + ['s%d' % index for index in range(1, 20)] + ['slow']
+for index in range(20):
+    nets = dict(P=SLOW_CHAIN[index], M=SLOW_CHAIN[index + 1], B='vss')
+    RESISTORS.append(('RS%d' % (index + 1), nets, '0.35', '250',
+                      'slow copy 5 MOhm, 20 x 250 um' if index == 0 else ''))
 MIMS = [('CT', dict(c0='t', c1='vss'), '17', '17',
          'timing MIM 17x17, bottom plate on vss (2% estimate shorted)'),
         ('CX', dict(c0='x', c1='vss'), '8', '8',
-         'slows x until z settles on a fast ramp; bottom plate on vss')]
+         'slows x until z settles on a fast ramp; bottom plate on vss'),
+        ('CS', dict(c0='slow', c1='vdd'), '70', '70',
+         'slow copy 10 pF, 50 us; to vdd, as the itime diode')]
 WIRE_LOADS = [('CW1', 'en', '20f'), ('CW2', 'fast', '20f'), ('CW3', 'itime', '10f')]
 
 lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
@@ -105,8 +141,11 @@ lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through a
              'vdd low: x compares a pfet stack with Vsg = vdd against 1/4 of itime '
              '(rising 1.42 V at tt, 50 mV hysteresis by shorting MPCH).\n'
              'no itime: y compares two stacked pfets with Vsg = vdd against about 1x itime.\n'
+             'rise: a copy of itime against 6/4 of its 50 us low-passed copy, high while the '
+             'reference current still rises.\n'
              'Modes: power-down en=0 clamp/bypass/short/fast on; wake (t below inverter threshold) '
-             'en=1 bypass/short/fast on; normal en=1 all off.} 0 -220 0 0 0.25 0.25 {}')
+             'en=1 bypass/short/fast on; normal en=1 all off, fast on while rise is high.} '
+             '0 -220 0 0 0.25 0.25 {}')
 for index, port in enumerate(PORTS):
     lines.append('C {iopin.sym} %d -100 0 0 {name=p%d lab=%s}' % (index * 120, index + 1, port))
 
@@ -132,22 +171,25 @@ for index, (name, kind, nets, width, length, note) in enumerate(devices):
 
 y = 100 + (len(devices) // 6 + 1) * 200
 for index, (name, nets, width, length, note) in enumerate(RESISTORS):
-    x = index * 400
+    x = index * 200
     lines.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%s\nL=%s\n'
                  'model=res_high_po\nspiceprefix=X\nmult=1}' % (x, y, name, width, length))
     label(x, y - 30, nets['P'])
     label(x, y + 30, nets['M'])
     label(x - 20, y, nets['B'])
-    lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+    if note:
+        lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+y += 200
 for index, (name, nets, width, length, note) in enumerate(MIMS):
-    x = 800 + index * 400
+    x = index * 400
     lines.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 '
                  'W=%s L=%s MF=1 spiceprefix=X}' % (x, y, name, width, length))
     label(x, y - 30, nets['c0'])
     label(x, y + 30, nets['c1'])
     lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+y += 200
 for index, (name, net, value) in enumerate(WIRE_LOADS):
-    x = 2000 + index * 300
+    x = index * 300
     lines.append('C {capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nfootprint=1206\n'
                  'device="est. wire load"}' % (x, y, name, value))
     label(x, y - 30, net)
