@@ -71,7 +71,7 @@ crossings: netlists layout
 
 # datasheet plots; needs matplotlib
 plots: netlists
-	signoff sim $(CONFIG) stability wake --corner tt --out build/plots
+	signoff sim $(CONFIG) stability wake --corner tt --samples 0 --out build/plots
 	python3 doc/plots.py
 
 clean:

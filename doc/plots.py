@@ -31,7 +31,7 @@ def loop_plot():
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=8)
-    magnitude.set_title("Loop gain at tt, schematic (stability bench)", fontsize=10)
+    magnitude.set_title("Loop gain at tt, OTA and network extracted (stability bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "loop_gain_tt.png")
 
@@ -46,7 +46,7 @@ def wake_plot():
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title("Wake-up into 100 pF at tt, schematic (wake bench)", fontsize=10)
+    axis.set_title("Wake-up into 100 pF at tt, OTA and network extracted (wake bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "wake_tt.png")
 

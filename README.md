@@ -40,28 +40,30 @@ macro up in a timed sequence that bypasses Riso and shorts CF.
 Each block is one xschem schematic under `xschem/`, typed out by the Python script beside it.
 `spice/bias_driver.spice` is written by hand and holds the two levels above them:
 `bias_driver_open`, with `fb` and the OTA input `inn` as separate pins for the stability bench, and
-`bias_driver`, which joins them.
+`bias_driver`, which joins them. `ota` and `fbnet` are also drawn (see Layout), and every bench of
+the macro simulates their extractions; `master` and `pdctl` are simulated as schematics with
+junction areas and estimated wire loads.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
-| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, Miller capacitor with a nulling resistor, power-down switches |
-| `fbnet` | `out line sense fb vss` | Riso 20 kOhm and RF 2.1 MOhm in res_high_po, CF 8 pF in cap_mim_m3_1 with its bottom plate on `out` |
-| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, clamp of `out`, Riso bypass (about 1.1 kOhm), CF short |
+| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF Miller capacitor with a nulling resistor, power-down switches |
+| `fbnet` | `out line sense fb vss` | Riso 20 kOhm and RF 2.1 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
+| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
 
 ## Operation
 
-| Mode | `en` | Clamp | Bypass, CF short, `fast` | Loop |
-|---|---|---|---|---|
-| Power-down (`pd` high, supply not good, or no reference current) | 0 | on | on | none, line at 0 V |
-| Wake (one-shot running, about 2.5 us) | 1 | off | on | OTA as a follower through the bypass |
-| Normal | 1 | off | off | RF at DC, CF at high frequency, Riso isolates the load |
+| Mode | `en` | Clamp | Bypass, CF short | `fast` | Loop |
+|---|---|---|---|---|---|
+| Power-down (`pd` high, supply not good, or no reference current) | 0 | on | on | on | none, line at 0 V |
+| Wake (one-shot running, about 2.5 us) | 1 | off | on | on | OTA as a follower through the bypass |
+| Normal | 1 | off | off | off, or on while the reference current still rises | RF at DC, CF at high frequency, Riso isolates the load |
 
 In normal mode the far end sits at `vg` plus the OTA's offset, whatever current leaks through
 Riso, because RF carries the loop below about 9 kHz. Above that, CF closes the loop at `out`, and
-Riso puts the load's pole and zero far below the 14 MHz crossover, so the phase margin barely
-moves with the load. The reference filter cuts the master's flicker noise before it reaches the
-OTA.
+Riso puts the load's pole and zero far below the 12 to 14 MHz crossover, so the phase margin
+barely moves with the load. The reference filter cuts the master's flicker noise before it
+reaches the OTA.
 
 The supply-good hold keeps the macro in power-down until `vdd` is high enough and the master's
 `itime` current flows, so a slow supply ramp with `pd` tied low, or a late reference current, still
@@ -70,37 +72,79 @@ sign-off bench, it released at 1.42 V at tt, 1.48 V at ss_cold and 1.32 V at ff_
 50 mV of hysteresis. During the one-shot the line is charged through the bypass and CF stays
 shorted, so no slow RF·CF tail is left when the loop closes.
 
+A reference current that starts or returns slowly would leave `vref` behind `vg` once the
+one-shot ends, by as much as the master moved during the 53 us of the filter. So `pdctl` compares
+a copy of `itime` with 1.5 times a copy taken from a 50 us low-passed version of its gate voltage,
+and keeps `fast` on while the present current is the larger, which is while the reference still
+rises. `vref` then equals `vg` until the master has settled, and the filter opens 94 to 229 us
+after the reference current is complete (`fast_off_us` of the three reference benches). Until
+then the master's noise reaches the line unfiltered. At rest and after a `pd` wake-up the detector is off. On a
+block bench run while designing and not kept, its trip point held 7.7 sigma of mismatch margin at
+ss_cold over 20 samples.
+
 ## Results
 
-All figures are from `signoff run signoff/bias_driver.toml` on the schematics (xschem netlists
-with junction areas and estimated wire loads; no layout is drawn yet), at the corners tt (1.8 V,
-27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C, passives
-low). The worst value over corners and loads is given.
+All figures are from `signoff run` on `signoff/bias_driver.toml`, `signoff/ota.toml` and
+`signoff/fbnet.toml`, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives
+high) and ff_hot (ff, 1.98 V, 110 °C, passives low), as run by `make test` on this design. In the
+macro's benches `ota` and `fbnet` are their Magic extractions (capacitance only) and `master` and
+`pdctl` schematics; signoff labels such a mixed run "on the schematic". Each figure is the worst
+over the loads named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Loads |
 |---|---|---|---|---|---|
-| Phase margin, double injection (deg) | ≥ 45 | 77.3 | 84.8 | 70.5 | 10 to 100 pF, worst |
-| Phase margin at 300 pF (deg), stretch | ≥ 45 | 77.6 | 85.0 | 70.8 | 300 pF |
-| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.4 | 24.7 | 34.9 | 10 pF, worse than 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.4 | 24.7 | 34.9 | missed at tt and ff_hot |
-| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.5 | 32.9 | 44.6 | 10 pF |
+| Phase margin, double injection (deg) | ≥ 45 | 78.3 | 85.9 | 71.3 | 10 to 100 pF |
+| Phase margin at 300 pF (deg), stretch | ≥ 45 | 78.5 | 86.1 | 71.6 | 300 pF |
+| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.1 | 72.2 | 53.6 | 10 and 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.4 | 24.7 | 34.8 | 10 pF, worse than 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.4 | 24.7 | 34.8 | missed at tt and ff_hot |
+| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.6 | 33.1 | 44.7 | 10 pF |
 | Far-end error, mean and 3 sigma of 50 samples (mV) | ± 6 | -1.9 to 2.0 | -2.0 to 1.8 | -1.9 to 2.2 | 33 pF |
 | Kickback overshoot (%) | ≤ 20 | 0.59 | 0.54 | 0.66 | 10 pF |
 | Kickback recovery to 1 mV (us) | ≤ 2 | 0.73 | 0.80 | 0.67 | 10 pF |
-| Wake-up to 1% (us) | ≤ 5 | 0.93 | 1.17 | 0.81 | 100 pF |
-| Supply current, `vdd` pin (uA) | ≤ 350 | 146 | | | 33 pF, tt only |
-| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | -1.05 | -0.08 | -2.25 | 33 pF |
-| Late reference current, far end minus `vg` (mV) | ± 6 | 0.02 | -0.12 | 0.09 | 100 pF, the project's own row |
+| Wake-up to 1% (us) | ≤ 5 | 1.30 | 1.56 | 1.15 | 100 pF |
+| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.59 | | 100 pF, ss_cold only |
+| Supply current, `vdd` pin (uA) | ≤ 350 | 147 | | | 33 pF, tt only |
+| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | -1.21 | -0.03 | -2.35 | 33 pF |
+| Late reference, far end minus `vg` (mV) | ± 6 | 0.10 | -0.05 | 0.24 | 100 pF |
+| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 2.10 | 2.45 | 1.35 | 100 pF |
+| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 2.12 | 2.45 | 1.36 | 100 pF |
+| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.20 | 1.39 | 1.02 | 100 pF |
+| RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
+| RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
 | Model against extracted kickback recovery (%) | ± 15 | | | | not built yet |
 
+The four rows of reference current and the mismatch wake-up row are the project's own. The
+whole-macro row holds the far end averaged over the 2 us of clocking, which starts 10 us after the
+supply ramp ends. It still carries the RF·CF tail of the ramp, so `main` also prints the error
+just before the clock starts and over the last 100 ns: -1.34 and -1.15 mV at tt, -2.64 and
+-2.20 mV at ff_hot.
+
+The same benches with every block a schematic (`signoff sim ... --schematic`, in which the drawn
+blocks' schematics no longer carry estimated wire loads) give, against the extraction:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Phase margin, 10 to 100 pF (deg), schematic / extracted | 82.1 / 78.3 | 90.1 / 85.9 | 74.6 / 71.3 |
+| Wake follower's margin (deg), schematic / extracted | 63.9 / 61.1 | 74.9 / 72.2 | 56.1 / 53.6 |
+| Kickback recovery (us), schematic / extracted | 0.73 / 0.73 | 0.80 / 0.80 | 0.67 / 0.67 |
+| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 28.9 / 28.4 | 25.0 / 24.7 | 35.5 / 34.8 |
+
 The noise bench also prints each block's share. At tt and 10 pF, of 28.4 nV/rtHz at 100 kHz,
-`fbnet` (Riso and RF) gives 25.2, `ota` 11.2, `master` with its filter 6.3, and the bench's own
-load and reference source 2.9. The wake follower's phase margin, estimated from the overshoot of a
-1 mV step injected at the loop break during the one-shot, is 54 and 65 degrees at 10 and 100 pF at
-tt, and 48 and 62 degrees at ff_hot.
+`fbnet` (Riso and RF) gives 25.1, `ota` 11.2, `master` with its filter 6.4, and the bench's own
+load and reference source 2.9. The loop crosses over at 13.3 MHz (tt), 13.9 MHz (ss_cold) and
+11.6 MHz (ff_hot) with 17.5, 16.7 and 19.4 dB of gain margin. The wake bench also prints the far
+end's overshoot above its final value on release: 18, 20 and 30 mV at 10 pF, and none at 100 pF.
+The wake follower's margin is measured by double injection at the OTA's input on the `follower`
+bench, with pdctl's own bypass and CF-short devices and the bench line; the earlier estimate from
+a step's overshoot is no longer printed.
+
+Every bench was also run once at ten crossings of the specification's ranges, before and after
+the layouts (`make crossings`, outside CI): every row is met there, and `doc/crossings.rst` holds
+the figures.
 
 The plots below are written by `doc/plots.py` from the `stability` and `wake` benches at tt
-(`make plots`).
+(`make plots`), with `ota` and `fbnet` extracted.
 
 ![Loop gain at tt](doc/loop_gain_tt.png)
 
@@ -108,20 +152,47 @@ The plots below are written by `doc/plots.py` from the `stability` and `wake` be
 
 ## Layout
 
-Not drawn yet. `ota` and `fbnet` will be drawn by Magic Tcl scripts, with a common-centroid input
-pair, an interdigitated mirror load, CF as a 2 × 2 array of MIM units and res_high_po serpentines
-with dummy strips. Once drawn, each gets its own configuration of kind analog (DRC, LVS and
-extraction), and the `stability` and `kickback` benches run their extracted netlists at every
-corner and load, since the specification holds phase margin and kickback on the extracted layout.
-Until then both rows are judged on the schematic and the layouts stand in `signoff/pending`.
+`ota` and `fbnet` are drawn by the Magic Tcl scripts `layout/ota.tcl` and `layout/fbnet.tcl`
+with the kit's device generators and explicit wires. `make layout` builds them into
+`build/layout/`, and `make layout-plots` writes the pictures below with KLayout.
+
+| Cell | Size (um) | Area (um²) | DRC (KLayout and Magic) | LVS |
+|---|---|---|---|---|
+| `ota` | 166.9 × 69.6 | 11,606 | clean | match |
+| `fbnet` | 52.2 × 216.4 | 11,291 | clean | match |
+
+In `ota` the four pair halves form a common-centroid quad, ABBA over BAAB, of 44 fingers a row
+with two dummy fingers at each end, all in one orientation, in a guard ring. The mirror load is
+interdigitated with dummies under its degeneration resistors, the bias, tail and sink devices
+share one array, and the Miller capacitor is a 2 × 2 array of 23.5 um MIM units beside its
+nulling resistor. The kit's MIM generator stops at a 30 um side, so the schematic's Miller
+capacitor is four units too.
+
+In `fbnet`, RF is ten straight 210 um strips of res_high_po joined in metal 1, with a dummy strip
+at each edge, and Riso one strip between two dummies. CF is six 25.2 um MIM units in one column
+beside RF, bottom plates on `out`: four units of at most 30 um give only 7.3 pF. `fb` runs about
+20 um from the last RF strip to the top plates, at the far side from `line`. Magic's extraction
+adds about 0.087 fF/um² between the metal 4 and metal 3 of each MIM unit, 0.3 pF in all, which the
+network's rows include.
+
+![ota layout](doc/ota_layout.png)
+
+![fbnet layout](doc/fbnet_layout.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice,
-xschem and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their
-figures and reasons; `signoff/bias_driver.limits.toml` is a locked copy of the specification's
-corners and limits.
+xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
+reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models) holds the macro's
+rows, and `signoff/ota.toml` and `signoff/fbnet.toml` (kind analog) hold each drawn block alone
+with its DRC, LVS, extraction and own rows. Each includes its locked copy of the specification's
+corners and limits, `signoff/NAME.limits.toml`. Rows not met yet, and parts not built yet, are
+listed in `signoff/pending` with their reasons.
+
+Two planted faults check that the rows can fail. `fault_circuit` types the reference filter's
+capacitor a decade small, and `noise_100k` catches it (163 nV/rtHz at tt). `fault_layout` draws RF
+one segment short, and `rf_over_riso` catches it (94.6). signoff's LVS also reports that fault,
+since it compares the merged length of RF's segments.
 
 ## Use
 
@@ -130,11 +201,16 @@ On a fresh machine with the tools above:
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and runs the whole-macro `main` bench at tt |
-| `make test` | runs the Python tests, then `signoff run signoff/bias_driver.toml`, and prints `signoff/pending` |
+| `make layout` | draws `ota` and `fbnet` into `build/layout/` |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | runs every bench once at the crossings and prints the saturation margins (outside CI) |
+| `make plots`, `make layout-plots` | write the README's plots (need matplotlib, and KLayout's Python module in `$PYTHON_EXE`) |
 
-The stability bench computes the loop gain by Middlebrook's double injection in `post/loopgain.py`,
-and the noise bench prints each block's share of the far-end noise with `post/noiseshare.py`. Both
-are tested in `tests/` against loops and records of known answer in `tests/cases/`.
+The stability and follower benches compute the loop gain by Middlebrook's double injection in
+`post/loopgain.py`, and the noise bench prints each block's share of the far-end noise with
+`post/noiseshare.py`. Both are tested in `tests/` against loops and records of known answer in
+`tests/cases/`.
 
-Design notes are in `doc/design_review.rst` (the review findings and what covers each) and
-`doc/failures.rst` (the design failures met, their causes and fixes).
+Design notes are in `doc/design_review.rst` (the review findings and what covers each),
+`doc/crossings.rst` (the crossings record) and `doc/failures.rst` (the design failures met, their
+causes and fixes).
