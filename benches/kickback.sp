@@ -1,19 +1,15 @@
 * Kickback: 0.5 pC injected at the far end
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=10p
 
-* bench supplies
+* macro supply
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-xref vddr iref iref_source
+* reference current
+iref vddr iref 20u
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 vpd pdin 0 0
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * 0.5 mA for 1 ns, counting half of each 100 ps edge
 ikick 0 sense pulse(0 0.5m 1u 100p 100p 900p 1)

@@ -1,22 +1,15 @@
 * Late reference: supply up and pd low before the reference current arrives
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=100p
 
-* bench supplies
+* macro supply
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-* reference current from 20 us, with 1 MOhm and 1 pF across it
+* reference current from 20 us
 iref vddr iref pwl(0 0 20u 0 21u 20u)
-rref vddr iref 1meg
-cref vddr iref 1p
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 vpd pdin 0 0
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 .control
 tran 5n 40u

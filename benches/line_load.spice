@@ -38,13 +38,6 @@ x15 far vddl vss slave
 x16 far vddl vss slave
 .ends
 
-* reference current: 20 uA with 1 MOhm and 1 pF across it
-.subckt iref_source supply out
-i1 supply out 20u
-r1 supply out 1meg
-c1 supply out 1p
-.ends
-
 * current-starved delay cell; its nfet starve device is a slave
 .subckt starved_cell in out nbias pbias vddl vss
 xps a pbias vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029

@@ -1,4 +1,5 @@
 * Whole macro: supply ramp with pd tied low, then the delay line clocked at 100 MHz
+* Not on the harness: every supply ramps, and the load is the clocked delay line.
 .include ../spice/bias_driver.spice
 .include line_load.spice
 .param cload=33p
@@ -9,7 +10,10 @@ vddl vddl 0 pwl(0 0 30u {vdd})
 vddr vddr 0 pwl(0 0 30u {vdd})
 vddd vddd 0 pwl(0 0 30u {vdd})
 
-xref vddr iref iref_source
+* reference current with its source impedance
+iref vddr iref 20u
+rref vddr iref 1meg
+cref vddr iref 1p
 xdut vdd 0 iref pd line sense bias_driver
 xload line sense clk vddl 0 delay_load
 vpd pdin 0 0

@@ -1,19 +1,15 @@
 * Noise: far-end density and its integral, with each block's share
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=10p
 
-* bench supplies
+* macro supply
 vdd vdd 0 dc {vdd} ac 1
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-xref vddr iref iref_source
+* reference current
+iref vddr iref 20u
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 vpd pdin 0 0
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 .control
 set filetype=ascii

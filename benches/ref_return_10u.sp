@@ -1,22 +1,15 @@
 * Reference return: the reference current lost for 10 us, then ramped back over 10 us
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=100p
 
-* bench supplies
+* macro supply
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-* reference current lost at 5 us, back from 15 us to 25 us, with 1 MOhm and 1 pF across it
+* reference current lost at 5 us, back from 15 us to 25 us
 iref vddr iref pwl(0 20u 5u 20u 5.1u 0 15u 0 25u 20u)
-rref vddr iref 1meg
-cref vddr iref 1p
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 vpd pdin 0 0
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 .control
 * awake at the operating point, or ngspice fell back to a transient one

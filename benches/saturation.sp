@@ -1,19 +1,15 @@
 * Saturation: Vds - Vdsat of every device meant to be saturated, awake, 33 pF
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=33p
 
-* bench supplies
+* macro supply
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-xref vddr iref iref_source
+* reference current
+iref vddr iref 20u
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 vpd pdin 0 0
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * Device names are the schematic's, so this runs with --schematic only.
 * A series stack is shown by its top device, the one whose drain moves.

@@ -1,21 +1,17 @@
 * Wake-up: power-down released into the full load
 .include ../spice/bias_driver.spice
-.include line_load.spice
+.include harness.spice
 .param cload=100p
 
-* bench supplies
+* macro supply
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddr vddr 0 {vdd}
-vddd vddd 0 {vdd}
 
-xref vddr iref iref_source
+* reference current
+iref vddr iref 20u
 xdut vdd 0 iref pd line sense bias_driver
-xload line sense vddl 0 line_load
 
 * low for the operating point; high until 1 us in the transient (set below)
 vpd pdin 0 dc 0 pulse(0 0 1u 100p 100p 1 2)
-xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 .control
 op
