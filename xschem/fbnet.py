@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-PORTS = ["out", "line", "sense", "fb", "vss"]
+PORTS = dict(out="ipin", line="opin", sense="ipin", fb="opin", vss="iopin")
 POLY_WIDTH = 0.35          # narrowest res_high_po
 RISO_LENGTH = 19.1         # 20 kOhm, 10x OTA rout
 RF_SEGMENTS = 10           # RF/Riso = 105
@@ -47,8 +47,8 @@ def mim(name, x, y, top, bottom, note=None):
 text(-400, -260, "Typed out by fbnet.py beside this file; edit the script, not this file.")
 
 # ports
-for index, port in enumerate(PORTS):
-    lines.append(f"C {{iopin.sym}} -400 {-200 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+for index, (port, pin) in enumerate(PORTS.items()):
+    lines.append(f"C {{{pin}.sym}} -400 {-200 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # isolation resistor
 resistor("R1", -200, 0, RISO_LENGTH, "out", "line", "Riso 20k, 10x OTA rout")

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Typed out by fbnet.py beside this file; edit the script, not this file.} -400 -260 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=out}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=line}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=sense}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=fb}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=out}
+C {opin.sym} -400 -160 0 0 {name=p2 lab=line}
+C {ipin.sym} -400 -120 0 0 {name=p3 lab=sense}
+C {opin.sym} -400 -80 0 0 {name=p4 lab=fb}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -200 0 0 0 {name=R1 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=out}

@@ -7,7 +7,9 @@ KIT = "sky130_fd_pr/"
 AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
          'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
          'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 mult=1')
-PORTS = "iref vg vref vcasc ibias itime fast vss".split()
+# ibias, itime: sinks for ota and pdctl
+PORTS = dict(iref="ipin", vg="opin", vref="opin", vcasc="opin", ibias="opin", itime="opin",
+             fast="ipin", vss="iopin")
 
 lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 labels = 0
@@ -65,8 +67,8 @@ def wire_load(name, x, y, value, plus, minus, note):
 text(-600, -420, "Typed out by master.py beside this file; edit the script, not this file.")
 
 # ports
-for index, port in enumerate(PORTS):
-    lines.append(f'C {{iopin.sym}} -600 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}')
+for index, (port, pin) in enumerate(PORTS.items()):
+    lines.append(f'C {{{pin}.sym}} -600 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}')
 text(-600, -380, "master: cascoded diode, 20 uA reference, filtered vref")
 
 # cascoded diode

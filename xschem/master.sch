@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Typed out by master.py beside this file; edit the script, not this file.} -600 -420 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -300 0 0 {name=p1 lab=iref}
-C {iopin.sym} -600 -260 0 0 {name=p2 lab=vg}
-C {iopin.sym} -600 -220 0 0 {name=p3 lab=vref}
-C {iopin.sym} -600 -180 0 0 {name=p4 lab=vcasc}
-C {iopin.sym} -600 -140 0 0 {name=p5 lab=ibias}
-C {iopin.sym} -600 -100 0 0 {name=p6 lab=itime}
-C {iopin.sym} -600 -60 0 0 {name=p7 lab=fast}
+C {ipin.sym} -600 -300 0 0 {name=p1 lab=iref}
+C {opin.sym} -600 -260 0 0 {name=p2 lab=vg}
+C {opin.sym} -600 -220 0 0 {name=p3 lab=vref}
+C {opin.sym} -600 -180 0 0 {name=p4 lab=vcasc}
+C {opin.sym} -600 -140 0 0 {name=p5 lab=ibias}
+C {opin.sym} -600 -100 0 0 {name=p6 lab=itime}
+C {ipin.sym} -600 -60 0 0 {name=p7 lab=fast}
 C {iopin.sym} -600 -20 0 0 {name=p8 lab=vss}
 T {master: cascoded diode, 20 uA reference, filtered vref} -600 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R0 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}

@@ -20,7 +20,8 @@ MILLER_UNITS = 4
 ZERO = (1.41, 10)
 SWITCH = (1, 0.15)
 
-PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias", "en"]
+PORTS = dict(vdd="iopin", vss="iopin", inp="ipin", inn="ipin", out="opin", ibias="ipin",
+             en="ipin")
 AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
          'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
          'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 mult=1')
@@ -87,8 +88,8 @@ def row(index):
 text(-400, -740, "Typed out by ota.py beside this file; edit the script, not this file.")
 
 # ports
-for index, port in enumerate(PORTS):
-    lines.append(f"C {{iopin.sym}} -400 {-600 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+for index, (port, pin) in enumerate(PORTS.items()):
+    lines.append(f"C {{{pin}.sym}} -400 {-600 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 text(-400, -700, "ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on")
 
 # bias

@@ -7,11 +7,11 @@ E {}
 T {Typed out by ota.py beside this file; edit the script, not this file.} -400 -740 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=inp}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=inn}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=out}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=ibias}
-C {iopin.sym} -400 -360 0 0 {name=p7 lab=en}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -440 0 0 {name=p5 lab=out}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=en}
 T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on} -400 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB
 W=40

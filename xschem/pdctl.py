@@ -3,7 +3,9 @@
 import sys
 from pathlib import Path
 
-PORTS = ['vdd', 'vss', 'pd', 'itime', 'out', 'line', 'fb', 'en', 'fast']
+# out, line, fb: switch terminals
+PORTS = dict(vdd='iopin', vss='iopin', pd='ipin', itime='ipin', out='iopin', line='iopin',
+             fb='iopin', en='opin', fast='opin')
 AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
          'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
          'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 mult=1')
@@ -146,8 +148,8 @@ lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through a
              'Modes: power-down en=0 clamp/bypass/short/fast on; wake (t below inverter threshold) '
              'en=1 bypass/short/fast on; normal en=1 all off, fast on while rise is high.} '
              '0 -220 0 0 0.25 0.25 {}')
-for index, port in enumerate(PORTS):
-    lines.append('C {iopin.sym} %d -100 0 0 {name=p%d lab=%s}' % (index * 120, index + 1, port))
+for index, (port, pin) in enumerate(PORTS.items()):
+    lines.append('C {%s.sym} %d -100 0 0 {name=p%d lab=%s}' % (pin, index * 120, index + 1, port))
 
 labels = 0
 
