@@ -7,7 +7,7 @@ LAYOUTS := ota fbnet
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout layout-plots main test pytest signoff plots crossings clean
+.PHONY: all netlists schematics layout layout-plots main test pytest signoff datasheet crossings clean
 
 all: main
 
@@ -69,10 +69,21 @@ crossings: netlists layout
 	    build/crossings/ota build/crossings/fbnet > build/crossings/table.rst
 	@grep -h '^row' build/crossings/benches.log build/crossings/ota.log build/crossings/fbnet.log
 
-# datasheet plots; needs matplotlib
-plots: netlists
-	signoff sim $(CONFIG) stability wake --corner tt --samples 0 --out build/plots
-	python3 doc/plots.py
+# datasheet plots in doc/plots/ and their figures in build/datasheet/figures.txt, with ota and
+# fbnet extracted; outside CI, about 7 minutes on 3 cores
+DATASHEET := datasheet/bias_driver.toml
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_LOADS := 10p,22p,47p,100p,150p,220p,300p
+DATASHEET_SIM := signoff sim $(DATASHEET) --corner $(DATASHEET_CORNERS) --samples 0 -j 3
+datasheet: netlists layout
+	python3 -m pip install -q matplotlib numpy
+	$(DATASHEET_SIM) stability --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/stability
+	$(DATASHEET_SIM) ds_kickback --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/kickback
+	$(DATASHEET_SIM) noise ds_noise_wide ds_psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
+	$(DATASHEET_SIM) supply ds_powerdown ds_power_up ds_cell_delay --out $(DATASHEET_RUNS)/supply
+	signoff sim $(DATASHEET) accuracy --corner tt --samples 50 -j 3 --out $(DATASHEET_RUNS)/accuracy
+	python3 doc/datasheet.py $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build

@@ -143,12 +143,12 @@ Every bench was also run once at ten crossings of the specification's ranges, be
 the layouts (`make crossings`, outside CI): every row is met there, and `doc/crossings.rst` holds
 the figures.
 
-The plots below are written by `doc/plots.py` from the `stability` and `wake` benches at tt
-(`make plots`), with `ota` and `fbnet` extracted.
+The datasheet's plots are written into `doc/plots/` by `doc/datasheet.py` (`make datasheet`),
+with `ota` and `fbnet` extracted. Two of them:
 
-![Loop gain at tt](doc/loop_gain_tt.png)
+![Loop gain](doc/plots/loop_gain.png)
 
-![Wake-up at tt](doc/wake_tt.png)
+![Wake-up](doc/plots/wake.png)
 
 ## Layout
 
@@ -204,7 +204,7 @@ On a fresh machine with the tools above:
 | `make layout` | draws `ota` and `fbnet` into `build/layout/` |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs every bench once at the crossings and prints the saturation margins (outside CI) |
-| `make plots`, `make layout-plots` | write the README's plots (need matplotlib, and KLayout's Python module in `$PYTHON_EXE`) |
+| `make datasheet`, `make layout-plots` | write the datasheet's plots (the first installs matplotlib; the second needs KLayout's Python module in `$PYTHON_EXE`) |
 
 The stability and follower benches compute the loop gain by Middlebrook's double injection in
 `post/loopgain.py`, and the noise bench prints each block's share of the far-end noise with
