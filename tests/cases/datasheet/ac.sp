@@ -1,0 +1,3 @@
+* ac
+.param cload=33p
+.end

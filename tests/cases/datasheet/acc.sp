@@ -1,0 +1,3 @@
+* acc
+.param cload = 47p
+.end
