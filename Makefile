@@ -7,7 +7,7 @@ LAYOUTS := ota fbnet
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout layout-plots main test pytest signoff datasheet crossings clean
+.PHONY: all netlists schematics layout layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
 
 all: main
 
@@ -84,6 +84,34 @@ datasheet: netlists layout
 	$(DATASHEET_SIM) supply ds_powerdown ds_power_up ds_cell_delay --out $(DATASHEET_RUNS)/supply
 	signoff sim $(DATASHEET) accuracy --corner tt --samples 50 -j 3 --out $(DATASHEET_RUNS)/accuracy
 	python3 doc/datasheet.py $(DATASHEET_RUNS)
+
+# the real-number model alone in Icarus at tt, from the committed parameters; needs no kit
+MODEL_RUN := build/model/tt
+MODEL_SOURCES := $(abspath model)
+MODEL_TB = cd $(MODEL_RUN) && iverilog -g2012 -I . -I $(MODEL_SOURCES) -o $(1).vvp \
+    $(MODEL_SOURCES)/bias_driver.sv $(MODEL_SOURCES)/$(1).sv && vvp -n $(1).vvp
+model:
+	@mkdir -p $(MODEL_RUN)
+	cp model/params_tt.svh $(MODEL_RUN)/bias_driver_params.svh
+	cp model/kick_period_tt.txt $(MODEL_RUN)/kick_period.txt
+	$(call MODEL_TB,tb_kickback)
+	$(call MODEL_TB,tb_wake)
+
+# renews the committed parameters from the model bench at tt, on the extracted blocks
+MODEL_BENCH_RUN := build/model/params/spec/model/tt_cload_10p
+model-params: netlists layout
+	signoff sim $(CONFIG) model --corner tt --out build/model/params
+	{ echo "// Copied by make model-params from the run of: signoff sim $(CONFIG) model --corner tt"; \
+	  cat $(MODEL_BENCH_RUN)/bias_driver_params.svh; } > model/params_tt.svh
+	{ echo "# Copied by make model-params from the run of: signoff sim $(CONFIG) model --corner tt"; \
+	  cat $(MODEL_BENCH_RUN)/kick_period.txt; } > model/kick_period_tt.txt
+
+# the long record: 1 ms of the delay line at 100 MHz on the model, its ripple and spectrum
+model-record: model
+	python3 -m pip install -q matplotlib numpy
+	$(call MODEL_TB,tb_long)
+	python3 model/record.py $(MODEL_RUN)/long_record.txt doc/plots/long_record.png \
+	    "make model-record, model/params_tt.svh" | tee build/model/record.txt
 
 clean:
 	rm -rf build

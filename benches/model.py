@@ -1,0 +1,268 @@
+"""Model bench: the real-number model against the extracted macro at one corner.
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. The block decks in
+benches/model/ give the model's parameters at this corner (master and pdctl as schematics,
+ota and fbnet extracted, from $SIGNOFF_NETLIST). The parameters go into bias_driver_params.svh,
+Icarus runs model/bias_driver.sv on the kickback and wake-up cases, and ngspice runs the same
+cases on the macro (benches/kickback.sp and benches/wake.sp as they are, with one probe added).
+Prints `name = value` lines; exits non-zero when any simulation fails or a figure is missing.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# same start-up as signoff's own runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def inline(path, seen=()):
+    """Deck text with its .include lines replaced by the files they name."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)", line.strip(), re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            target = (path.parent / match.group(1)).resolve()
+            if target in seen:
+                raise BenchError(f"{path} includes {target} twice")
+            lines.append(inline(target, seen + (target,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def spice(name, body, params, run):
+    """Runs one deck under the corner's header and netlist; returns its printed figures."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [f"* model bench: {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    text = "\n".join(lines) + "\n" + body + "\n"
+    if not re.search(r"^\.end\s*$", text, re.MULTILINE):
+        text += ".end\n"
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True,
+                            timeout=1200)
+    log = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error\b|error on line|failed|aborted|[Tt]imestep too small", log,
+                                           re.MULTILINE):
+        raise BenchError(f"ngspice failed on {name}: see {run / (name + '.log')}")
+    figures = {}
+    for match in re.finditer(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$", log, re.MULTILINE | re.IGNORECASE):
+        figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def blocks(run, cload):
+    """Model parameters at this corner, from the block decks."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    master = need(spice("master", inline(BENCHES / "model" / "master.sp"), {}, run),
+                  ["vg_nom_v", "r_iref_ohm", "vg_half_v", "ibias_ua", "itime_ratio", "tau_ref_us", "tau_ref_fast_ns"], "master")
+    level = master["vg_nom_v"]
+    fbnet = need(spice("fbnet", inline(BENCHES / "model" / "fbnet.sp"), {"level": level}, run),
+                 ["riso_ohm", "rf_ohm", "cf_f", "cout_sub_f", "cfb_sub_f"], "fbnet")
+    load_deck = inline(BENCHES / "line_load.spice") + "\n" + inline(BENCHES / "model" / "load.sp")
+    load = need(spice("load", load_deck, {"level": level, "cload": cload}, run), ["cl_f", "rline_ohm"], "load")
+    ota_load = {"cf": fbnet["cf_f"], "riso": fbnet["riso_ohm"], "cl": load["cl_f"]}
+    ota = need(spice("ota", inline(BENCHES / "model" / "ota.sp"), ota_load, run),
+               ["a0_db", "ugf_hz", "ota_pm_deg", "ro_ohm", "cinn_f"], "ota")
+    ota.update(need(spice("ota_slew", inline(BENCHES / "model" / "ota_slew.sp"), ota_load, run),
+                    ["vos_v", "sr_up_vps", "sr_down_vps", "t_ota_on_ns"], "ota_slew"))
+    pdctl = need(spice("pdctl", inline(BENCHES / "model" / "pdctl.sp"), {"level": level}, run),
+                 ["t_en_ns", "t_oneshot_us", "rb_wake_ohm", "rshort_wake_ohm", "rclamp_ohm", "roff_line_gohm",
+                  "vdd_good_rise_v", "vdd_good_fall_v", "itime_good_ua"], "pdctl")
+    cells_deck = inline(BENCHES / "line_load.spice") + "\n" + inline(BENCHES / "model" / "cells.sp")
+    cells = need(spice("cells", cells_deck, {"level": level, "cload": cload}, run),
+                 ["q_rise_fc", "q_fall_fc", "i_peak_ua", "i_low_ua"], "cells")
+    write_kick(run / "kick.txt", run / "kick_period.txt")
+    vg_vt = (master["vg_nom_v"] - 2 ** 0.5 * master["vg_half_v"]) / (1 - 2 ** 0.5)
+    # fb's capacitance to ground: OTA input, network's substrate side, wire estimate of the top level
+    cfb = ota["cinn_f"] + fbnet["cfb_sub_f"] + 30e-15
+    params = {
+        "VDD_NOM": vdd,
+        "VG_NOM": master["vg_nom_v"],
+        "VG_VT": vg_vt,
+        "R_IREF": master["r_iref_ohm"],
+        "ITIME_RATIO": master["itime_ratio"],
+        "TAU_REF": master["tau_ref_us"] * 1e-6,
+        "TAU_REF_FAST": master["tau_ref_fast_ns"] * 1e-9,
+        "A0": 10 ** (ota["a0_db"] / 20),
+        "UGF": ota["ugf_hz"],
+        "RO": ota["ro_ohm"],
+        "SR_UP": ota["sr_up_vps"],
+        "SR_DOWN": ota["sr_down_vps"],
+        "VOS": ota["vos_v"],
+        "T_OTA_ON": max(ota["t_ota_on_ns"], 0.0) * 1e-9,
+        "RISO": fbnet["riso_ohm"],
+        "RF": fbnet["rf_ohm"],
+        "CF": fbnet["cf_f"],
+        "CFB": cfb,
+        "RB": pdctl["rb_wake_ohm"],
+        "RSHORT": pdctl["rshort_wake_ohm"],
+        "RCLAMP": pdctl["rclamp_ohm"],
+        "T_EN": pdctl["t_en_ns"] * 1e-9,
+        "T_ONESHOT": pdctl["t_oneshot_us"] * 1e-6,
+        "VDD_GOOD_RISE": pdctl["vdd_good_rise_v"],
+        "VDD_GOOD_FALL": pdctl["vdd_good_fall_v"],
+        "ITIME_GOOD": pdctl["itime_good_ua"] * 1e-6,
+    }
+    # the load is the bench's, and a testbench may change cload: its gates stay
+    loads = {"LOAD_CLOAD": load["cl_f"], "LOAD_RLINE": load["rline_ohm"],
+             "LOAD_GATES": load["cl_f"] - farads(cload)}
+    extra = {"kick_rise_fc": cells["q_rise_fc"], "kick_fall_fc": cells["q_fall_fc"],
+             "ota_pm_deg": ota["ota_pm_deg"], "roff_line_gohm": pdctl["roff_line_gohm"],
+             "ibias_ua": master["ibias_ua"], "cout_sub_f": fbnet["cout_sub_f"]}
+    return params, loads, extra
+
+
+def farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1].lower()] if text[-1].lower() in scale else float(text)
+
+
+def write_kick(raw, out, start=40e-9, period=10e-9, step=0.25e-9):
+    """The cells' current over one period, as the charge of each model step divided by the step."""
+    points = []
+    for line in raw.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2:
+            points.append((float(fields[0]), float(fields[1])))
+    if not points or points[-1][0] < start + period - step:
+        raise BenchError(f"{raw} does not reach the end of the period")
+    values = []
+    for index in range(round(period / step)):
+        lo, hi = start + index * step, start + (index + 1) * step
+        inside = [(t, i) for t, i in points if lo <= t <= hi]
+        charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(inside, inside[1:]))
+        values.append(charge / step)
+    lines = ["# Generated by benches/model.py from cells.sp: current into the line from the 16 delay",
+             f"# cells at 100 MHz, A, one value a {step * 1e9:g} ns step over one period"]
+    out.write_text("\n".join(lines + [f"{value:.6e}" for value in values]) + "\n")
+
+
+def write_params(path, params, loads, origin):
+    lines = [f"// Generated by benches/model.py from {origin}; do not edit.",
+             "// Parameters of model/bias_driver.sv and its bench load, in SI units.",
+             "`define BIAS_DRIVER_PARAMS \\"]
+    entries = [f"    .{name}({value:.6e})" for name, value in params.items()]
+    lines.append(", \\\n".join(entries))
+    lines += [f"`define {name} {value:.6e}" for name, value in loads.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def icarus(name, run, params_dir, defines=()):
+    """Compiles and runs one model testbench; returns its printed figures."""
+    binary = run / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(params_dir), "-I", str(MODEL)]
+    command += [f"-D{define}" for define in defines]
+    command += [str(MODEL / "bias_driver.sv"), str(MODEL / f"{name}.sv")]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on {name}:\n{compiled.stdout}{compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=run, capture_output=True, text=True, timeout=1200)
+    log = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "FAIL" in log:
+        raise BenchError(f"vvp failed on {name}: see {run / (name + '.log')}")
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$", log, re.MULTILINE)}
+
+
+def transistors(run, cload):
+    """The kickback and wake-up cases on the macro, as their benches run them."""
+    kick = inline(BENCHES / "kickback.sp").replace(
+        ".endc", "meas tran vg0 find v(xdut.x1.vg) at=0.99u\nlet error_mv = (v0 - vg0)*1000\n"
+        "let undershoot_mv = 1000*(abs(v0 - vlow) + v0 - vlow)/2\nprint error_mv undershoot_mv\n"
+        "set filetype=ascii\nwrite kickback.raw v(sense)\n.endc", 1)
+    kick = re.sub(r"^\.param cload=\S+", f".param cload={cload}", kick, count=1, flags=re.MULTILINE)
+    kickback = need(spice("kickback_macro", kick, {}, run), ["recovery_us", "undershoot_mv", "error_mv"], "kickback")
+    wake = need(spice("wake_macro", inline(BENCHES / "wake.sp"), {}, run), ["settle_us"], "wake")
+    return kickback, wake
+
+
+def netlist_origin():
+    """Which blocks of $SIGNOFF_NETLIST are extracted, from its section headers."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    drawn, schematic = [], []
+    for block in ("master", "ota", "fbnet", "pdctl"):
+        if re.search(rf"^\* {block}, extracted", text, re.MULTILINE):
+            drawn.append(block)
+        elif re.search(rf"^\.subckt {block} ", text, re.MULTILINE | re.IGNORECASE):
+            schematic.append(block)
+        else:
+            raise BenchError(f"{block} is not in $SIGNOFF_NETLIST")
+    return f"{', '.join(drawn) or 'none'} extracted; {', '.join(schematic) or 'none'} schematic"
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    cload = os.environ.get("SIGNOFF_CLOAD", "10p")
+    (run / ".spiceinit").write_text(SPICEINIT)
+    try:
+        origin = (f"the model bench at corner {os.environ['SIGNOFF_CORNER']}, cload {cload} "
+                  f"({netlist_origin()})")
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    try:
+        params, loads, extra = blocks(run, cload)
+        write_params(run / "bias_driver_params.svh", params, loads, origin)
+        model_kick = need(icarus("tb_kickback", run, run), ["recovery_us", "undershoot_mv", "error_mv"], "model kickback")
+        model_wake = need(icarus("tb_wake", run, run, ["WAKE_CLOAD=100e-12"]), ["settle_us"], "model wake")
+        kickback, wake = transistors(run, cload)
+    except (BenchError, subprocess.TimeoutExpired, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    out = {
+        "recovery_model_us": model_kick["recovery_us"],
+        "recovery_transistors_us": kickback["recovery_us"],
+        "recovery_error_pct": 100 * (model_kick["recovery_us"] / kickback["recovery_us"] - 1),
+        "undershoot_model_mv": model_kick["undershoot_mv"],
+        "undershoot_transistors_mv": kickback["undershoot_mv"],
+        "wake_model_us": model_wake["settle_us"],
+        "wake_transistors_us": wake["settle_us"],
+        "error_model_mv": model_kick["error_mv"],
+        "error_transistors_mv": kickback["error_mv"],
+        "ota_ugf_mhz": params["UGF"] / 1e6,
+        "ota_pm_deg": extra["ota_pm_deg"],
+        "ota_ro_kohm": params["RO"] / 1e3,
+        "riso_kohm": params["RISO"] / 1e3,
+        "cf_pf": params["CF"] * 1e12,
+        "oneshot_us": params["T_ONESHOT"] * 1e6,
+        "vdd_good_rise_v": params["VDD_GOOD_RISE"],
+        "kick_rise_fc": extra["kick_rise_fc"],
+        "kick_fall_fc": extra["kick_fall_fc"],
+    }
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

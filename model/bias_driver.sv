@@ -1,0 +1,179 @@
+// Bias-line driver: real-number model
+//
+// The states are those of the circuit: the reference filter (vref), the OTA's output
+// behind its output resistance (vo), the charge on the summing node (q_fb, the RF-CF state)
+// and the far end of the line (v_far, the Riso-CL state). Each step of DT holds the
+// other states still and moves each state exactly along its own exponential. Real ports
+// carry no current, so the line load (CLOAD, RLINE) is a parameter of the model, and the
+// delay cells' kickback enters as a current at the far end. Parameters are in SI units;
+// benches/model.py measures them on the blocks at a corner.
+
+`timescale 1ns / 1ps
+
+module bias_driver #(
+    parameter real DT = 0.25e-9,         // time step
+    parameter real VDD_NOM = 1.8,        // supply the parameters were taken at
+    // master
+    parameter real IREF_NOM = 20e-6,
+    parameter real VG_NOM = 0.767,       // gate voltage at IREF_NOM
+    parameter real VG_VT = 0.45,         // square-law threshold of vg
+    parameter real R_IREF = 13e3,        // iref pin above vg
+    parameter real ITIME_RATIO = 0.1,    // itime / iref
+    parameter real TAU_REF = 52e-6,      // reference filter
+    parameter real TAU_REF_FAST = 50e-9, // filter resistor shorted by fast
+    // ota
+    parameter real A0 = 1e4,             // DC gain
+    parameter real UGF = 13e6,           // unity-gain frequency, Hz
+    parameter real RO = 1.5e3,           // output resistance above the dominant pole
+    parameter real SR_UP = 20e6,         // slew rates, V/s
+    parameter real SR_DOWN = 20e6,
+    parameter real VOS = 0.0,            // DC error as a follower, out minus inp
+    parameter real VO_DROP = 0.2,        // output swing below vdd
+    parameter real T_OTA_ON = 100e-9,    // en to the output's first move
+    // fbnet
+    parameter real RISO = 20e3,
+    parameter real RF = 2.1e6,
+    parameter real CF = 8e-12,
+    parameter real CFB = 0.7e-12,        // fb to ground
+    // pdctl
+    parameter real RB = 1.2e3,           // Riso bypass
+    parameter real RSHORT = 5e3,         // CF short
+    parameter real RCLAMP = 1e3,         // out clamp
+    parameter real T_EN = 1e-9,          // pd fall to en
+    parameter real T_ONESHOT = 2.5e-6,
+    parameter real VDD_GOOD_RISE = 1.45,
+    parameter real VDD_GOOD_FALL = 1.40,
+    parameter real ITIME_GOOD = 1e-6,    // itime the hold waits for
+    // line load
+    parameter real CLOAD = 10e-12,
+    parameter real RLINE = 300.0
+) (
+    input real vdd,
+    input real iref,      // into the macro
+    input logic pd,       // high: power-down
+    input real ikick,     // injected at the far end
+    output real viref,    // iref pin, for the reference source
+    output real vline,    // near end
+    output real vsense,   // far end
+    output logic en,
+    output logic fast
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam real WP = 2.0 * PI * UGF / A0;  // OTA dominant pole, rad/s
+
+    real vg, vref, vo, q_fb, v_fb, v_out, v_far;
+    real g_ro, g_path, g_clamp, r_path, target, tau, i_path;
+    logic good, ota_on;
+    real t_en_left, t_shot_left, t_on_left;
+
+    function automatic real relax(input real x, input real x_inf, input real tau_x);
+        relax = x_inf + (x - x_inf) * $exp(-DT / tau_x);
+    endfunction
+
+    function automatic real clip(input real x, input real lo, input real hi);
+        clip = x < lo ? lo : (x > hi ? hi : x);
+    endfunction
+
+    // master: square law through VG_NOM and VG_VT
+    function automatic real gate(input real i);
+        gate = i > 0.0 ? VG_VT + (VG_NOM - VG_VT) * $sqrt(i / IREF_NOM) : 0.0;
+    endfunction
+
+    // operating point from the inputs, as ngspice's .op: awake with no current in RF, Riso
+    // or the load, or powered down with every node at 0 V. It is taken again for the first
+    // OP_STEPS steps, so that a testbench's reference source can settle with the iref pin.
+    localparam int OP_STEPS = 20;
+    int op_steps = OP_STEPS;
+
+    task automatic operating_point;
+        vg = gate(iref);
+        vref = vg;
+        good = vdd > VDD_GOOD_RISE && iref * ITIME_RATIO >= ITIME_GOOD;
+        en = good && !pd;
+        fast = !en;
+        v_far = en ? vref + VOS : 0.0;
+        v_out = v_far;
+        vo = v_far;
+        v_fb = v_far;
+        q_fb = CFB * v_fb;
+        ota_on = en;
+        t_en_left = 0.0;
+        t_shot_left = 0.0;
+        t_on_left = 0.0;
+        viref = vg + iref * R_IREF;
+        vline = v_far;
+        vsense = v_far;
+    endtask
+
+    always #(DT * 1e9) begin
+        if (op_steps > 0) begin
+            operating_point();
+            op_steps = op_steps - 1;
+        end else begin
+
+            // supply-good hold, with hysteresis; it also waits for the itime current
+            if (vdd < VDD_GOOD_FALL || iref * ITIME_RATIO < ITIME_GOOD) good = 1'b0;
+            else if (vdd > VDD_GOOD_RISE) good = 1'b1;
+
+            // en after T_EN; a new release restarts the one-shot
+            if (!good || pd) begin
+                en = 1'b0;
+                t_en_left = T_EN;
+                t_shot_left = T_ONESHOT;
+                t_on_left = T_OTA_ON;
+            end else if (!en) begin
+                t_en_left = t_en_left - DT;
+                if (t_en_left <= 0.0) en = 1'b1;
+            end else begin
+                if (t_shot_left > 0.0) t_shot_left = t_shot_left - DT;
+                if (t_on_left > 0.0) t_on_left = t_on_left - DT;
+            end
+            fast = !en || t_shot_left > 0.0;
+            ota_on = en && t_on_left <= 0.0;
+
+            // reference filter
+            vg = gate(iref);
+            viref = vg + iref * R_IREF;
+            vref = relax(vref, vg, fast ? TAU_REF_FAST : TAU_REF);
+
+            // out node: OTA behind RO once on, Riso (bypassed by RB while fast) into the load, clamp
+            g_ro = ota_on ? 1.0 / RO : 0.0;
+            g_clamp = en ? 0.0 : 1.0 / RCLAMP;
+            r_path = fast ? RISO * RB / (RISO + RB) : RISO;
+            g_path = 1.0 / (r_path + RLINE);
+            v_out = (g_ro * vo + g_path * v_far) / (g_ro + g_path + g_clamp);
+            v_fb = (q_fb + CF * v_out) / (CF + CFB);
+
+            // OTA: one pole about its follower level, slew-limited, inside its output swing
+            if (ota_on) begin
+                target = relax(vo, vref + VOS + A0 * (vref + VOS - v_fb), 1.0 / WP);
+                target = clip(target, vo - SR_DOWN * DT, vo + SR_UP * DT);
+                vo = clip(target, 0.0, vdd - VO_DROP);
+            end else begin
+                vo = 0.0;
+            end
+            v_out = (g_ro * vo + g_path * v_far) / (g_ro + g_path + g_clamp);
+
+            // far end: CL through the line and Riso to out, through RF to fb
+            target = (g_path * v_out + v_fb / RF + ikick) / (g_path + 1.0 / RF);
+            v_far = relax(v_far, target, CLOAD / (g_path + 1.0 / RF));
+
+            // summing node: RF current charges CF and CFB; CF shorted by RSHORT while fast
+            if (fast) begin
+                target = (CF + CFB) * (v_far / RF + v_out / RSHORT) / (1.0 / RF + 1.0 / RSHORT) - CF * v_out;
+                tau = (CF + CFB) / (1.0 / RF + 1.0 / RSHORT);
+            end else begin
+                target = (CF + CFB) * v_far - CF * v_out;
+                tau = (CF + CFB) * RF;
+            end
+            q_fb = relax(q_fb, target, tau);
+            v_fb = (q_fb + CF * v_out) / (CF + CFB);
+
+            i_path = g_path * (v_out - v_far);
+            vline = v_far + i_path * RLINE;
+            vsense = v_far;
+        end
+    end
+
+endmodule
