@@ -159,8 +159,8 @@ With ``pd`` high the OTA is off, the clamp holds ``out`` at 0 V, the Riso bypass
 line through it, the CF short keeps ``fb`` with ``out``, and ``fast`` shorts the filter resistor.
 So the line, ``out`` and ``fb`` sit at 0 V, CF holds no charge, and ``vref`` follows ``vg``.
 
-.. TODO: figure from build/datasheet/figures.txt
-   (supply current in power-down, ds_powerdown bench)
+In power-down the ``vdd`` pin draws 4.7 uA at tt, 4.5 uA at ss_cold and 6.0 uA at ff_hot, and the
+far end stays within 0.2 uV of 0 V (``ds_powerdown`` bench, ``make datasheet``).
 
 When ``pd`` falls with the supply good, the OTA's bias returns and a one-shot timed by ``itime``
 on a MIM capacitor starts. While it runs, the bypass (2.1 kOhm of poly and a switch), the CF short
@@ -196,8 +196,9 @@ mismatch on the ``pdctl`` block bench the threshold spread with a sigma of 12.8 
 highest rising threshold was 1.52 V at ss_cold. The same block bench ran supply ramps of 1, 30 and
 300 us at the three corners, but the sign-off benches ramp over 30 us only.
 
-.. TODO: figure from build/datasheet/figures.txt
-   (release voltage and wake end on the 30 us ramp, ds_power_up bench)
+On the 30 us ramp of the ``ds_power_up`` bench (``make datasheet``) the hold released at
+1.47 V at tt, 1.52 V at ss_cold and 1.37 V at ff_hot, and the one-shot ended 2.2, 2.5 and 1.9 us
+later.
 
 Late or slow reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -265,7 +266,9 @@ schematic", so the Source column names what each block was.
 Main curves
 -----------
 
-.. TODO: figure from build/datasheet/figures.txt (the run and netlists behind each plot)
+Every plot below is written by ``doc/datasheet.py`` from the runs of ``make datasheet`` (in
+``build/datasheet/``), with ``ota`` and ``fbnet`` extracted and ``master`` and ``pdctl`` as
+schematics. The figures quoted beside them come from the same runs.
 
 Loop gain
 ~~~~~~~~~
@@ -276,8 +279,8 @@ The loop gain by Middlebrook's double injection between ``fb`` and the OTA input
 phase against frequency (``stability`` bench). The crossover sits well above the pole and zero of
 Riso with the load, so the phase margin barely moves between the lightest and the heaviest load.
 
-.. TODO: figure from build/datasheet/figures.txt
-   (crossover frequency and gain margin at each corner)
+The crossover lies at 13.3 MHz at tt, 13.9 MHz at ss_cold and 11.6 MHz at ff_hot, with a gain
+margin of 17.5, 16.7 and 19.4 dB, the same to 0.1 dB at 10, 100 and 300 pF.
 
 Phase margin against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -285,9 +288,9 @@ Phase margin against load
 .. image:: plots/phase_margin_load.png
 
 The phase margin at each corner against the load capacitance, from 10 pF to the 300 pF of the
-stretch row, with the specification's 45 degrees (``stability`` bench).
-
-.. TODO: figure from build/datasheet/figures.txt
+stretch row, with the specification's 45 degrees (``stability`` bench). It moves by less than
+0.4 degrees over that range: from 78.3 to 78.5 degrees at tt, 85.9 to 86.1 at ss_cold and 71.3 to
+71.6 at ff_hot.
 
 Noise
 ~~~~~
@@ -299,7 +302,9 @@ at ``sense``, with each block's share at tt (``noise`` bench). The master's flic
 at the lowest frequencies, and the reference filter cuts it above its corner of about 3 kHz, so
 Riso and RF dominate at 100 kHz.
 
-.. TODO: figure from build/datasheet/figures.txt (block shares at 100 kHz)
+At 100 kHz into 10 pF at tt, of 28.4 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 25.1, ``ota``
+11.2, ``master`` with its filter 6.4 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
+the total is 18.4 nV/rtHz.
 
 Jitter
 ~~~~~~
@@ -313,8 +318,31 @@ far-end noise from ``.noise``, integrated from 1 kHz to a rising upper band edge
 that sensitivity. ngspice has no periodic noise analysis, so the estimate takes the line's noise
 with the cells at rest.
 
-.. TODO: figure from build/datasheet/figures.txt
-   (delay sensitivity in ps/mV and the jitter estimate)
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, 16 cells (ns)
+     - Sensitivity per cell (ps/mV)
+     - Sigma per cell, 10 pF, 1 kHz to 10 MHz (fs)
+     - Sigma per cell, 10 pF, 1 kHz to 100 MHz (fs)
+   * - tt
+     - 1.35
+     - 0.48
+     - 17.9
+     - 19.2
+   * - ss_cold
+     - 1.85
+     - 0.70
+     - 23.1
+     - 24.9
+   * - ff_hot
+     - 2.04
+     - 0.99
+     - 44.0
+     - 47.1
+
+Into 100 pF the sigma per cell is lower: 14.3, 18.3 and 34.9 fs from 1 kHz to 10 MHz.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -325,7 +353,34 @@ The far-end response to a small signal on the ``vdd`` pin alone, against frequen
 corner (``ds_psrr`` bench). The load, the reference source and the ``pd`` buffer keep their quiet
 supplies.
 
-.. TODO: figure from build/datasheet/figures.txt (rejection at 1 kHz, 100 kHz, 1 MHz and worst)
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - 1 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+     - Worst to 100 MHz (dB)
+   * - tt, 10 pF
+     - 71.5
+     - 39.8
+     - 27.8
+     - 26.4 at 3.2 MHz
+   * - ss_cold, 10 pF
+     - 59.1
+     - 39.7
+     - 28.0
+     - 26.9 at 2.8 MHz
+   * - ff_hot, 10 pF
+     - 76.0
+     - 39.0
+     - 26.7
+     - 24.9 at 3.5 MHz
+   * - tt, 100 pF
+     - 71.5
+     - 43.6
+     - 45.5
+     - 42.0
 
 Kickback
 ~~~~~~~~
@@ -335,9 +390,10 @@ Kickback
 The far end after 0.5 pC injected there in 1 ns at 10 pF, the charge that the slaves' gate-drain
 capacitance couples when the cells switch, and the recovery time to 1 mV against the load
 (``ds_kickback`` bench). The disturbance decays through Riso into the OTA output, and only a small
-tail passes through RF.
-
-.. TODO: figure from build/datasheet/figures.txt
+tail passes through RF. At 10 pF it recovers in 0.73 us at tt, 0.80 us at ss_cold and 0.67 us at
+ff_hot. The recovery grows with the load, as Riso·CL does, up to 3.2 us at 220 pF at tt (3.6 us at
+ss_cold), and falls again at 300 pF, where the 0.5 pC gives only 6.3 mV. The specification holds
+the recovery at 10 pF only.
 
 Wake-up
 ~~~~~~~
@@ -346,9 +402,8 @@ Wake-up
 
 The far end after ``pd`` falls at 1 us, from 0 V to its final value at each corner into 10 and
 100 pF, with the one-shot's bypass charging the line (``ds_wake`` bench). Into 10 pF the far end
-overshoots before it settles.
-
-.. TODO: figure from build/datasheet/figures.txt
+overshoots before it settles. Within 1% of the final level after 0.51 us at 10 pF and 1.30 us at
+100 pF at tt, 0.77 and 1.55 us at ss_cold, 0.44 and 1.15 us at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -359,17 +414,32 @@ Every supply ramped from 0 V over 30 us with ``pd`` tied low (``ds_power_up`` be
 not clocked). Above, ``vdd``, ``en``, ``fast`` and the one-shot at tt. Below, the far end at each
 corner, which rises once the hold releases, and ``vg`` at tt.
 
-.. TODO: figure from build/datasheet/figures.txt (en release voltage and the error at 40 us)
+``en`` rose at 1.47 V at tt (24.4 us), 1.52 V at ss_cold and 1.37 V at ff_hot. At 40 us, 10 us
+after the ramp, the far end stood -1.35 mV from ``vg`` at tt, -0.05 mV at ss_cold and -2.64 mV at
+ff_hot, the RF·CF tail of the ramp.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-.. image:: plots/supply_current.png
+The current into the ``vdd`` pin, reference current excluded, awake into 33 pF and in power-down
+(``supply`` and ``ds_powerdown`` benches). It barely moves over the corners, so it has a table
+and no plot.
 
-The current into the ``vdd`` pin, reference current excluded, awake and in power-down
-(``supply`` and ``ds_powerdown`` benches).
+.. list-table::
+   :header-rows: 1
 
-.. TODO: figure from build/datasheet/figures.txt (power-down current and line level)
+   * - Corner
+     - Normal (uA)
+     - Power-down (uA)
+   * - tt
+     - 147.4
+     - 4.7
+   * - ss_cold
+     - 146.9
+     - 4.5
+   * - ff_hot
+     - 147.9
+     - 6.0
 
 Accuracy
 ~~~~~~~~
@@ -377,9 +447,8 @@ Accuracy
 .. image:: plots/accuracy_histogram.png
 
 The far end minus ``vg`` over the 50 mismatch samples of the ``accuracy`` bench at tt and 33 pF,
-with their mean and 3 sigma either side, against the specification's limits.
-
-.. TODO: figure from build/datasheet/figures.txt
+with their mean and 3 sigma either side, against the specification's limits. The mean is
+0.21 mV and sigma 0.79 mV, so mean minus and plus 3 sigma are -2.16 and 2.57 mV.
 
 Layout
 ------
@@ -415,7 +484,192 @@ bottom plates on ``out``.
 Real-number model
 -----------------
 
-.. TODO: model section
+``model/bias_driver.sv`` is a real-number SystemVerilog model of the macro for a chip's
+mixed-signal simulation. It runs in Icarus 13 (``iverilog -g2012``) and needs no kit. Its states
+are those of the circuit, and each is moved once a time step ``DT`` (0.25 ns) along its own
+exponential, the others held still:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - State
+     - Equation
+   * - ``vref``
+     - relaxes to ``vg`` with ``TAU_REF``, or with ``TAU_REF_FAST`` while ``fast`` is on;
+       ``vg = VG_VT + (VG_NOM - VG_VT)·sqrt(iref/IREF_NOM)``
+   * - ``vo``, the OTA behind ``RO``
+     - one pole of ``A0`` and ``UGF`` about its follower level ``vref + VOS``, each step's move
+       limited to ``SR_UP·DT`` and ``SR_DOWN·DT``, inside 0 V to ``vdd - VO_DROP``; off, and
+       ``out`` free of it, until ``T_OTA_ON`` after ``en``
+   * - ``out``
+     - the node between ``RO``, the path to the far end (``RISO``, shunted by ``RB`` while
+       ``fast`` is on, plus ``RLINE``) and the clamp ``RCLAMP`` while ``en`` is low
+   * - ``q_fb``, the RF·CF state
+     - the charge on ``CF`` and ``CFB`` at ``fb``, fed through ``RF`` from the far end, and
+       through ``RSHORT`` from ``out`` while ``fast`` is on; ``v_fb = (q_fb + CF·v_out)/(CF + CFB)``
+   * - far end, the Riso·CL state
+     - ``CLOAD`` charged from ``out`` through the path and from ``fb`` through ``RF``, plus the
+       input current ``ikick``
+   * - hold, ``en``, one-shot
+     - the supply is good above ``VDD_GOOD_RISE`` and until it falls below ``VDD_GOOD_FALL``,
+       while ``iref·ITIME_RATIO`` exceeds ``ITIME_GOOD``; ``en`` follows ``T_EN`` after ``pd``
+       falls with the supply good; ``fast`` (bypass, CF short, filter short) stays on for
+       ``T_ONESHOT`` after that, and whenever ``en`` is low
+
+Real ports carry no current, so the line is a parameter of the model (``CLOAD``, ``RLINE``) and
+the chip's delay cells enter through ``ikick``. The model starts from its operating point, as
+ngspice's ``.op`` does: awake with no current in RF, Riso or the line, or powered down with every
+node at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 64
+
+   * - Pin
+     - Type
+     - Direction
+     - Description
+   * - ``vdd``
+     - real
+     - input
+     - Supply voltage (V)
+   * - ``iref``
+     - real
+     - input
+     - Reference current into the macro (A)
+   * - ``pd``
+     - logic
+     - input
+     - Power-down, high = down
+   * - ``ikick``
+     - real
+     - input
+     - Current that the delay cells put into the far end (A)
+   * - ``viref``
+     - real
+     - output
+     - Voltage of the ``iref`` pin, for a reference source with a source impedance
+   * - ``vline``
+     - real
+     - output
+     - Near end of the line (V)
+   * - ``vsense``
+     - real
+     - output
+     - Far end of the line (V)
+   * - ``en``, ``fast``
+     - logic
+     - output
+     - The controller's state, for observation
+
+Parameters
+~~~~~~~~~~
+
+The ``model`` bench (``benches/model.py``, a command bench of ``signoff/bias_driver.toml``) takes
+every parameter from block runs at the corner it is given, through the same netlists as every
+other bench: ``master`` and ``pdctl`` as schematics, ``ota`` and ``fbnet`` from their
+extractions. It writes them into ``bias_driver_params.svh`` in its run folder. ``make
+model-params`` copies that file at tt into ``model/params_tt.svh``, and the delay cells' current
+over one period into ``model/kick_period_tt.txt``; both say so in their first lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Parameters
+     - Block deck
+     - Measured as
+   * - ``VG_NOM``, ``VG_VT``, ``R_IREF``, ``ITIME_RATIO``
+     - ``master.sp``
+     - ``vg`` at 20 and 10 uA from an ideal source, the ``iref`` pin above ``vg``, the ``itime``
+       sink over the reference current
+   * - ``TAU_REF``, ``TAU_REF_FAST``
+     - ``master.sp``
+     - the -3 dB corner from ``vg`` to ``vref``, with ``fast`` low and high
+   * - ``A0``, ``UGF``, ``RO``, ``CFB``
+     - ``ota.sp``
+     - open-loop gain at 10 Hz and unity-gain frequency, loaded with CF to ground and Riso into
+       the line; output impedance at 1 MHz; capacitance at ``inn`` at 1 MHz, plus ``fbnet``'s
+       ``fb`` to substrate and the 30 fF wire estimate of the top level
+   * - ``VOS``, ``SR_UP``, ``SR_DOWN``, ``T_OTA_ON``
+     - ``ota_slew.sp``
+     - as a follower loaded as above: its DC error, the steepest rise and fall of a 0.3 V step,
+       and the time from ``en`` to 10% of its output, less the slew's part
+   * - ``RISO``, ``RF``, ``CF``
+     - ``fbnet.sp``
+     - DC currents with 10 mV across each resistor, and CF from an AC current at 1 MHz
+   * - ``RB``, ``RSHORT``, ``RCLAMP``, ``T_EN``, ``T_ONESHOT``, ``VDD_GOOD_RISE``,
+       ``VDD_GOOD_FALL``, ``ITIME_GOOD``
+     - ``pdctl.sp``
+     - switch currents with 10 mV across them in power-down and during the one-shot; ``en`` and
+       ``fast`` after a ``pd`` release; ``en`` on a supply ramp up and down over 40 us; ``en`` on
+       an ``itime`` ramp
+   * - ``CLOAD``, ``RLINE``
+     - ``load.sp``
+     - the bench load's capacitance at 10 kHz, and its far end's lag behind its near end at
+       1 MHz
+   * - delay cells' current
+     - ``cells.sp``
+     - the current into the line, held at ``vg`` by a source, from the 16 cells at 100 MHz, over
+       the fifth period
+
+``make model`` runs the kickback and wake-up cases on the model from the committed parameters.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MODEL_AGREEMENT_TABLE
+
+Long record
+~~~~~~~~~~~
+
+A record that CI cannot afford on transistors: the far end over 1 ms with the delay line switching
+at 100 MHz, on the model at tt into 10 pF (``make model-record``, from ``model/params_tt.svh`` and
+``model/kick_period_tt.txt``). The cells' current of one period, taken from the transistors by
+``cells.sp`` (its peaks are 9.1 uA into the line and 3.3 uA out of it, its charge a half period
+-0.026 and +0.055 fC), is put into the far end period after period. The far end is written every
+1 ns and ``model/record.py`` reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Ripple, last 100 us, peak to peak
+     - 0.17 mV
+   * - Ripple, last 100 us, rms
+     - 59 uV
+   * - Lines at 100, 200 and 300 MHz, last 500 us
+     - 7.0, 51 and 6.0 uVrms
+   * - Mean of the 1 ns samples, last 100 us, against the level before the clock
+     - +6 uV
+   * - Largest move of the period mean over the record
+     - 126 uV, within the first microsecond
+
+The mean over each period jumps by 108 uV in the first period, falls back within about 1 us with
+Riso·CL, to -12 uV, and then creeps to +6 uV over about 100 us with RF·CF, where it stays to the
+end of the record. The cells' net charge a period is almost zero, so no slow state moves further.
+
+.. image:: plots/long_record.png
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Noise: the model is silent. Take the far-end noise from the Noise and Jitter curves.
+* The OTA's second pole, so it cannot ring. This is how the planted fault ``fault_circuit_model``
+  is caught: the macro rings after a kickback while the model, built from its unchanged blocks,
+  does not.
+* Supply rejection, and any dependence on ``vdd`` beyond the hold and the output swing.
+* The wake follower's small-signal behaviour beyond a first-order path through ``RB``, so the
+  overshoot on release into 10 pF (see Power-down and release) does not show.
+* The reference filter's slow-reference detector: ``fast`` is not raised while the reference
+  current rises.
+* The parameters of one corner at a time; mismatch is not in it.
+* The line is lumped: one capacitance behind one resistance.
+
+Only the kickback recovery is held by a row (``model_agreement``); the other figures are printed
+beside the transistors' and gate nothing.
 
 Not simulated, and marginal
 ---------------------------
@@ -435,7 +689,6 @@ These limits of what was run apply to every figure above.
   device are not checked.
 * Noise comes from ``.noise`` with the delay cells still. ngspice devices are silent in a
   transient, so the jitter is an estimate.
-* The real-number model's agreement row is not built yet.
 * No bench covers the supply below 1.62 V (see Brown-out), a short ``pd`` pulse, other ``pd``
   levels, an open ``sense``, or a reference current other than 20 uA.
 * The 25 nV/rtHz noise stretch row is missed at 10 pF at tt and ff_hot. The thermal noise of Riso

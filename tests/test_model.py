@@ -1,0 +1,73 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench  # noqa: E402  benches/model.py
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_kick_keeps_the_charge(tmp_path):
+    # a 2 uA triangle of 1 ns at 42 ns: 1 fC inside the period from 40 ns
+    times = [i * 10e-12 for i in range(5001)]
+    current = [max(0.0, 2e-6 * (1 - abs(t - 42.5e-9) / 0.5e-9)) for t in times]
+    raw = tmp_path / "kick.txt"
+    raw.write_text("".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(times, current)))
+    bench.write_kick(raw, tmp_path / "kick_period.txt")
+    values = [float(line) for line in (tmp_path / "kick_period.txt").read_text().splitlines()
+              if not line.startswith("#")]
+    assert len(values) == 40
+    assert sum(values) * 0.25e-9 == pytest.approx(1e-15, rel=1e-3)
+    # each step holds the mean current of its 0.25 ns: 1.5 uA on either side of the peak
+    assert max(values) == pytest.approx(1.5e-6, rel=0.02)
+
+
+def test_kick_short_of_the_period_fails(tmp_path):
+    raw = tmp_path / "kick.txt"
+    raw.write_text("0 0\n45e-9 1e-6\n")
+    with pytest.raises(bench.BenchError):
+        bench.write_kick(raw, tmp_path / "kick_period.txt")
+
+
+def test_inline_follows_nested_includes():
+    text = bench.inline(ROOT / "benches" / "kickback.sp")
+    assert ".include" not in text.lower()
+    assert ".subckt bias_driver_open" in text
+    assert ".subckt line_load" in text
+    assert "xload line sense vddl 0 line_load" in text
+
+
+def test_farads():
+    assert bench.farads("10p") == pytest.approx(10e-12)
+    assert bench.farads("100P") == pytest.approx(100e-12)
+    assert bench.farads("3e-12") == pytest.approx(3e-12)
+
+
+def run_model(tmp_path, testbench):
+    (tmp_path / "bias_driver_params.svh").write_text((ROOT / "model" / "params_tt.svh").read_text())
+    (tmp_path / "kick_period.txt").write_text((ROOT / "model" / "kick_period_tt.txt").read_text())
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(ROOT / "model"), "-o",
+                    str(tmp_path / "tb.vvp"), str(ROOT / "model" / "bias_driver.sv"), str(testbench)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path, check=True,
+                            capture_output=True, text=True)
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def test_committed_model_recovers_from_kickback(tmp_path):
+    found = run_model(tmp_path, ROOT / "model" / "tb_kickback.sv")
+    # the spec's 0.5 pC into about 10.5 pF
+    assert found["disturbance_mv"] == pytest.approx(500 / 10.52, rel=0.05)
+    assert 0.5 < found["recovery_us"] < 1.0
+
+
+def test_model_holds_the_line_at_zero_in_power_down(tmp_path):
+    found = run_model(tmp_path, CASES / "tb_model_power_down.sv")
+    assert found["line_max_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["en_high"] == 0
+    assert found["fast_high"] == 1
