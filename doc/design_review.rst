@@ -108,7 +108,8 @@ named as in the configurations under ``signoff/``.
      - moderate
      - ``wake`` prints the far-end overshoot at 100 pF and 10 pF. The larger Rb of C2 brought it
        to 18 to 30 mV at 10 pF over the sign-off corners, and at most 34 mV at the crossings.
-     - A printed figure of ``wake``; the datasheet, which comes with the model, is to show it.
+     - A printed figure of ``wake``, shown in the datasheet's wake-up curve and stated under
+       Power-down and release. No row holds it.
    * - C5
      - ``main``'s figure is the RF·CF tail of the supply ramp, about 1.2 mV at tt, not the static
        error of 0.1 to 0.2 mV.
@@ -122,5 +123,5 @@ named as in the configurations under ``signoff/``.
        on a slow sag at ff_hot the far end stands 21 mV high between 1.32 and 1.276 V.
      - minor
      - Not changed: all of it lies below the specified 1.62 V.
-     - Not covered by a bench yet; the datasheet, which comes with the model, is to state the
-       behaviour below 1.62 V.
+     - Not covered by a kept bench. The datasheet's Brown-out section states what the design-time
+       runs showed below 1.62 V, and that a chip that can brown out should raise ``pd``.
