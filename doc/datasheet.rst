@@ -253,7 +253,8 @@ hold tripped. Below about 1.2 V the OTA cannot regulate at all. A chip that can 
 Electrical characteristics
 --------------------------
 
-The table below is generated from the values of the runs named in its title. Measured min and
+The table below is generated from the values of the CI run of 2026-12-25 (``.ci/run`` on a
+clean clone of commit e507458, which runs ``make test``), whose files its title names. Measured min and
 max are taken over the corners and loads of the row, and typ is the tt figure, the worst over the
 row's loads (— where the row is not run at tt). In the far-end error row, min is the lowest mean
 minus 3 sigma over the corners, max the highest mean plus 3 sigma, and typ the mean at tt. The
@@ -619,7 +620,43 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MODEL_AGREEMENT_TABLE
+The ``model`` bench of the same CI run, at 10 pF, where the macro is ``ota`` and ``fbnet``
+extracted and ``master`` and ``pdctl`` schematics. The kickback case is that of the ``kickback``
+bench, 0.5 pC at the far end; undershoot is the far end's excursion below its level after the
+kick. The wake-up case is that of the ``wake`` bench, into 100 pF. Only the recovery time is held
+by a row (``model_agreement``, within 15%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, model / transistors
+     - ss_cold, model / transistors
+     - ff_hot, model / transistors
+   * - Kickback recovery to 1 mV (us)
+     - 0.727 / 0.732
+     - 0.795 / 0.803
+     - 0.665 / 0.669
+   * - Recovery error of the model (%)
+     - -0.69
+     - -1.02
+     - -0.64
+   * - Undershoot after the kick (mV)
+     - 0.540 / 0.547
+     - 0.486 / 0.491
+     - 0.604 / 0.611
+   * - Wake-up to 1%, 100 pF (us)
+     - 1.34 / 1.30
+     - 1.62 / 1.55
+     - 1.17 / 1.15
+   * - Far end minus ``vg`` before the kick (mV)
+     - 0.059 / 0.054
+     - -0.079 / -0.096
+     - 0.155 / 0.148
+
+The peak of the kick differs by design: the model puts the 0.5 pC on the whole load at once
+(47 mV at tt), while the bench's last line section takes it first (93 mV). The recovery and the
+undershoot, which the line's lumping does not move, agree as the table shows.
 
 Long record
 ~~~~~~~~~~~

@@ -273,6 +273,9 @@ def entry(spec, config, runs):
     row["status"] = status(words, spec.get("stretch", False))
     netlists = {record["netlist"] for record in records}
     row["source"] = source(netlists, read_netlists(path, bench), config)
+    if bench == "model":
+        # the model bench compares the model with the macro that its netlists make
+        row["source"] = f"model against {row['source']}"
     return row
 
 

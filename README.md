@@ -86,7 +86,9 @@ ss_cold over 20 samples.
 
 All figures are from `signoff run` on `signoff/bias_driver.toml`, `signoff/ota.toml` and
 `signoff/fbnet.toml`, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives
-high) and ff_hot (ff, 1.98 V, 110 °C, passives low), as run by `make test` on this design. In the
+high) and ff_hot (ff, 1.98 V, 110 °C, passives low), in the CI run of 2026-12-25 (`.ci/run` on a
+clean clone of commit e507458, which runs `make test`); the datasheet's table comes from the same
+run. In the
 macro's benches `ota` and `fbnet` are their Magic extractions (capacitance only) and `master` and
 `pdctl` schematics; signoff labels such a mixed run "on the schematic". Each figure is the worst
 over the loads named.
@@ -99,7 +101,7 @@ over the loads named.
 | Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.4 | 24.7 | 34.8 | 10 pF, worse than 100 pF |
 | Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.4 | 24.7 | 34.8 | missed at tt and ff_hot |
 | Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.6 | 33.1 | 44.7 | 10 pF |
-| Far-end error, mean and 3 sigma of 50 samples (mV) | ± 6 | -1.9 to 2.0 | -2.0 to 1.8 | -1.9 to 2.2 | 33 pF |
+| Far-end error, mean and 3 sigma of 50 samples (mV) | ± 6 | -2.16 to 2.57 | -2.30 to 2.42 | -2.10 to 2.70 | 33 pF |
 | Kickback overshoot (%) | ≤ 20 | 0.59 | 0.54 | 0.66 | 10 pF |
 | Kickback recovery to 1 mV (us) | ≤ 2 | 0.73 | 0.80 | 0.67 | 10 pF |
 | Wake-up to 1% (us) | ≤ 5 | 1.30 | 1.56 | 1.15 | 100 pF |
@@ -112,7 +114,7 @@ over the loads named.
 | Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.20 | 1.39 | 1.02 | 100 pF |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
-| Model against extracted kickback recovery (%) | ± 15 | | | | not built yet |
+| Kickback recovery of the model against the macro (%) | ± 15 | -0.69 | -1.02 | -0.64 | 10 pF |
 
 The four rows of reference current and the mismatch wake-up row are the project's own. The
 whole-macro row holds the far end averaged over the 2 us of clocking, which starts 10 us after the
@@ -179,20 +181,48 @@ network's rows include.
 
 ![fbnet layout](doc/fbnet_layout.png)
 
+## Model
+
+`model/bias_driver.sv` is a real-number SystemVerilog model of the macro for mixed-signal
+simulation, in Icarus 13 (`iverilog -g2012`). Its states are the circuit's: the reference filter,
+the OTA as one pole with slew and output resistance, the RF·CF charge at `fb` and the Riso·CL far
+end, with the supply-good hold, the one-shot, the clamp and the switches. The `model` bench
+(`benches/model.py`) measures every parameter on the blocks at the corner it runs, with `ota`
+and `fbnet` extracted, runs the kickback case of the `kickback` bench on the model and on the
+macro, and prints both recovery times; `model_agreement` holds them within 15%. The datasheet's
+Real-number model section gives its equations, pins, parameters, agreement and a 1 ms record of
+the far end with the delay line switching, made on the model.
+
+`make model` runs the model alone at tt from `model/params_tt.svh` and
+`model/kick_period_tt.txt`, which `make model-params` copies from the model bench's run and which
+say so. It needs Icarus only, no kit.
+
+## Datasheet
+
+`doc/datasheet.rst` is the macro's datasheet: pins and their ranges, modes and sequences, the
+electrical characteristics over the corners (`doc/datasheet_table.rst`, written by
+`doc/datasheet_table.py` from a run's `spec/values.csv`), the main curves and the model.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice,
-xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
+xschem, Magic, Netgen, KLayout, Icarus and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models) holds the macro's
 rows, and `signoff/ota.toml` and `signoff/fbnet.toml` (kind analog) hold each drawn block alone
 with its DRC, LVS, extraction and own rows. Each includes its locked copy of the specification's
-corners and limits, `signoff/NAME.limits.toml`. Rows not met yet, and parts not built yet, are
-listed in `signoff/pending` with their reasons.
+corners and limits, `signoff/NAME.limits.toml`. Rows not met yet, and parts not built yet, would
+be listed in `signoff/pending` with their reasons; it lists none. The two stretch rows are printed
+and gate nothing: `phase_margin_300p` is met, and `noise_100k_stretch` is missed at 10 pF at tt and
+ff_hot (see Results).
 
-Two planted faults check that the rows can fail. `fault_circuit` types the reference filter's
-capacitor a decade small, and `noise_100k` catches it (163 nV/rtHz at tt). `fault_layout` draws RF
-one segment short, and `rf_over_riso` catches it (94.6). signoff's LVS also reports that fault,
-since it compares the merged length of RF's segments.
+Three planted faults check that the rows can fail. `fault_circuit` types the reference filter's
+capacitor a decade small, and `noise_100k` catches it (163 nV/rtHz at tt). `fault_circuit_model`
+swaps the first two ports of `fbnet` in the hand-written top level, so that CF hangs from the line
+side of Riso: the macro rings after a kickback while the model, built from the unchanged blocks,
+does not, and `model_agreement` catches it (the model recovers 44 to 64% sooner than the ringing
+macro over the corners, 0.73 against 1.65 us at tt). `fault_layout` draws RF one segment short,
+and `rf_over_riso` catches it (94.6). signoff's LVS also reports that fault, since it compares the
+merged length of RF's segments.
 
 ## Use
 
@@ -205,12 +235,15 @@ On a fresh machine with the tools above:
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs every bench once at the crossings and prints the saturation margins (outside CI) |
 | `make datasheet`, `make layout-plots` | write the datasheet's plots (the first installs matplotlib; the second needs KLayout's Python module in `$PYTHON_EXE`) |
+| `make model` | runs the model's kickback and wake-up cases in Icarus at tt, from the committed parameters |
+| `make model-params` | renews `model/params_tt.svh` and `model/kick_period_tt.txt` from the model bench at tt |
+| `make model-record` | the 1 ms record on the model, its figures and `doc/plots/long_record.png` |
 
 The stability and follower benches compute the loop gain by Middlebrook's double injection in
 `post/loopgain.py`, and the noise bench prints each block's share of the far-end noise with
 `post/noiseshare.py`. Both are tested in `tests/` against loops and records of known answer in
 `tests/cases/`.
 
-Design notes are in `doc/design_review.rst` (the review findings and what covers each),
+The datasheet is `doc/datasheet.rst`. Design notes are in `doc/design_review.rst` (the review findings and what covers each),
 `doc/crossings.rst` (the crossings record) and `doc/failures.rst` (the design failures met, their
 causes and fixes).
