@@ -4,13 +4,13 @@ Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. The block dec
 benches/model/ give the model's parameters at this corner (master and pdctl as schematics,
 ota and fbnet extracted, from $SIGNOFF_NETLIST). The parameters go into bias_driver_params.svh,
 Icarus runs model/bias_driver.sv on the kickback and wake-up cases, and ngspice runs the same
-cases on the macro (benches/kickback.sp and benches/wake.sp as they are, with one probe added).
+cases on the macro (benches/kickback.sp and benches/wake.sp as they are, kickback with three
+more measures).
 Prints `name = value` lines; exits non-zero when any simulation fails or a figure is missing.
 """
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -63,8 +63,9 @@ def spice(name, body, params, run):
                             timeout=1200)
     log = result.stdout + result.stderr
     (run / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error\b|error on line|failed|aborted|[Tt]imestep too small", log,
-                                           re.MULTILINE):
+    # a stepping method that fails before another one succeeds is no failure of the run
+    if result.returncode != 0 or re.search(r"^\s*Error\b|error on line|^(?!.*stepping).*failed|aborted|"
+                                           r"[Tt]imestep too small", log, re.MULTILINE):
         raise BenchError(f"ngspice failed on {name}: see {run / (name + '.log')}")
     figures = {}
     for match in re.finditer(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$", log, re.MULTILINE | re.IGNORECASE):

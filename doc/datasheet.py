@@ -355,13 +355,29 @@ def power_up(runs):
 
 
 def supply_current(runs):
+    normal, down = [], []
     for corner in CORNERS:
         folder = runs.folder("supply", "supply", corner)
-        runs.record("supply", "vdd pin, normal, 33 pF", runs.printed(folder, "idd_ua")[0], "uA", corner, "33p", folder)
+        normal.append(runs.printed(folder, "idd_ua")[0])
+        runs.record("supply", "vdd pin, normal, 33 pF", normal[-1], "uA", corner, "33p", folder)
         folder = runs.folder("supply", "ds_powerdown", corner)
         current, line = runs.printed(folder, "idd_pd_ua", "line_pd_mv")
+        down.append(current)
         runs.record("supply", "vdd pin, power-down", current, "uA", corner, "33p", folder)
         runs.record("supply", "far end in power-down", line, "mV", corner, "33p", folder)
+
+    figure, axes = plt.subplots(1, 2, figsize=(6, 3), dpi=80)
+    for axis, values, title in zip(axes, (normal, down), ("normal, 33 pF", "power-down")):
+        bars = axis.bar(CORNERS, values, color=[COLOURS[corner] for corner in CORNERS])
+        axis.bar_label(bars, fmt="%.1f", fontsize=8)
+        axis.set_title(title, fontsize=9)
+        axis.set_ylabel("vdd pin current (uA)")
+        axis.set_ylim(0, max(values) * 1.25)
+    axes[0].axhline(350, color="grey", linestyle="--", linewidth=0.8)
+    axes[0].set_ylim(0, 400)
+    axes[0].text(-0.4, 355, "specification, tt", fontsize=7, color="grey")
+    figure.suptitle(f"Supply current, reference excluded, {NETLIST} (supply, ds_powerdown)", fontsize=9)
+    save(figure, "supply_current.png")
 
 
 def accuracy(runs, count=50):

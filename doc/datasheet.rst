@@ -159,8 +159,8 @@ With ``pd`` high the OTA is off, the clamp holds ``out`` at 0 V, the Riso bypass
 line through it, the CF short keeps ``fb`` with ``out``, and ``fast`` shorts the filter resistor.
 So the line, ``out`` and ``fb`` sit at 0 V, CF holds no charge, and ``vref`` follows ``vg``.
 
-In power-down the ``vdd`` pin draws 4.7 uA at tt, 4.5 uA at ss_cold and 6.0 uA at ff_hot, and the
-far end stays within 0.2 uV of 0 V (``ds_powerdown`` bench, ``make datasheet``).
+In power-down the far end stays within 0.2 uV of 0 V (``ds_powerdown`` bench, ``make
+datasheet``); the Supply current curve gives the current.
 
 When ``pd`` falls with the supply good, the OTA's bias returns and a one-shot timed by ``itime``
 on a MIM capacitor starts. While it runs, the bypass (2.1 kOhm of poly and a switch), the CF short
@@ -422,25 +422,12 @@ ff_hot, the RF·CF tail of the ramp.
 Supply current
 ~~~~~~~~~~~~~~
 
-The current into the ``vdd`` pin, reference current excluded, awake into 33 pF and in power-down
-(``supply`` and ``ds_powerdown`` benches). It barely moves over the corners, so it has a table
-and no plot.
+.. image:: plots/supply_current.png
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Normal (uA)
-     - Power-down (uA)
-   * - tt
-     - 147.4
-     - 4.7
-   * - ss_cold
-     - 146.9
-     - 4.5
-   * - ff_hot
-     - 147.9
-     - 6.0
+The current into the ``vdd`` pin, reference current excluded, awake into 33 pF and in power-down,
+at each corner (``supply`` and ``ds_powerdown`` benches). Awake it barely moves over the
+corners; in power-down it is highest when fast and hot. The power-down current was not broken
+down by device.
 
 Accuracy
 ~~~~~~~~

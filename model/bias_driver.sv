@@ -111,7 +111,6 @@ module bias_driver #(
             operating_point();
             op_steps = op_steps - 1;
         end else begin
-
             // supply-good hold, with hysteresis; it also waits for the itime current
             if (vdd < VDD_GOOD_FALL || iref * ITIME_RATIO < ITIME_GOOD) good = 1'b0;
             else if (vdd > VDD_GOOD_RISE) good = 1'b1;
