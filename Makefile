@@ -110,7 +110,7 @@ model-params: netlists layout
 model-record: model
 	python3 -m pip install -q matplotlib numpy
 	$(call MODEL_TB,tb_long)
-	python3 model/record.py $(MODEL_RUN)/long_record.txt doc/plots/long_record.png \
+	python3 model/record.py $(MODEL_RUN) doc/plots/long_record.png \
 	    "make model-record, model/params_tt.svh" | tee build/model/record.txt
 
 clean:

@@ -496,17 +496,20 @@ exponential, the others held still:
    * - ``q_fb``, the RF·CF state
      - the charge on ``CF`` and ``CFB`` at ``fb``, fed through ``RF`` from the far end, and
        through ``RSHORT`` from ``out`` while ``fast`` is on; ``v_fb = (q_fb + CF·v_out)/(CF + CFB)``
-   * - far end, the Riso·CL state
-     - ``CLOAD`` charged from ``out`` through the path and from ``fb`` through ``RF``, plus the
-       input current ``ikick``
+   * - line, the Riso·CL state
+     - four equal sections of ``CLOAD/4``, joined by ``RLINE/4``, charged from ``out`` through
+       the path and a quarter of ``RLINE``, from ``fb`` through ``RF`` at the far end, and by the
+       input currents ``ikick``; the four move together by the matrix exponential of the ladder,
+       one for Riso alone and one for Riso bypassed
    * - hold, ``en``, one-shot
      - the supply is good above ``VDD_GOOD_RISE`` and until it falls below ``VDD_GOOD_FALL``,
        while ``iref·ITIME_RATIO`` exceeds ``ITIME_GOOD``; ``en`` follows ``T_EN`` after ``pd``
        falls with the supply good; ``fast`` (bypass, CF short, filter short) stays on for
        ``T_ONESHOT`` after that, and whenever ``en`` is low
 
-Real ports carry no current, so the line is a parameter of the model (``CLOAD``, ``RLINE``) and
-the chip's delay cells enter through ``ikick``. The model starts from its operating point, as
+Real ports carry no current, so the line is a parameter of the model (``CLOAD``, ``RLINE``, in
+four sections as the delay line's four groups of cells) and the chip's delay cells enter through
+``ikick``. The model starts from its operating point, as
 ngspice's ``.op`` does: awake with no current in RF, Riso or the line, or powered down with every
 node at 0 V.
 
@@ -530,10 +533,11 @@ node at 0 V.
      - logic
      - input
      - Power-down, high = down
-   * - ``ikick``
+   * - ``ikick[4]``
      - real
      - input
-     - Current that the delay cells put into the far end (A)
+     - Current that the delay cells put into each line section, near to far; ``ikick[3]`` is the
+       far end (A)
    * - ``viref``
      - real
      - output
@@ -595,12 +599,11 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
        an ``itime`` ramp
    * - ``CLOAD``, ``RLINE``
      - ``load.sp``
-     - the bench load's capacitance at 10 kHz, and its far end's lag behind its near end at
-       1 MHz
+     - the bench load's capacitance at 10 kHz, and its DC resistance from near end to far end
    * - delay cells' current
      - ``cells.sp``
-     - the current into the line, held at ``vg`` by a source, from the 16 cells at 100 MHz, over
-       the fifth period
+     - the current into each of the four sections, each held at ``vg`` by a source, from the 16
+       cells at 100 MHz, over the fifth period
 
 ``make model`` runs the kickback and wake-up cases on the model from the committed parameters.
 
@@ -641,39 +644,42 @@ by a row (``model_agreement``, within 15%).
      - -0.079 / -0.096
      - 0.155 / 0.148
 
-The peak of the kick differs by design: the model puts the 0.5 pC on the whole load at once
-(47 mV at tt), while the bench's last line section takes it first (93 mV). The recovery and the
-undershoot, which the line's lumping does not move, agree as the table shows.
+The model's line has the bench line's four sections, so the far section takes the charge first
+in both: the kick's peak is DISTURBANCE_PEAKS.
 
 Long record
 ~~~~~~~~~~~
 
 A record that CI cannot afford on transistors: the far end over 1 ms with the delay line switching
-at 100 MHz, on the model at tt into 10 pF (``make model-record``, from ``model/params_tt.svh`` and
-``model/kick_period_tt.txt``). The cells' current of one period, taken from the transistors by
-``cells.sp`` (its peaks are 9.1 uA into the line and 3.3 uA out of it, its charge a half period
--0.026 and +0.055 fC), is put into the far end period after period. The far end is written every
-1 ns and ``model/record.py`` reads it.
+at 100 MHz, on the model at tt into 33 pF, the ``main`` bench's load (``make model-record``, from
+``model/params_tt.svh`` and ``model/kick_period_tt.txt``). The cells' current into each of the
+four sections over one period, taken from the transistors by ``cells.sp`` (at the far section
+its peaks are 51 uA in and 19 uA out; its net charge a period is -0.23 fC, which the period
+recorded had not quite settled), is put into the line period after period. ``model/tb_long.sv``
+writes each period's mean, least and greatest far end and every step of the last 100 us, and
+``model/record.py`` reads them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, model
      - Value
    * - Ripple, last 100 us, peak to peak
-     - 0.17 mV
+     - 0.81 mV
    * - Ripple, last 100 us, rms
-     - 59 uV
-   * - Lines at 100, 200 and 300 MHz, last 500 us
-     - 7.0, 51 and 6.0 uVrms
-   * - Mean of the 1 ns samples, last 100 us, against the level before the clock
-     - +6 uV
+     - 197 uV
+   * - Lines at 100, 200 and 300 MHz, last 100 us
+     - 5.0, 117 and 10.9 uVrms
+   * - Mean over the last 100 us, against the level before the clock
+     - +0.05 uV
    * - Largest move of the period mean over the record
-     - 126 uV, within the first microsecond
+     - 121 uV, at about 2 us
 
-The mean over each period jumps by 108 uV in the first period, falls back within about 1 us with
-Riso·CL, to -12 uV, and then creeps to +6 uV over about 100 us with RF·CF, where it stays to the
-end of the record. The cells' net charge a period is almost zero, so no slow state moves further.
+The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt and prints
+0.95 mV of ripple, peak to peak, in the CI run named above; its figure also holds the RF·CF tail
+of its supply ramp. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
+The mean over each period rises by 121 uV within the first 2 us, with Riso·CL, and returns to the
+level before the clock within about 100 us, with RF·CF, where it stays to the end of the record.
 
 .. image:: plots/long_record.png
 
@@ -690,7 +696,7 @@ What the model leaves out
 * The reference filter's slow-reference detector: ``fast`` is not raised while the reference
   current rises.
 * The parameters of one corner at a time; mismatch is not in it.
-* The line is lumped: one capacitance behind one resistance.
+* The line is four equal RC sections; a chip's line of another shape needs its own sections.
 
 Only the kickback recovery is held by a row (``model_agreement``); the other figures are printed
 beside the transistors' and gate nothing.

@@ -2,11 +2,13 @@
 //
 // The states are those of the circuit: the reference filter (vref), the OTA's output
 // behind its output resistance (vo), the charge on the summing node (q_fb, the RF-CF state)
-// and the far end of the line (v_far, the Riso-CL state). Each step of DT holds the
-// other states still and moves each state exactly along its own exponential. Real ports
-// carry no current, so the line load (CLOAD, RLINE) is a parameter of the model, and the
-// delay cells' kickback enters as a current at the far end. Parameters are in SI units;
-// benches/model.py measures them on the blocks at a corner.
+// and the line (v_sec, the Riso-CL state). Each step of DT holds the other states still and
+// moves each state exactly along its own exponential; the line's four sections move
+// together, by the matrix exponential of their RC ladder. Real ports carry no current, so
+// the line (CLOAD and RLINE, in four equal sections as the delay line's four groups of cells)
+// is a parameter of the model, and the cells' kickback enters as a current into each
+// section. Parameters are in SI units; benches/model.py measures them on the blocks at a
+// corner.
 
 `timescale 1ns / 1ps
 
@@ -44,14 +46,14 @@ module bias_driver #(
     parameter real VDD_GOOD_RISE = 1.45,
     parameter real VDD_GOOD_FALL = 1.40,
     parameter real ITIME_GOOD = 1e-6,    // itime the hold waits for
-    // line load
+    // line load, in four equal sections
     parameter real CLOAD = 10e-12,
-    parameter real RLINE = 300.0
+    parameter real RLINE = 500.0
 ) (
     input real vdd,
     input real iref,      // into the macro
     input logic pd,       // high: power-down
-    input real ikick,     // injected at the far end
+    input real ikick [4], // into each section, [3] the far end
     output real viref,    // iref pin, for the reference source
     output real vline,    // near end
     output real vsense,   // far end
@@ -62,8 +64,13 @@ module bias_driver #(
     localparam real PI = 3.14159265358979;
     localparam real WP = 2.0 * PI * UGF / A0;  // OTA dominant pole, rad/s
 
+    localparam int NS = 4;           // line sections
+    localparam int NU = NS + 2;      // inputs of the line: out, fb, a current a section
+    localparam int NM = NS + NU;
+
     real vg, vref, vo, q_fb, v_fb, v_out, v_far;
     real g_ro, g_path, g_clamp, r_path, target, tau, i_path;
+    real v_sec [NS], v_next [NS];
     logic good, ota_on;
     real t_en_left, t_shot_left, t_on_left;
 
@@ -74,6 +81,94 @@ module bias_driver #(
     function automatic real clip(input real x, input real lo, input real hi);
         clip = x < lo ? lo : (x > hi ? hi : x);
     endfunction
+
+    // Line: out through the path resistance r_path and the first quarter of RLINE into
+    // section 0, sections joined by RLINE/4, RF from the far end to fb. Over one step with
+    // its inputs held, v_sec moves to PHI * v_sec + GAM * u exactly, where [PHI GAM] is the
+    // top of exp(DT * [A B; 0 0]); one pair for Riso alone, one for Riso bypassed by RB.
+    real phi [2][NS][NS], gam [2][NS][NU];
+    real m [NM][NM], term [NM][NM], acc [NM][NM], prod [NM][NM];
+
+    task automatic line_step_matrices(input int set, input real path);
+        real c, g, g_in, norm, row;
+        int squarings;
+        c = CLOAD / NS;
+        g = NS / RLINE;
+        g_in = 1.0 / (path + RLINE / NS);
+        for (int i = 0; i < NM; i++)
+            for (int j = 0; j < NM; j++) m[i][j] = 0.0;
+        for (int k = 0; k < NS; k++) begin
+            if (k > 0) begin
+                m[k][k - 1] = g / c;
+                m[k][k] = m[k][k] - g / c;
+            end
+            if (k < NS - 1) begin
+                m[k][k + 1] = g / c;
+                m[k][k] = m[k][k] - g / c;
+            end
+            m[k][NS + 2 + k] = 1.0 / c;
+        end
+        m[0][0] = m[0][0] - g_in / c;
+        m[0][NS] = g_in / c;
+        m[NS - 1][NS - 1] = m[NS - 1][NS - 1] - 1.0 / (RF * c);
+        m[NS - 1][NS + 1] = 1.0 / (RF * c);
+        // scaling and squaring, Taylor series to the 16th power
+        norm = 0.0;
+        for (int i = 0; i < NM; i++) begin
+            row = 0.0;
+            for (int j = 0; j < NM; j++) row = row + (m[i][j] < 0.0 ? -m[i][j] : m[i][j]) * DT;
+            if (row > norm) norm = row;
+        end
+        squarings = 0;
+        while (norm > 0.25) begin
+            norm = norm / 2.0;
+            squarings = squarings + 1;
+        end
+        for (int i = 0; i < NM; i++)
+            for (int j = 0; j < NM; j++) begin
+                m[i][j] = m[i][j] * DT / (2.0 ** squarings);
+                term[i][j] = i == j ? 1.0 : 0.0;
+                acc[i][j] = term[i][j];
+            end
+        for (int n = 1; n <= 16; n++) begin
+            for (int i = 0; i < NM; i++)
+                for (int j = 0; j < NM; j++) begin
+                    prod[i][j] = 0.0;
+                    for (int k = 0; k < NM; k++) prod[i][j] = prod[i][j] + term[i][k] * m[k][j];
+                end
+            for (int i = 0; i < NM; i++)
+                for (int j = 0; j < NM; j++) begin
+                    term[i][j] = prod[i][j] / n;
+                    acc[i][j] = acc[i][j] + term[i][j];
+                end
+        end
+        repeat (squarings) begin
+            for (int i = 0; i < NM; i++)
+                for (int j = 0; j < NM; j++) begin
+                    prod[i][j] = 0.0;
+                    for (int k = 0; k < NM; k++) prod[i][j] = prod[i][j] + acc[i][k] * acc[k][j];
+                end
+            for (int i = 0; i < NM; i++)
+                for (int j = 0; j < NM; j++) acc[i][j] = prod[i][j];
+        end
+        for (int i = 0; i < NS; i++) begin
+            for (int j = 0; j < NS; j++) phi[set][i][j] = acc[i][j];
+            for (int j = 0; j < NU; j++) gam[set][i][j] = acc[i][NS + j];
+        end
+    endtask
+
+    // one section's next voltage, written out for speed
+    function automatic real line_row(input int s, input int i);
+        line_row = phi[s][i][0] * v_sec[0] + phi[s][i][1] * v_sec[1] + phi[s][i][2] * v_sec[2]
+                 + phi[s][i][3] * v_sec[3] + gam[s][i][0] * v_out + gam[s][i][1] * v_fb
+                 + gam[s][i][2] * ikick[0] + gam[s][i][3] * ikick[1] + gam[s][i][4] * ikick[2]
+                 + gam[s][i][5] * ikick[3];
+    endfunction
+
+    initial begin
+        line_step_matrices(0, RISO);
+        line_step_matrices(1, RISO * RB / (RISO + RB));
+    end
 
     // master: square law through VG_NOM and VG_VT
     function automatic real gate(input real i);
@@ -93,6 +188,7 @@ module bias_driver #(
         en = good && !pd;
         fast = !en;
         v_far = en ? vref + VOS : 0.0;
+        for (int k = 0; k < NS; k++) v_sec[k] = v_far;
         v_out = v_far;
         vo = v_far;
         v_fb = v_far;
@@ -140,8 +236,8 @@ module bias_driver #(
             g_ro = ota_on ? 1.0 / RO : 0.0;
             g_clamp = en ? 0.0 : 1.0 / RCLAMP;
             r_path = fast ? RISO * RB / (RISO + RB) : RISO;
-            g_path = 1.0 / (r_path + RLINE);
-            v_out = (g_ro * vo + g_path * v_far) / (g_ro + g_path + g_clamp);
+            g_path = 1.0 / (r_path + RLINE / NS);
+            v_out = (g_ro * vo + g_path * v_sec[0]) / (g_ro + g_path + g_clamp);
             v_fb = (q_fb + CF * v_out) / (CF + CFB);
 
             // OTA: one pole about its follower level, slew-limited, inside its output swing
@@ -152,11 +248,12 @@ module bias_driver #(
             end else begin
                 vo = 0.0;
             end
-            v_out = (g_ro * vo + g_path * v_far) / (g_ro + g_path + g_clamp);
+            v_out = (g_ro * vo + g_path * v_sec[0]) / (g_ro + g_path + g_clamp);
 
-            // far end: CL through the line and Riso to out, through RF to fb
-            target = (g_path * v_out + v_fb / RF + ikick) / (g_path + 1.0 / RF);
-            v_far = relax(v_far, target, CLOAD / (g_path + 1.0 / RF));
+            // line: Riso (or the bypass) from out, RF to fb, the cells' currents
+            for (int i = 0; i < NS; i++) v_next[i] = line_row(fast, i);
+            for (int k = 0; k < NS; k++) v_sec[k] = v_next[k];
+            v_far = v_sec[NS - 1];
 
             // summing node: RF current charges CF and CFB; CF shorted by RSHORT while fast
             if (fast) begin
@@ -169,8 +266,8 @@ module bias_driver #(
             q_fb = relax(q_fb, target, tau);
             v_fb = (q_fb + CF * v_out) / (CF + CFB);
 
-            i_path = g_path * (v_out - v_far);
-            vline = v_far + i_path * RLINE;
+            i_path = g_path * (v_out - v_sec[0]);
+            vline = v_sec[0] + i_path * RLINE / NS;
             vsense = v_far;
         end
     end

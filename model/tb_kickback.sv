@@ -5,7 +5,8 @@
 module tb_kickback;
     localparam real DT = 0.25e-9;
     localparam real STEP = DT * 1e9;  // ns
-    real vdd, iref, ikick, viref, vline, vsense;
+    real vdd, iref, viref, vline, vsense;
+    real ikick [4];
     logic pd, en, fast;
     real t, v0, vg0, vpeak, vlow, trec;
 
@@ -16,12 +17,12 @@ module tb_kickback;
     initial begin
         vdd = dut.VDD_NOM;
         pd = 1'b0;
-        ikick = 0.0;
+        ikick = '{0.0, 0.0, 0.0, 0.0};
         vpeak = -1.0;
         vlow = 10.0;
         trec = 0.0;
-        #(1000.0 - STEP / 2) ikick = 0.5e-3;   // 0.5 mA for 1 ns
-        #1 ikick = 0.0;
+        #(1000.0 - STEP / 2) ikick[3] = 0.5e-3;   // 0.5 mA for 1 ns at the far end
+        #1 ikick[3] = 0.0;
     end
 
     // samples half a step after the model's update

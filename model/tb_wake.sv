@@ -9,7 +9,8 @@
 module tb_wake;
     localparam real DT = 0.25e-9;
     localparam real STEP = DT * 1e9;  // ns
-    real vdd, iref, ikick, viref, vline, vsense;
+    real vdd, iref, viref, vline, vsense;
+    real ikick [4];
     logic pd, en, fast;
     real t, vfinal, tset, vpeak;
 
@@ -21,7 +22,7 @@ module tb_wake;
 
     initial begin
         vdd = dut.VDD_NOM;
-        ikick = 0.0;
+        ikick = '{0.0, 0.0, 0.0, 0.0};
         pd = 1'b1;
         tset = 0.0;
         vpeak = -1.0;

@@ -13,23 +13,26 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_kick_keeps_the_charge(tmp_path):
-    # a 2 uA triangle of 1 ns at 42 ns: 1 fC inside the period from 40 ns
+    # a 2 uA triangle of 1 ns at 42 ns into the far section: 1 fC inside the period from 40 ns;
+    # wrdata writes a time and a value for each of the four vectors
     times = [i * 10e-12 for i in range(5001)]
     current = [max(0.0, 2e-6 * (1 - abs(t - 42.5e-9) / 0.5e-9)) for t in times]
     raw = tmp_path / "kick.txt"
-    raw.write_text("".join(f"{t:.6e} {i:.6e}\n" for t, i in zip(times, current)))
+    raw.write_text("".join(f"{t:.6e} 0 {t:.6e} 0 {t:.6e} 0 {t:.6e} {i:.6e}\n" for t, i in zip(times, current)))
     bench.write_kick(raw, tmp_path / "kick_period.txt")
-    values = [float(line) for line in (tmp_path / "kick_period.txt").read_text().splitlines()
-              if not line.startswith("#")]
-    assert len(values) == 40
-    assert sum(values) * 0.25e-9 == pytest.approx(1e-15, rel=1e-3)
+    rows = [[float(value) for value in line.split()]
+            for line in (tmp_path / "kick_period.txt").read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 40
+    assert all(len(row) == 4 and row[:3] == [0.0, 0.0, 0.0] for row in rows)
+    far = [row[3] for row in rows]
+    assert sum(far) * 0.25e-9 == pytest.approx(1e-15, rel=1e-3)
     # each step holds the mean current of its 0.25 ns: 1.5 uA on either side of the peak
-    assert max(values) == pytest.approx(1.5e-6, rel=0.02)
+    assert max(far) == pytest.approx(1.5e-6, rel=0.02)
 
 
 def test_kick_short_of_the_period_fails(tmp_path):
     raw = tmp_path / "kick.txt"
-    raw.write_text("0 0\n45e-9 1e-6\n")
+    raw.write_text("0 0 0 0 0 0 0 0\n45e-9 1e-6 45e-9 0 45e-9 0 45e-9 0\n")
     with pytest.raises(bench.BenchError):
         bench.write_kick(raw, tmp_path / "kick_period.txt")
 
@@ -61,8 +64,9 @@ def run_model(tmp_path, testbench):
 
 def test_committed_model_recovers_from_kickback(tmp_path):
     found = run_model(tmp_path, ROOT / "model" / "tb_kickback.sv")
-    # the spec's 0.5 pC into about 10.5 pF
-    assert found["disturbance_mv"] == pytest.approx(500 / 10.52, rel=0.05)
+    # the spec's 0.5 pC into the far section first: between Q over the whole line (10.5 pF)
+    # and Q over its last quarter
+    assert 500 / 10.52 < found["disturbance_mv"] < 4 * 500 / 10.52
     assert 0.5 < found["recovery_us"] < 1.0
 
 

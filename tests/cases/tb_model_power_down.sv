@@ -3,7 +3,8 @@
 `include "bias_driver_params.svh"
 
 module tb_model_power_down;
-    real vdd, iref, ikick, viref, vline, vsense, line_max;
+    real vdd, iref, viref, vline, vsense, line_max;
+    real ikick [4];
     logic pd, en, fast;
 
     bias_driver #(`BIAS_DRIVER_PARAMS, .CLOAD(`LOAD_CLOAD), .RLINE(`LOAD_RLINE)) dut (
@@ -13,7 +14,7 @@ module tb_model_power_down;
         vdd = dut.VDD_NOM;
         iref = 20e-6;
         pd = 1'b1;
-        ikick = 0.0;
+        ikick = '{0.0, 0.0, 0.0, 0.0};
         line_max = 0.0;
         repeat (20000) begin
             #0.25;

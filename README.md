@@ -185,8 +185,8 @@ network's rows include.
 
 `model/bias_driver.sv` is a real-number SystemVerilog model of the macro for mixed-signal
 simulation, in Icarus 13 (`iverilog -g2012`). Its states are the circuit's: the reference filter,
-the OTA as one pole with slew and output resistance, the RF·CF charge at `fb` and the Riso·CL far
-end, with the supply-good hold, the one-shot, the clamp and the switches. The `model` bench
+the OTA as one pole with slew and output resistance, the RF·CF charge at `fb` and the Riso·CL line
+in four sections, with the supply-good hold, the one-shot, the clamp and the switches. The `model` bench
 (`benches/model.py`) measures every parameter on the blocks at the corner it runs, with `ota`
 and `fbnet` extracted, runs the kickback case of the `kickback` bench on the model and on the
 macro, and prints both recovery times; `model_agreement` holds them within 15%. The datasheet's
