@@ -254,7 +254,7 @@ Electrical characteristics
 --------------------------
 
 The table below is generated from the values of the CI run of 2026-12-25 (``.ci/run`` on a
-clean clone of commit e507458, which runs ``make test``), whose files its title names. Measured min and
+clean clone of commit a32cf0c, which runs ``make test``), whose files its title names. Measured min and
 max are taken over the corners and loads of the row, and typ is the tt figure, the worst over the
 row's loads (— where the row is not run at tt). In the far-end error row, min is the lowest mean
 minus 3 sigma over the corners, max the highest mean plus 3 sigma, and typ the mean at tt. The
@@ -624,28 +624,32 @@ by a row (``model_agreement``, within 15%).
      - ss_cold, model / transistors
      - ff_hot, model / transistors
    * - Kickback recovery to 1 mV (us)
-     - 0.727 / 0.732
-     - 0.795 / 0.803
-     - 0.665 / 0.669
+     - 0.725 / 0.732
+     - 0.793 / 0.803
+     - 0.663 / 0.669
    * - Recovery error of the model (%)
-     - -0.69
-     - -1.02
-     - -0.64
+     - -0.93
+     - -1.27
+     - -0.93
+   * - Peak of the kick (mV)
+     - 94.5 / 92.5
+     - 94.2 / 91.8
+     - 94.6 / 92.7
    * - Undershoot after the kick (mV)
-     - 0.540 / 0.547
-     - 0.486 / 0.491
-     - 0.604 / 0.611
+     - 0.545 / 0.547
+     - 0.490 / 0.491
+     - 0.610 / 0.611
    * - Wake-up to 1%, 100 pF (us)
-     - 1.34 / 1.30
-     - 1.62 / 1.55
-     - 1.17 / 1.15
+     - 1.31 / 1.30
+     - 1.59 / 1.55
+     - 1.14 / 1.15
    * - Far end minus ``vg`` before the kick (mV)
      - 0.059 / 0.054
      - -0.079 / -0.096
      - 0.155 / 0.148
 
-The model's line has the bench line's four sections, so the far section takes the charge first
-in both: the kick's peak is DISTURBANCE_PEAKS.
+The model's line has the bench line's four sections, so in both the far section takes the charge
+first, and the kick's peaks agree.
 
 Long record
 ~~~~~~~~~~~

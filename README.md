@@ -87,7 +87,7 @@ ss_cold over 20 samples.
 All figures are from `signoff run` on `signoff/bias_driver.toml`, `signoff/ota.toml` and
 `signoff/fbnet.toml`, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives
 high) and ff_hot (ff, 1.98 V, 110 °C, passives low), in the CI run of 2026-12-25 (`.ci/run` on a
-clean clone of commit e507458, which runs `make test`); the datasheet's table comes from the same
+clean clone of commit a32cf0c, which runs `make test`); the datasheet's table comes from the same
 run. In the
 macro's benches `ota` and `fbnet` are their Magic extractions (capacitance only) and `master` and
 `pdctl` schematics; signoff labels such a mixed run "on the schematic". Each figure is the worst
@@ -114,7 +114,7 @@ over the loads named.
 | Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.20 | 1.39 | 1.02 | 100 pF |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | -0.69 | -1.02 | -0.64 | 10 pF |
+| Kickback recovery of the model against the macro (%) | ± 15 | -0.93 | -1.27 | -0.93 | 10 pF |
 
 The four rows of reference current and the mismatch wake-up row are the project's own. The
 whole-macro row holds the far end averaged over the 2 us of clocking, which starts 10 us after the
@@ -219,10 +219,11 @@ Three planted faults check that the rows can fail. `fault_circuit` types the ref
 capacitor a decade small, and `noise_100k` catches it (163 nV/rtHz at tt). `fault_circuit_model`
 swaps the first two ports of `fbnet` in the hand-written top level, so that CF hangs from the line
 side of Riso: the macro rings after a kickback while the model, built from the unchanged blocks,
-does not, and `model_agreement` catches it (the model recovers 44 to 64% sooner than the ringing
-macro over the corners, 0.73 against 1.65 us at tt). `fault_layout` draws RF one segment short,
-and `rf_over_riso` catches it (94.6). signoff's LVS also reports that fault, since it compares the
-merged length of RF's segments.
+does not, and `model_agreement` catches it: the model recovers 44 to 64% sooner than the ringing
+macro over the corners, 0.73 against 1.65 us at tt, where the macro undershoots by 31 mV against
+the model's 0.5 mV. `fault_layout` draws RF one segment short, and `rf_over_riso` catches it
+(94.6). signoff's LVS also reports that fault, since it compares the merged length of RF's
+segments.
 
 ## Use
 
