@@ -138,8 +138,7 @@ def blocks(run, cload):
              "LOAD_GATES": load["cl_f"] - farads(cload)}
     extra = {"kick_rise_fc": cells["q_rise_fc"], "kick_fall_fc": cells["q_fall_fc"],
              "kick_far_peak_ua": cells["i_far_peak_ua"],
-             "ota_pm_deg": ota["ota_pm_deg"], "roff_line_gohm": pdctl["roff_line_gohm"],
-             "ibias_ua": master["ibias_ua"], "cout_sub_f": fbnet["cout_sub_f"]}
+             "ota_pm_deg": ota["ota_pm_deg"]}
     return params, loads, extra
 
 
