@@ -3,11 +3,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota fbnet
+LAYOUTS := ota fbnet master pdctl
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
+.PHONY: all netlists schematics layout macro layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
 
 all: main
 
@@ -35,11 +35,24 @@ build/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
+# the macro: the drawn blocks placed and wired by layout/bias_driver.tcl, which also writes the
+# LEF abstract; its LVS netlist is the top level over the blocks' netlists
+macro: build/layout/bias_driver.gds build/layout/bias_driver.lef build/macro/bias_driver.spice
+
+build/layout/bias_driver.gds: $(GDS)
+
+build/layout/bias_driver.lef: build/layout/bias_driver.gds
+	@test -s $@ || { echo "layout/bias_driver.tcl wrote no $@"; exit 1; }
+
+build/macro/bias_driver.spice: $(NETLISTS) spice/bias_driver.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
 # layout pictures for the README; needs KLayout's Python module in $PYTHON_EXE
 layout-plots: layout
 	$(PYTHON_EXE) doc/layout_png.py $(LAYOUTS)
 
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) main --corner tt
 
 test: pytest signoff
@@ -49,14 +62,14 @@ pytest:
 
 # every configuration runs whole, and any that fails fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists schematics layout
+signoff: netlists schematics layout macro
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # every bench once at each crossing of the specification's ranges, without mismatch, and the
 # saturation margins of the schematic at those and the sign-off corners; outside CI
 CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_plow,ff_hot_phigh,sf_cold,fs_cold,sf_hot,fs_hot,sf_lowv_hot,fs_lowv_hot
-CROSSING_BENCHES := stability noise kickback wake supply main late_ref ref_start ref_return_10u ref_return_100u
+CROSSING_BENCHES := stability noise kickback wake supply main late_ref ref_ramp ref_return
 crossings: netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/bias_driver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \

@@ -23,9 +23,17 @@ meas tran v0 find v(sense) at=0.99u
 meas tran vpeak max v(sense) from=1u to=1.2u
 meas tran vlow min v(sense) from=1u to=11u
 let err = abs(v(sense) - v0)
+meas tran vend find v(sense) at=11u
 meas tran trec when err=1m cross=last from=1.001u
-let recovery_us = (trec - 1u)*1e6
 let overshoot_pct = 100*(abs(v0 - vlow) + v0 - vlow)/2/(vpeak - v0)
 let disturbance_mv = (vpeak - v0)*1000
-print disturbance_mv overshoot_pct recovery_us
+let residual_mv = (vend - v0)*1000
+print disturbance_mv overshoot_pct residual_mv
+* a recovery only if the far end is back inside the band at the end
+if abs(residual_mv) < 1
+  let recovery_us = (trec - 1u)*1e6
+  print recovery_us
+else
+  echo "recovery_us: none, the far end is still outside 1 mV at 11 us"
+end
 .endc

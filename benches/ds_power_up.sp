@@ -30,10 +30,17 @@ meas tran vdd_end find v(vdd) at=40u
 meas tran wake_off when v(xdut.x1.x4.wake)=half fall=last
 let line_minus_vg = v(sense) - v(xdut.x1.vg)
 meas tran line_error avg line_minus_vg from=39.5u to=40u
-let en_on_us = en_on*1e6
-* on the ramp, so vdd in proportion to time
-let release_v = vdd_end*en_on/30u
-let wake_off_us = wake_off*1e6
 let line_error_mv = line_error*1000
-print en_on_us release_v wake_off_us line_error_mv
+print line_error_mv
+* event times only if en ends high and wake low
+let last = length(time) - 1
+if (v(xdut.x1.en)[last] > half[last]) and (v(xdut.x1.x4.wake)[last] < half[last])
+  let en_on_us = en_on*1e6
+  * on the ramp, so vdd in proportion to time
+  let release_v = vdd_end*en_on/30u
+  let wake_off_us = wake_off*1e6
+  print en_on_us release_v wake_off_us
+else
+  echo "en_on_us, release_v, wake_off_us: none, the sequence has not ended at 40 us"
+end
 .endc

@@ -32,7 +32,14 @@ let half = 0.5*v(vddd)
 meas tran trel when v(pd)=half fall=1
 meas tran tset when err=$band_text cross=last
 meas tran vpeak max v(sense) from=1u to=11u
-let settle_us = (tset - trel)*1e6
+meas tran vline_end find v(sense) at=11u
 let overshoot_mv = (vpeak - $vfinal_text)*1000
-print settle_us overshoot_mv
+print overshoot_mv
+* a settling time only if the far end ends inside the band
+if abs(vline_end - $vfinal_text) < $band_text
+  let settle_us = (tset - trel)*1e6
+  print settle_us
+else
+  echo "settle_us: none, the far end is still outside 1% at 11 us"
+end
 .endc

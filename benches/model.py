@@ -199,10 +199,13 @@ def icarus(name, run, params_dir, defines=()):
 
 def transistors(run, cload):
     """The kickback and wake-up cases on the macro, as their benches run them."""
-    kick = inline(BENCHES / "kickback.sp").replace(
-        ".endc", "meas tran vg0 find v(xdut.x1.vg) at=0.99u\nlet error_mv = (v0 - vg0)*1000\n"
-        "let undershoot_mv = 1000*(abs(v0 - vlow) + v0 - vlow)/2\nprint error_mv undershoot_mv\n"
-        "set filetype=ascii\nwrite kickback.raw v(sense)\n.endc", 1)
+    # the row's 0.5 pC case, without the bench's second run at 1 pC
+    kick, marker, _ = inline(BENCHES / "kickback.sp").partition("\n* twice the charge")
+    if not marker:
+        raise BenchError("benches/kickback.sp has no '* twice the charge' section")
+    kick += ("\nmeas tran vg0 find v(xdut.x1.vg) at=0.99u\nlet error_mv = (v0 - vg0)*1000\n"
+             "let undershoot_mv = 1000*(abs(v0 - vlow) + v0 - vlow)/2\nprint error_mv undershoot_mv\n"
+             "set filetype=ascii\nwrite kickback.raw v(sense)\n.endc")
     kick = re.sub(r"^\.param cload=\S+", f".param cload={cload}", kick, count=1, flags=re.MULTILINE)
     kickback = need(spice("kickback_macro", kick, {}, run),
                     ["recovery_us", "disturbance_mv", "undershoot_mv", "error_mv"], "kickback")

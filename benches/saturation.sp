@@ -11,6 +11,10 @@ iref vddr iref 20u
 xdut vdd 0 iref pd line sense bias_driver
 vpd pdin 0 0
 
+* the one-shot's timing node, held at vdd/2 for the second operating point only
+vtiming timing 0 {vdd/2}
+rtiming timing xdut.x1.x4.t 1e15
+
 * Device names are the schematic's, so this runs with --schematic only.
 * A series stack is shown by its top device, the one whose drain moves.
 .control
@@ -44,6 +48,36 @@ end
 foreach dev mpb mpm1 mpm2 m3 m4 m6a m6b m6c m6d
   let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   echo sat_mv_ota_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+* pdctl: the itime mirrors whose current sets a threshold or a time
+foreach dev mpz mpl2
+  let sat = 1000*(abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo sat_mv_pdctl_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+foreach dev mnic1 mnz
+  let sat = 1000*(abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo sat_mv_pdctl_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+* the one-shot's current source at the end of its ramp, the timing node at vdd/2
+set worst_text = "$&worst"
+alter rtiming 1
+op
+let worst = $worst_text
+foreach dev mpt3
+  let sat = 1000*(abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x1.x4.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo sat_mv_pdctl_{$dev}_oneshot = $&sat
   if sat < worst
     let worst = sat
   end

@@ -30,12 +30,18 @@ let err = abs(v(sense) - $vfinal_text)
 let half = 0.5*v(vddd)
 meas tran trel when v(pd)=half fall=1
 meas tran tset when err=$band_text cross=last
-let settle_us = (tset - trel)*1e6
 meas tran vline_end find v(sense) at=11u
 let final_error_mv = (vline_end - $vfinal_text)*1000
 meas tran vpeak max v(sense) from=1u to=11u
 let overshoot_mv = (vpeak - $vfinal_text)*1000
-print settle_us final_error_mv overshoot_mv
+print final_error_mv overshoot_mv
+* a settling time only if the far end ends inside the band
+if abs(vline_end - $vfinal_text) < $band_text
+  let settle_us = (tset - trel)*1e6
+  print settle_us
+else
+  echo "settle_us: none, the far end is still outside 1% at 11 us"
+end
 
 * the same release into the lightest load, for its overshoot
 alterparam cload=10p

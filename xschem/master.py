@@ -48,20 +48,13 @@ def resistor(name, x, y, width, length, plus, minus, body, note=None):
         text(x + 20, y + 40, note)
 
 
-def mim(name, x, y, width, length, top, bottom, note):
+def mim(name, x, y, side, top, bottom, note=None):
     lines.append(f'C {{{KIT}cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 '
-                 f'W={width} L={length} MF=1 spiceprefix=X}}')
+                 f'W={side} L={side} MF=1 spiceprefix=X}}')
     label(x, y - 30, top, True)
     label(x, y + 30, bottom, True)
-    text(x + 20, y + 40, note)
-
-
-def wire_load(name, x, y, value, plus, minus, note):
-    lines.append(f'C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} '
-                 f'footprint=1206 device="ceramic capacitor"}}')
-    label(x, y - 30, plus, True)
-    label(x, y + 30, minus, True)
-    text(x + 20, y + 40, note)
+    if note:
+        text(x + 20, y + 40, note)
 
 
 text(-600, -420, "Typed out by master.py beside this file; edit the script, not this file.")
@@ -88,8 +81,8 @@ for index in range(4):
                stack[index], "vg", stack[index + 1], "vss", notes[index])
 
 # itime mirror, series stack
-transistor("MCT", "nfet_01v8", 600, -60, 2, 0.5, 1, "itime", "vcasc", "nt", "vss",
-           "cascode, 1/10 of MC")
+transistor("MCT", "nfet_01v8", 600, -60, 1.7, 0.35, 1, "itime", "vcasc", "nt", "vss",
+           "cascode, short: margin at sf_cold")
 stack = ["nt"] + [f"t{index}" for index in range(1, 10)] + ["vss"]
 notes = ["itime 2 uA: 10 in series", "never gated"] + [""] * 8
 for index in range(10):
@@ -102,14 +95,15 @@ for index in range(8):
     resistor(f"RF{index + 1}", 100 + 120 * index, 700, 0.35, 250, chain[index], chain[index + 1],
              "vss")
 text(100, 780, "filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1")
-mim("C1", 1100, 700, 114, 114, "vref", "vss", "26 pF: filter R noise 7.3 nV at 100 kHz, 110 C")
-transistor("MSW", "nfet_01v8_lvt", 1600, 700, 4, 0.15, 2, "vref", "fast", "vg", "vss",
+# C1 in 16 units: the MIM generator stops at 30 um
+C1_UNIT_SIDE = 28.4        # 16 x 28.4 um: 26.1 pF, as one 114 um plate with its perimeter
+for index in range(16):
+    mim(f"C1{chr(ord('A') + index)}", 1100 + 80 * (index % 4), 700 + 120 * (index // 4),
+        C1_UNIT_SIDE, "vref", "vss",
+        "26 pF: filter R noise 7.3 nV at 100 kHz, 110 C" if index == 0 else None)
+transistor("MSW", "nfet_01v8_lvt", 1500, 700, 4, 0.15, 2, "vref", "fast", "vg", "vss",
            "fast bypass, lvt for 1.62 V gate")
-text(1670, 760, "vref on the shared drain: 5 pA at 110 C")
-
-# wire loads
-wire_load("CW1", 1300, -100, "30f", "vg", "vss", "est. wire load")
-wire_load("CW2", 1450, -100, "20f", "vref", "vss", "est. wire load")
+text(1570, 760, "vref on the shared drain: 5 pA at 110 C")
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("master.sch")
 output.write_text("\n".join(lines) + "\n")

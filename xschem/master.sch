@@ -64,12 +64,12 @@ C {lab_pin.sym} 320 330 0 1 {name=l31 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 280 360 0 0 {name=l32 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 320 390 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 360 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MCT W=2 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MCT W=1.7 L=0.35 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=l35 sig_type=std_logic lab=itime}
 C {lab_pin.sym} 580 -60 0 0 {name=l36 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 620 -30 0 1 {name=l37 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 620 -60 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {cascode, 1/10 of MC} 670 -110 0 0 0.2 0.2 {}
+T {cascode, short: margin at sf_cold} 670 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MT1 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l39 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 580 60 0 0 {name=l40 sig_type=std_logic lab=vg}
@@ -155,22 +155,59 @@ C {lab_pin.sym} 940 670 0 1 {name=l100 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 940 730 0 1 {name=l101 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1} 100 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 700 0 0 {name=C1 model=cap_mim_m3_1 W=114 L=114 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 700 0 0 {name=C1A model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 1 {name=l103 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1100 730 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {26 pF: filter R noise 7.3 nV at 100 kHz, 110 C} 1120 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=MSW W=4 L=0.15 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 670 0 1 {name=l105 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1580 700 0 0 {name=l106 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 1620 730 0 1 {name=l107 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1620 700 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {fast bypass, lvt for 1.62 V gate} 1670 650 0 0 0.2 0.2 {}
-T {vref on the shared drain: 5 pA at 110 C} 1670 760 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -100 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 -130 0 1 {name=l109 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1300 -70 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {est. wire load} 1320 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1450 -100 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1450 -130 0 1 {name=l111 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1450 -70 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {est. wire load} 1470 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 700 0 0 {name=C1B model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 670 0 1 {name=l105 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 730 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 700 0 0 {name=C1C model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 670 0 1 {name=l107 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 730 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 700 0 0 {name=C1D model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 670 0 1 {name=l109 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 730 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 820 0 0 {name=C1E model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 790 0 1 {name=l111 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 850 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 820 0 0 {name=C1F model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 790 0 1 {name=l113 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 850 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 820 0 0 {name=C1G model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 790 0 1 {name=l115 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 850 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 820 0 0 {name=C1H model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 790 0 1 {name=l117 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 850 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 940 0 0 {name=C1I model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 910 0 1 {name=l119 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 970 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 940 0 0 {name=C1J model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 910 0 1 {name=l121 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 970 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 940 0 0 {name=C1K model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 910 0 1 {name=l123 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 970 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 940 0 0 {name=C1L model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 910 0 1 {name=l125 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 970 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1060 0 0 {name=C1M model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1030 0 1 {name=l127 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 1090 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 1060 0 0 {name=C1N model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 1030 0 1 {name=l129 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 1090 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1060 0 0 {name=C1O model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1030 0 1 {name=l131 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 1090 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1060 0 0 {name=C1P model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 1030 0 1 {name=l133 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 1090 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 700 0 0 {name=MSW W=4 L=0.15 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 1 {name=l135 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1480 700 0 0 {name=l136 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1520 730 0 1 {name=l137 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1520 700 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {fast bypass, lvt for 1.62 V gate} 1570 650 0 0 0.2 0.2 {}
+T {vref on the shared drain: 5 pA at 110 C} 1570 760 0 0 0.2 0.2 {}

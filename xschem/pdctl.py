@@ -104,11 +104,15 @@ inverter('Y', 'y', 'yb', '0.42', '0.42', '1', 'reference present, long L')
 nfet('MNQ', 's0', 'yb', 'ic', '0.42', '1', 'opens the filter while no itime')
 pfet('MPQ', 'slow', 'yb', 'vdd', '0.42', '1', 'copy to zero current while no itime')
 
-# master filter bypass: wake or still rising
-pfet('MPO1', 'fast', 'db', 'vdd', '1', '0.15', 'NAND2')
-pfet('MPO2', 'fast', 'riseb', 'vdd', '1', '0.15', 'NAND2')
-nfet('MNO1', 'fast', 'db', 'o1', '1', '0.15', 'NAND2')
-nfet('MNO2', 'o1', 'riseb', 'vss', '1', '0.15', 'NAND2')
+# master filter bypass: wake or still rising, never while no itime flows
+# At a reference loss the bypass stays open, so vref's charge is not shared back onto vg, which
+# would bring itime back for a moment and release the hold a second time.
+pfet('MPO3', 'o2', 'y', 'vdd', '2', '0.15', 'AOI21, series: no itime')
+pfet('MPO1', 'fast', 'db', 'o2', '2', '0.15', 'AOI21')
+pfet('MPO2', 'fast', 'riseb', 'o2', '2', '0.15', 'AOI21')
+nfet('MNO1', 'fast', 'db', 'o1', '1', '0.15', 'AOI21')
+nfet('MNO2', 'o1', 'riseb', 'vss', '1', '0.15', 'AOI21')
+nfet('MNO3', 'fast', 'y', 'vss', '1', '0.15', 'AOI21: no itime')
 
 # switches
 nfet('MNK', 'out', 'hold', 'vss', '1', '0.15', 'clamp out')
@@ -130,9 +134,10 @@ MIMS = [('CT', dict(c0='t', c1='vss'), '17', '17',
          'timing MIM 17x17, bottom plate on vss (2% estimate shorted)'),
         ('CX', dict(c0='x', c1='vss'), '8', '8',
          'slows x until z settles on a fast ramp; bottom plate on vss'),
-        ('CS', dict(c0='slow', c1='vdd'), '70', '70',
-         'slow copy 10 pF, 50 us; to vdd, as the itime diode')]
-WIRE_LOADS = [('CW1', 'en', '20f'), ('CW2', 'fast', '20f'), ('CW3', 'itime', '10f')]
+        ('CS1', dict(c0='slow', c1='vdd'), '23.33', '23.33',
+         'slow copy 10 pF, 50 us, 3 x 3 units; to vdd, as the itime diode')]
+MIMS += [('CS%d' % index, dict(c0='slow', c1='vdd'), '23.33', '23.33', '')
+         for index in range(2, 10)]
 
 lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 lines.append('T {Typed out by pdctl.py beside this file; edit the script, not this file.} '
@@ -145,7 +150,7 @@ lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through a
              'no itime: y compares two stacked pfets with Vsg = vdd against about 1x itime.\n'
              'rise: a copy of itime against 6/4 of its 50 us low-passed copy, high while the '
              'reference current still rises.\n'
-             'Modes: power-down en=0 clamp/bypass/short/fast on; wake (t below inverter threshold) '
+             'Modes: power-down en=0 clamp/bypass/short on, fast on unless no itime; wake (t below inverter threshold) '
              'en=1 bypass/short/fast on; normal en=1 all off, fast on while rise is high.} '
              '0 -220 0 0 0.25 0.25 {}')
 for index, (port, pin) in enumerate(PORTS.items()):
@@ -188,15 +193,8 @@ for index, (name, nets, width, length, note) in enumerate(MIMS):
                  'W=%s L=%s MF=1 spiceprefix=X}' % (x, y, name, width, length))
     label(x, y - 30, nets['c0'])
     label(x, y + 30, nets['c1'])
-    lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
-y += 200
-for index, (name, net, value) in enumerate(WIRE_LOADS):
-    x = index * 300
-    lines.append('C {capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nfootprint=1206\n'
-                 'device="est. wire load"}' % (x, y, name, value))
-    label(x, y - 30, net)
-    label(x, y + 30, 'vss')
-    lines.append('T {est. wire load} %d %d 0 0 0.2 0.2 {}' % (x + 30, y))
+    if note:
+        lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name('pdctl.sch')
 output.write_text('\n'.join(lines) + '\n')

@@ -56,11 +56,19 @@ let roff_line_gohm = 10m/abs(in_line)/1e9
 let halfb = v(vddb)/2
 meas tran ten_b when v(enb)=halfb rise=last to=50u
 meas tran tdis_b when v(enb)=halfb fall=1 from=50u
+meas tran enb_settled find v(enb) at=50u
+meas tran vddb_top find v(vddb) at=50u
 meas tran vdd_good_rise_v find v(vddb) at=ten_b
 meas tran vdd_good_fall_v find v(vddb) at=tdis_b
 meas tran ten_c when v(enc)=half rise=1
 let itime_good_ua = ten_c/10u*2
 print t_en_ns t_oneshot_us rb_wake_ohm rshort_wake_ohm rclamp_ohm roff_line_gohm
-print vdd_good_rise_v vdd_good_fall_v itime_good_ua
+print vdd_good_fall_v itime_good_ua
+* the last rise is the release only if en is high at the end of the ramp
+if enb_settled > 0.5*vddb_top
+  print vdd_good_rise_v
+else
+  echo "vdd_good_rise_v: none, en is low at 50 us"
+end
 .endc
 .end

@@ -1,0 +1,67 @@
+* Reference return: the reference current lost for 10 us, then ramped back
+.include ../spice/bias_driver.spice
+.include harness.spice
+.param cload=100p ramp=10u
+
+* macro supply
+vdd vdd 0 {vdd}
+
+* reference current lost at 5 us, back from 15 us over the ramp
+iref vddr iref pwl(0 20u 5u 20u 5.1u 0 15u 0 {15u + ramp} 20u)
+xdut vdd 0 iref pd line sense bias_driver
+vpd pdin 0 0
+
+* the time the reference is complete, for the control section
+vcomplete complete 0 {15u + ramp}
+
+.control
+* awake at the operating point, or ngspice fell back to a transient one
+op
+let op_error_mv = (v(sense) - v(xdut.x1.vg))*1000
+let op_en_v = v(xdut.x1.en)
+print op_error_mv op_en_v
+let complete = v(complete)
+let tstop = complete + 300u
+let from = complete + 19.5u
+let to = complete + 20.5u
+set from_text = "$&from"
+set to_text = "$&to"
+save v(sense) v(xdut.x1.vg) v(xdut.x1.fast) v(xdut.x1.x4.wake) v(xdut.x1.en) v(vdd)
+* long enough to see the filter bypass open
+tran 10n $&tstop 0 100n
+let line_minus_vg = v(sense) - v(xdut.x1.vg)
+meas tran line_error avg line_minus_vg from=$from_text to=$to_text
+let line_error_mv = line_error*1000
+print line_error_mv
+* events, each only if its signal ends in its final state
+let half = 0.5*v(vdd)
+let last = length(time) - 1
+meas tran en_on when v(xdut.x1.en)=half rise=last
+meas tran wake_off when v(xdut.x1.x4.wake)=half fall=last
+meas tran fast_off when v(xdut.x1.fast)=half fall=last
+if v(xdut.x1.en)[last] > half[last]
+  let en_on_us = en_on*1e6
+  print en_on_us
+else
+  echo "en_on_us: none, en is low at the end"
+end
+if v(xdut.x1.x4.wake)[last] < half[last]
+  let wake_off_us = wake_off*1e6
+  print wake_off_us
+else
+  echo "wake_off_us: none, wake is high at the end"
+end
+if v(xdut.x1.fast)[last] < half[last]
+  let fast_off_us = fast_off*1e6
+  print fast_off_us
+else
+  echo "fast_off_us: none, fast is high at the end"
+end
+* one clean trip: en edges while the reference is away
+let high = v(xdut.x1.en) gt half
+let away = (time gt 5u) and (time lt 15u)
+let before = last - 1
+let steps = abs(high[1,$&last] - high[0,$&before])
+let loss_en_edges = mean(steps*away[1,$&last])*length(steps)
+print loss_en_edges
+.endc

@@ -1,34 +1,0 @@
-* Reference return: the reference current lost for 10 us, then ramped back over 10 us
-.include ../spice/bias_driver.spice
-.include harness.spice
-.param cload=100p
-
-* macro supply
-vdd vdd 0 {vdd}
-
-* reference current lost at 5 us, back from 15 us to 25 us
-iref vddr iref pwl(0 20u 5u 20u 5.1u 0 15u 0 25u 20u)
-xdut vdd 0 iref pd line sense bias_driver
-vpd pdin 0 0
-
-.control
-* awake at the operating point, or ngspice fell back to a transient one
-op
-let op_error_mv = (v(sense) - v(xdut.x1.vg))*1000
-let op_en_v = v(xdut.x1.en)
-print op_error_mv op_en_v
-save v(sense) v(xdut.x1.vg) v(xdut.x1.fast) v(xdut.x1.x4.wake) v(xdut.x1.en) v(vdd)
-* long enough to see the filter bypass open
-tran 10n 500u 0 100n
-let half = 0.5*v(vdd)
-let line_minus_vg = v(sense) - v(xdut.x1.vg)
-meas tran en_on when v(xdut.x1.en)=half rise=last
-meas tran wake_off when v(xdut.x1.x4.wake)=half fall=last
-meas tran fast_off when v(xdut.x1.fast)=half fall=last
-meas tran line_error avg line_minus_vg from=44.5u to=45.5u
-let en_on_us = en_on*1e6
-let wake_off_us = wake_off*1e6
-let fast_off_us = fast_off*1e6
-let line_error_mv = line_error*1000
-print en_on_us wake_off_us fast_off_us line_error_mv
-.endc

@@ -1,0 +1,294 @@
+# master: cascoded diode, its two mirrors, the reference filter; writes master.gds here.
+#
+# Floorplan, left to right: devices at the top of a column in one p-tap ring (mirror row with
+# dummies, cascodes above it, R0, RL, MSW), RF as ten 250 um strips, C1 as 2 x 8 MIM units.
+# Wiring: m1 on the device columns, m2 tracks, m3 trunks; m2 under C1 to the right edge;
+# m4 for the vss rails and the C1 plates. Lower-left corner at (0, 0); metal 5 free.
+
+drc off
+load master
+snap internal
+set sw 0.005
+
+proc q {v} { return [format %.3f [expr {round($v / $::sw) * $::sw}]] }
+proc r {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc cbox {x y w h} {
+    box [q [expr {$x - $w / 2.0}]]um [q [expr {$y - $h / 2.0}]]um \
+        [q [expr {$x + $w / 2.0}]]um [q [expr {$y + $h / 2.0}]]um
+}
+proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
+proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
+proc via3 {x y} { cbox $x $y 0.32 0.32; sky130::via3_draw }
+proc mcon {x y} { cbox $x $y 0.17 0.17; sky130::mcon_draw }
+proc stack12 {x y} { via1 $x $y; via2 $x $y }
+proc stackli {x y} { mcon $x $y; via1 $x $y; via2 $x $y }
+# m3 landing of a via stack, at its minimum area
+proc m3pad {x y} { cbox $x $y 0.6 0.6; paint m3 }
+proc hm2 {y x1 x2} { r m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+proc vm2 {x y1 y2} { r m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
+proc vm3 {x y1 y2} { r m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+
+# one generator call, the cell centred on (x, y)
+proc gen {name device x y params} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
+    lassign [box values] x1 y1 x2 y2
+    set u $::sw
+    select cell $name
+    move to [q [expr {$x1 * $u + $x - ($x1 + $x2) / 2.0 * $u}]]um \
+        [q [expr {$y1 * $u + $y - ($y1 + $y2) / 2.0 * $u}]]um
+    select clear
+}
+proc mos {name model x y w l nf} {
+    gen $name $model $x $y [list w $w l $l nf $nf guard 0]
+}
+# source/drain column i and finger k of a device centred on x
+proc col {x l nf i} { return [expr {$x + ($i - $nf / 2.0) * ($l + 0.29)}] }
+proc fin {x l nf k} { return [expr {$x + ($k - ($nf - 1) / 2.0) * ($l + 0.29)}] }
+# top gate pads of fingers k1..k2 joined in m1, its top raised to y2; returns the pad centre
+proc gbar {x y w l nf k1 k2 {y2 0}} {
+    set yb [expr {$y + $w / 2.0 + 0.275}]
+    set half [expr {max(0.155, ($l - 0.04) / 2.0)}]
+    r m1 [expr {[fin $x $l $nf $k1] - $half}] [expr {$yb - 0.115}] \
+         [expr {[fin $x $l $nf $k2] + $half}] [expr {max($yb + 0.115, $y2)}]
+    return $yb
+}
+# dummy finger tied at its top to column c
+proc dtie {x y w l nf c} {
+    set yb [expr {$y + $w / 2.0 + 0.275}]
+    set xc [col $x $l $nf $c]
+    set xf [fin $x $l $nf [expr {min($c, $nf - 1)}]]
+    set half [expr {($l - 0.04) / 2.0}]
+    r m1 [expr {min($xc - 0.115, $xf - $half)}] [expr {$yb - 0.115}] \
+         [expr {max($xc + 0.115, $xf + $half)}] [expr {$yb + 0.115}]
+    r m1 [expr {$xc - 0.115}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xc + 0.115}] $yb
+}
+proc ptapring {x1 y1 x2 y2} { box [q $x1]um [q $y1]um [q $x2]um [q $y2]um; sky130::subconn_guard_draw }
+# via1 on a resistor's end contact
+proc rvia {x y} { r m1 [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]; via1 $x $y }
+
+# block outline and ports, in the schematic's order
+set W 111.5
+set H 264.0
+set ports {iref 1 vg 2 vref 3 vcasc 4 ibias 5 itime 6 fast 7 vss 8}
+
+# ---------------------------------------------------------------- mirror row
+# dummy | MM | MB4..MB1 | MT10..MT1 | dummy, L 1, tops aligned, drains to the right;
+# the two stacks are one diffusion each, their inner nodes left unwired
+set YT 222.0
+set ML 1
+set row {
+    dl 4.79 5.0 1
+    mm 7.07 5.0 1
+    mb 11.285 5.6 4
+    mt 21.305 5.7 10
+    dr 29.39 5.7 1
+}
+foreach {name x w nf} $row {
+    mos $name sky130_fd_pr__nfet_01v8 $x [expr {$YT - $w / 2.0}] $w $ML $nf
+    set D($name) [list $x [expr {$YT - $w / 2.0}] $w $nf]
+}
+proc rcol {name i} { lassign $::D($name) x y w nf; return [col $x $::ML $nf $i] }
+# vss track: sources, dummies; drains up to the cascodes
+set YVSS 217.8
+set YDRN 221.4
+foreach {name i} {dl 0 dl 1 mm 0 mb 0 mt 0 dr 0 dr 1} { via1 [rcol $name $i] $YVSS }
+hm2 $YVSS 1.0 [expr {[rcol dr 1] + 0.2}]
+foreach name {dl dr} c {0 1} {
+    lassign $D($name) x y w nf
+    dtie $x $y $w $ML $nf $c
+}
+# gate bar vg over MM, MB, MT
+set YG [expr {$YT + 0.275}]
+r m1 [expr {[fin 7.07 $ML 1 0] - 0.48}] [expr {$YG - 0.115}] \
+     [expr {[fin 21.305 $ML 10 9] + 0.48}] [expr {$YG + 0.325}]
+set YG [expr {$YG + 0.105}]
+
+# ---------------------------------------------------------------- cascodes, bottoms at 224
+set YC 224.0
+set WCT 1.7
+mos mc sky130_fd_pr__nfet_01v8 7.5 [expr {$YC + 2.5}] 5 0.5 4
+mos mcb sky130_fd_pr__nfet_01v8 13.5 [expr {$YC + 2.5}] 5 0.5 1
+mos mct sky130_fd_pr__nfet_01v8 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1
+# MC: sources nm, drains vg
+foreach i {0 2 4} { via1 [col 7.5 0.5 4 $i] 224.6 }
+foreach i {1 3} { via1 [col 7.5 0.5 4 $i] 228.4 }
+hm2 224.6 5.77 9.23
+hm2 228.4 6.55 10.7
+set xnm [rcol mm 1]
+via1 $xnm $YDRN
+vm2 $xnm $YDRN 224.6
+# MCB: source nb, drain ibias
+set xnb [rcol mb 4]
+via1 $xnb $YDRN
+via1 [col 13.5 0.5 1 0] 224.5
+vm2 [col 13.5 0.5 1 0] $YDRN 224.5
+hm2 $YDRN [col 13.5 0.5 1 0] $xnb
+via1 [col 13.5 0.5 1 1] 228.4
+# MCT: source nt, drain itime
+set xnt [rcol mt 10]
+set xmct0 [col 27.5 0.35 1 0]
+set xmct1 [col 27.5 0.35 1 1]
+set ymct [expr {$YC + 0.6}]
+via1 $xnt $YDRN
+via1 $xmct0 $ymct
+vm2 $xmct0 $YDRN $ymct
+hm2 $YDRN $xmct0 $xnt
+stack12 $xmct1 $ymct
+# gates: MC on iref, MCB and MCT on vcasc
+set YVC 232.0
+set YIR 235.0
+gbar 7.5 [expr {$YC + 2.5}] 5 0.5 4 0 3
+r m1 7.37 229.16 7.63 [expr {$YIR + 0.2}]
+via1 7.5 $YIR
+gbar 13.5 [expr {$YC + 2.5}] 5 0.5 1 0 0 [expr {$YVC + 0.2}]
+gbar 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1 0 0 [expr {$YVC + 0.2}]
+# MCT's bottom pad grown to the m1 minimum area
+r m1 27.345 [expr {$YC - 0.6}] 27.655 [expr {$YC - 0.16}]
+via1 13.5 $YVC
+via1 27.5 $YVC
+
+# ---------------------------------------------------------------- R0 (iref to vg) and RL (iref to vcasc)
+gen r0 sky130_fd_pr__res_high_po_0p35 4.5 [expr {$YIR + 7.0}] {l 12 nx 1}
+gen rl sky130_fd_pr__res_high_po_0p35 16.5 [expr {$YVC + 1.5}] {l 1 nx 1}
+rvia 4.5 $YIR
+rvia 4.5 [expr {$YIR + 14.0}]
+rvia 16.5 $YVC
+rvia 16.5 $YIR
+hm2 $YVC 13.35 27.65
+hm2 $YIR 0.0 16.65
+
+# ---------------------------------------------------------------- MSW: shared drain on vref
+# its two gate pads sit at opposite ends (L 0.15), joined by an m1 loop on the right
+set SX 31.0
+set SY 252.0
+mos msw sky130_fd_pr__nfet_01v8_lvt $SX $SY 2 0.15 2
+set s0 [expr {$SX - 0.48}]
+set s2 [expr {$SX + 0.48}]
+via1 $s0 252.6
+via1 $s2 252.6
+r m2 [expr {$s0 - 0.16}] 252.45 [expr {$s2 + 0.16}] 252.75
+via1 $SX 251.4
+r m1 [expr {$SX - 0.385}] 250.61 32.36 250.84
+r m1 32.0 250.61 32.36 253.39
+r m1 [expr {$SX + 0.095}] 253.16 32.36 253.39
+stack12 32.18 252.0
+
+# device ring, tied to the vss track and the top rail
+ptapring 2.2 214.2 33.4 259.4
+stackli 2.2 $YVSS
+m3pad 2.2 $YVSS
+foreach x {8.0 27.0} { stackli $x 259.4; m3pad $x 259.4; via3 $x 259.4; r m4 [expr {$x - 0.3}] 259.2 [expr {$x + 0.3}] $H }
+
+# ---------------------------------------------------------------- RF: RF1..RF8 in ten strips, a dummy at each edge
+# strip k centred at RX - 3.735 + 0.83 k, end contacts 126 um above and below RY
+set RX 40.0
+set RY 132.0
+gen rf sky130_fd_pr__res_high_po_0p35 $RX $RY {l 250 nx 10 viagt 100 viagb 100}
+proc sx {k} { expr {$::RX - 3.735 + 0.83 * $k} }
+set rtop [expr {$RY + 126.0}]
+set rbot [expr {$RY - 126.0}]
+# dummies tied to the ring with li at both ends
+foreach yc [list $rtop $rbot] {
+    r li [expr {$RX - 4.56}] [expr {$yc - 0.6}] [expr {[sx 0] + 0.175}] [expr {$yc + 0.6}]
+    r li [expr {[sx 9] - 0.175}] [expr {$yc - 0.6}] [expr {$RX + 4.56}] [expr {$yc + 0.6}]
+}
+# serpentine: 1-2 at the bottom, 2-3 at the top, ...; vg at the top of 1, vref at the top of 8
+for {set k 1} {$k < 8} {incr k} {
+    set yc [expr {$k % 2 ? $rbot : $rtop}]
+    r m1 [expr {[sx $k] - 0.125}] [expr {$yc - 0.45}] [expr {[sx [expr {$k + 1}]] + 0.125}] [expr {$yc + 0.45}]
+}
+rvia [sx 1] $rtop
+rvia [sx 8] $rtop
+# ring to both rails
+r m1 [expr {$RX - 0.3}] [expr {$RY + 127.4}] [expr {$RX + 0.3}] [expr {$RY + 127.9}]
+r m1 [expr {$RX - 0.3}] [expr {$RY - 127.9}] [expr {$RX + 0.3}] [expr {$RY - 127.4}]
+foreach y [list [expr {$RY + 127.65}] [expr {$RY - 127.65}]] { stack12 $RX $y; m3pad $RX $y; via3 $RX $y }
+r m4 [expr {$RX - 0.3}] [expr {$RY + 127.4}] [expr {$RX + 0.3}] $H
+r m4 [expr {$RX - 0.3}] 0 [expr {$RX + 0.3}] [expr {$RY - 127.4}]
+
+# ---------------------------------------------------------------- C1: 2 x 8 MIM units of 28.4 um
+# each column's top plates are one m4 strip; its bottom plates join in a 0.52 um m4 strip at
+# its right edge (0.86 um left of centre, 30.6 um right of it)
+set CX 77.5
+set CY 132.0
+gen c1 sky130_fd_pr__cap_mim_m3_1 $CX $CY {w 28.4 l 28.4 nx 2 ny 8}
+set ctop [expr {$CY + 120.0}]
+# top plates joined above the array
+foreach {x1 x2} {-30.465 -2.455 0.995 29.005} {
+    r m4 [expr {$CX + $x1}] [expr {$ctop - 0.5}] [expr {$CX + $x2}] [expr {$ctop + 1.0}]
+}
+set YVR [expr {$ctop + 1.5}]
+r m4 42.5 [expr {$YVR - 1.0}] 110.2 [expr {$YVR + 1.0}]
+# bottom plates down to the rail
+foreach {x1 x2} {-1.12 -0.6 30.34 30.86} {
+    r m4 [expr {$CX + $x1}] 0 [expr {$CX + $x2}] [expr {$CY - 119.0}]
+}
+
+# ---------------------------------------------------------------- nets between the parts
+# vg: R0 top, MC drains, gate bar, MSW sources, RF1 top
+set YVG 254.5
+vm2 4.5 [expr {$YIR + 14.0}] $YVG
+r m2 4.3 [expr {$YVG - 0.2}] [expr {[sx 1] + 0.15}] [expr {$YVG + 0.2}]
+vm2 [sx 1] $YVG $rtop
+vm2 $s0 252.45 $YVG
+vm3 10.5 [expr {$YG - 0.2}] [expr {$YVG + 0.2}]
+stack12 10.5 $YG
+foreach y [list 228.4 $YVG] { via2 10.5 $y }
+# vref: MSW drain, RF8 top, C1 top plates, down the right edge
+hm2 251.4 $SX [expr {[sx 8] + 0.15}]
+vm2 [sx 8] 251.25 $rtop
+via2 [sx 8] $YVR
+m3pad [sx 8] $YVR
+via3 [sx 8] $YVR
+r m4 109.2 199.5 110.2 [expr {$YVR + 1.0}]
+via3 109.7 200.0
+r m3 109.2 199.6 $W 200.4
+# ibias: m2 under RF and C1 to the right edge
+hm2 228.4 [col 13.5 0.5 1 1] $W
+# itime and fast: down in m3, then m2 under RF and C1
+set YIT 100.0
+set YFA 120.0
+vm3 $xmct1 [expr {$YIT - 0.2}] [expr {$ymct + 0.2}]
+via2 $xmct1 $YIT
+hm2 $YIT [expr {$xmct1 - 0.2}] $W
+vm3 32.18 [expr {$YFA - 0.2}] 252.2
+via2 32.18 $YFA
+hm2 $YFA 31.98 $W
+# vcasc and vg up to the top edge
+via2 20.0 $YVC
+vm3 20.0 $YVC $H
+via2 24.0 $YVG
+vm3 24.0 $YVG $H
+
+# ---------------------------------------------------------------- vss: rails, left trunk, ties
+r m4 0 0 $W 2.4
+r m4 0 [expr {$H - 2.4}] $W $H
+r m4 0.5 0 1.5 $H
+r m3 0.8 [expr {$YVSS - 0.2}] 1.2 [expr {$YVSS + 0.2}]
+r m2 0.8 [expr {$YVSS - 0.2}] 1.2 [expr {$YVSS + 0.2}]
+via2 1.0 $YVSS
+m3pad 1.0 $YVSS
+via3 1.0 $YVSS
+
+# ---------------------------------------------------------------- ports
+proc pin {name layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [dict get $::ports $name]
+}
+pin iref m2 0 [expr {$YIR - 0.15}] 0.5 [expr {$YIR + 0.15}]
+pin vg m3 23.8 [expr {$H - 0.5}] 24.2 $H
+pin vref m3 [expr {$W - 0.5}] 199.6 $W 200.4
+pin vcasc m3 19.8 [expr {$H - 0.5}] 20.2 $H
+pin ibias m2 [expr {$W - 0.5}] 228.25 $W 228.55
+pin itime m2 [expr {$W - 0.5}] [expr {$YIT - 0.15}] $W [expr {$YIT + 0.15}]
+pin fast m2 [expr {$W - 0.5}] [expr {$YFA - 0.15}] $W [expr {$YFA + 0.15}]
+pin vss m4 [expr {$W / 2.0 - 0.5}] 0 [expr {$W / 2.0 + 0.5}] 2.4
+
+select top cell
+gds write master.gds
+quit -noprompt
