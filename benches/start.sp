@@ -21,20 +21,13 @@ x2 vdd 0 vref fb out ibias en ota
 x3 out line sense fb 0 fbnet
 x4 vdd 0 pd itime out line fb en fast pdctl
 
-* est. wire loads between blocks
-cw1 vref 0 20f
-cw2 ibias 0 20f
-cw3 itime 0 20f
-cw4 out 0 50f
-cw5 fb 0 30f
-cw6 en 0 20f
-cw7 fast 0 30f
 
 .control
 * vg with the current on, as a check of the window's end
 alter ion = 20u
 op
 let vg_op = v(vg)
+set vg_op_text = "$&vg_op"
 alter ion = 0
 save v(vg) v(fast)
 * fast stays on for 150 us at least after the reference arrives: the window ends well before
@@ -48,8 +41,9 @@ let t_last = vecmax(time * outside)
 meas tran fast_during_v find v(fast) at=2u
 meas tran tail_max max v(vg) from=16u to=21u
 meas tran tail_min min v(vg) from=16u to=21u
-let op_off_mv = 1000 * (vg_op - vg_final_v)
-let tail_out = (tail_max - vg_final_v gt band) + (vg_final_v - tail_min gt band) + (abs(vg_op - vg_final_v) gt band)
+let vg_op_v = $vg_op_text
+let op_off_mv = 1000 * (vg_op_v - vg_final_v)
+let tail_out = (tail_max - vg_final_v gt band) + (vg_final_v - tail_min gt band) + (abs(vg_op_v - vg_final_v) gt band)
 print vg_final_v fast_during_v op_off_mv
 if tail_out gt 0
   echo "no settle figure: vg outside its 1% band over the last 5 us, or away from its operating point"
