@@ -39,7 +39,7 @@ proc vm4 {x y1 y2} { r m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2 }
 # ---------------------------------------------------------------- blocks
 # local bounding boxes, from the block scripts
 array set BB {
-    master {0 0 111.5 264.0}
+    master {0 0 98.5 126.0}
     ota    {-52.9 -8.6 113.96 60.955}
     pdctl  {0 0 167.0 128.765}
     fbnet  {-3.0 -0.21 49.18 216.175}
@@ -68,18 +68,18 @@ set CH 12.0
 set GAPL 11.5
 set GAPR 5.5
 place master $EDGE $EDGE
-set XC [expr {$EDGE + 111.5 + $GAPL}]
+set XC [expr {$EDGE + 98.5 + $GAPL}]
 place ota $XC $CH
 set YP [expr {[ay ota 60.955] + 6.0}]
 place pdctl $XC $YP
 set XF [expr {$XC + 167.0 + $GAPR}]
 place fbnet $XF $CH h
 set W [expr {[ax fbnet -3.0] + $EDGE}]
-set H [expr {$EDGE + 264.0 + $EDGE}]
+set H [expr {[ay fbnet 216.175] + 6.5}]
 
 # ---------------------------------------------------------------- left gap: master to ota and pdctl
 # one metal 3 track a net, metal 2 across
-set XM [expr {$EDGE + 111.5}]
+set XM [expr {$EDGE + 98.5}]
 set T(vref) [expr {$XM + 1.5}]
 set T(pd) [expr {$XM + 3.0}]
 set T(ibias) [expr {$XM + 4.5}]
@@ -89,14 +89,13 @@ set T(fast) [expr {$XM + 9.0}]
 # a master pin on metal 2 at local height ly, to its track
 proc frommaster {net ly {layer m2}} {
     set y [ay master $ly]
-    set x0 [expr {$::XM - 0.4}]
     if {$layer eq "m3"} { via2 [expr {$::XM - 0.25}] $y }
     hm2 $y [expr {$::XM - 0.4}] [expr {$::T($net) + 0.2}]
     via2 $::T($net) $y
     return $y
 }
 # vref: master's right edge to ota's non-inverting input, through the bottom channel
-set y1 [frommaster vref 200.0 m3]
+set y1 [frommaster vref 84.0 m3]
 set YVREF [expr {$CH - 3.0}]
 vm3 $T(vref) [expr {$YVREF - 0.2}] [expr {$y1 + 0.2}]
 via2 $T(vref) $YVREF
@@ -105,14 +104,14 @@ hm2 $YVREF [expr {$T(vref) - 0.2}] [expr {$xinp + 0.2}]
 via2 $xinp $YVREF
 vm3 $xinp [expr {$YVREF - 0.2}] [ay ota -8.2]
 # ibias: down the track, then metal 4 into ota to its pin
-set y1 [frommaster ibias 228.4]
+set y1 [frommaster ibias 90.4]
 lassign [at ota -33.5 33.5] xib yib
 vm3 $T(ibias) [expr {$yib - 0.2}] [expr {$y1 + 0.2}]
 via3 $T(ibias) $yib
 hm4 $yib [expr {$T(ibias) - 0.3}] [expr {$xib + 0.3}]
 via3 $xib $yib
 # itime and fast: master to pdctl's left edge
-foreach net {itime fast} lm {100.0 120.0} lp {89.92 52.27} {
+foreach net {itime fast} lm {73.6 74.6} lp {89.92 52.27} {
     set y1 [frommaster $net $lm]
     lassign [at pdctl 0.2 $lp] xp yp
     vm3 $T($net) [expr {min($y1, $yp) - 0.2}] [expr {max($y1, $yp) + 0.2}]
@@ -196,7 +195,7 @@ sky130::subconn_guard_draw
 # vss: metal 5 along the bottom, onto master's bottom rail, a riser to ota's and pdctl's rails,
 # the ring through li-to-m5 stacks, fbnet's tie on metal 1 up to the ring
 r m5 0 0 $W 5.0
-foreach lx {20.0 55.75 95.0} { via4 [ax master $lx] [ay master 1.2] }
+foreach lx {10.0 25.0} { via4 [ax master $lx] [ay master 1.2] }
 set XVSS [ax ota 58.0]
 r m5 [expr {$XVSS - 0.8}] 0 [expr {$XVSS + 0.8}] [expr {[ay pdctl 0.8] + 0.72}]
 via4 $XVSS [ay ota -7.5]
@@ -234,7 +233,7 @@ proc pin {name layer x1 y1 x2 y2 use class} {
 set PORT 0
 pin vdd m5 [expr {$XVDD - 0.8}] [expr {$H - 1.6}] [expr {$XVDD + 0.8}] $H power inout
 pin vss m5 [expr {$XVSS - 0.8}] 0 [expr {$XVSS + 0.8}] 1.6 ground inout
-set yi [ay master 235.0]
+set yi [ay master 97.0]
 r m2 0 [expr {$yi - 0.15}] [expr {$EDGE + 0.4}] [expr {$yi + 0.15}]
 pin iref m2 0 [expr {$yi - 0.15}] 0.4 [expr {$yi + 0.15}] signal input
 pin pd m3 [expr {$T(pd) - 0.2}] 0 [expr {$T(pd) + 0.2}] 0.4 signal input

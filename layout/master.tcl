@@ -1,9 +1,10 @@
 # master: cascoded diode, its two mirrors, the reference filter; writes master.gds here.
 #
-# Floorplan, left to right: devices at the top of a column in one p-tap ring (mirror row with
-# dummies, cascodes above it, R0, RL, MSW), RF as ten 250 um strips, C1 as 2 x 8 MIM units.
+# Floorplan: on the left the devices in one p-tap ring (mirror row with dummies, cascodes above
+# it, R0, RL, MSW) over RF folded into 34 strips of 62.5 um; on the right C1 as 2 x 4 stacked
+# MIM pairs of 28.4 um, m3-m4 under m4-m5 on a shared m4 plate.
 # Wiring: m1 on the device columns, m2 tracks, m3 trunks; m2 under C1 to the right edge;
-# m4 for the vss rails and the C1 plates. Lower-left corner at (0, 0); metal 5 free.
+# m4 for the vss rails and the vref plate. Lower-left corner at (0, 0); metal 5 over C1 only.
 
 drc off
 load master
@@ -71,14 +72,14 @@ proc ptapring {x1 y1 x2 y2} { box [q $x1]um [q $y1]um [q $x2]um [q $y2]um; sky13
 proc rvia {x y} { r m1 [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]; via1 $x $y }
 
 # block outline and ports, in the schematic's order
-set W 111.5
-set H 264.0
+set W 98.5
+set H 126.0
 set ports {iref 1 vg 2 vref 3 vcasc 4 ibias 5 itime 6 fast 7 vss 8}
 
 # ---------------------------------------------------------------- mirror row
 # dummy | MM | MB4..MB1 | MT10..MT1 | dummy, L 1, tops aligned, drains to the right;
 # the two stacks are one diffusion each, their inner nodes left unwired
-set YT 222.0
+set YT 84.0
 set ML 1
 set row {
     dl 4.79 5.0 1
@@ -93,8 +94,8 @@ foreach {name x w nf} $row {
 }
 proc rcol {name i} { lassign $::D($name) x y w nf; return [col $x $::ML $nf $i] }
 # vss track: sources, dummies; drains up to the cascodes
-set YVSS 217.8
-set YDRN 221.4
+set YVSS 79.8
+set YDRN 83.4
 foreach {name i} {dl 0 dl 1 mm 0 mb 0 mt 0 dr 0 dr 1} { via1 [rcol $name $i] $YVSS }
 hm2 $YVSS 1.0 [expr {[rcol dr 1] + 0.2}]
 foreach name {dl dr} c {0 1} {
@@ -107,27 +108,27 @@ r m1 [expr {[fin 7.07 $ML 1 0] - 0.48}] [expr {$YG - 0.115}] \
      [expr {[fin 21.305 $ML 10 9] + 0.48}] [expr {$YG + 0.325}]
 set YG [expr {$YG + 0.105}]
 
-# ---------------------------------------------------------------- cascodes, bottoms at 224
-set YC 224.0
+# ---------------------------------------------------------------- cascodes, bottoms at 86
+set YC 86.0
 set WCT 1.7
 mos mc sky130_fd_pr__nfet_01v8 7.5 [expr {$YC + 2.5}] 5 0.5 4
 mos mcb sky130_fd_pr__nfet_01v8 13.5 [expr {$YC + 2.5}] 5 0.5 1
 mos mct sky130_fd_pr__nfet_01v8 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1
 # MC: sources nm, drains vg
-foreach i {0 2 4} { via1 [col 7.5 0.5 4 $i] 224.6 }
-foreach i {1 3} { via1 [col 7.5 0.5 4 $i] 228.4 }
-hm2 224.6 5.77 9.23
-hm2 228.4 6.55 10.7
+foreach i {0 2 4} { via1 [col 7.5 0.5 4 $i] 86.6 }
+foreach i {1 3} { via1 [col 7.5 0.5 4 $i] 90.4 }
+hm2 86.6 5.77 9.23
+hm2 90.4 6.55 10.7
 set xnm [rcol mm 1]
 via1 $xnm $YDRN
-vm2 $xnm $YDRN 224.6
+vm2 $xnm $YDRN 86.6
 # MCB: source nb, drain ibias
 set xnb [rcol mb 4]
 via1 $xnb $YDRN
-via1 [col 13.5 0.5 1 0] 224.5
-vm2 [col 13.5 0.5 1 0] $YDRN 224.5
+via1 [col 13.5 0.5 1 0] 86.5
+vm2 [col 13.5 0.5 1 0] $YDRN 86.5
 hm2 $YDRN [col 13.5 0.5 1 0] $xnb
-via1 [col 13.5 0.5 1 1] 228.4
+via1 [col 13.5 0.5 1 1] 90.4
 # MCT: source nt, drain itime
 set xnt [rcol mt 10]
 set xmct0 [col 27.5 0.35 1 0]
@@ -139,10 +140,10 @@ vm2 $xmct0 $YDRN $ymct
 hm2 $YDRN $xmct0 $xnt
 stack12 $xmct1 $ymct
 # gates: MC on iref, MCB and MCT on vcasc
-set YVC 232.0
-set YIR 235.0
+set YVC 94.0
+set YIR 97.0
 gbar 7.5 [expr {$YC + 2.5}] 5 0.5 4 0 3
-r m1 7.37 229.16 7.63 [expr {$YIR + 0.2}]
+r m1 7.37 91.16 7.63 [expr {$YIR + 0.2}]
 via1 7.5 $YIR
 gbar 13.5 [expr {$YC + 2.5}] 5 0.5 1 0 0 [expr {$YVC + 0.2}]
 gbar 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1 0 0 [expr {$YVC + 0.2}]
@@ -164,98 +165,112 @@ hm2 $YIR 0.0 16.65
 # ---------------------------------------------------------------- MSW: shared drain on vref
 # its two gate pads sit at opposite ends (L 0.15), joined by an m1 loop on the right
 set SX 31.0
-set SY 252.0
+set SY 114.0
 mos msw sky130_fd_pr__nfet_01v8_lvt $SX $SY 2 0.15 2
 set s0 [expr {$SX - 0.48}]
 set s2 [expr {$SX + 0.48}]
-via1 $s0 252.6
-via1 $s2 252.6
-r m2 [expr {$s0 - 0.16}] 252.45 [expr {$s2 + 0.16}] 252.75
-via1 $SX 251.4
-r m1 [expr {$SX - 0.385}] 250.61 32.36 250.84
-r m1 32.0 250.61 32.36 253.39
-r m1 [expr {$SX + 0.095}] 253.16 32.36 253.39
-stack12 32.18 252.0
+via1 $s0 114.6
+via1 $s2 114.6
+r m2 [expr {$s0 - 0.16}] 114.45 [expr {$s2 + 0.16}] 114.75
+via1 $SX 113.4
+r m1 [expr {$SX - 0.385}] 112.61 32.36 112.84
+r m1 32.0 112.61 32.36 115.39
+r m1 [expr {$SX + 0.095}] 115.16 32.36 115.39
+stack12 32.18 114.0
 
 # device ring, tied to the vss track and the top rail
-ptapring 2.2 214.2 33.4 259.4
+ptapring 2.2 76.2 33.4 121.4
 stackli 2.2 $YVSS
 m3pad 2.2 $YVSS
-foreach x {8.0 27.0} { stackli $x 259.4; m3pad $x 259.4; via3 $x 259.4; r m4 [expr {$x - 0.3}] 259.2 [expr {$x + 0.3}] $H }
+foreach x {8.0 27.0} { stackli $x 121.4; m3pad $x 121.4; via3 $x 121.4; r m4 [expr {$x - 0.3}] 121.2 [expr {$x + 0.3}] $H }
 
-# ---------------------------------------------------------------- RF: RF1..RF8 in ten strips, a dummy at each edge
-# strip k centred at RX - 3.735 + 0.83 k, end contacts 126 um above and below RY
-set RX 40.0
-set RY 132.0
-gen rf sky130_fd_pr__res_high_po_0p35 $RX $RY {l 250 nx 10 viagt 100 viagb 100}
-proc sx {k} { expr {$::RX - 3.735 + 0.83 * $k} }
-set rtop [expr {$RY + 126.0}]
-set rbot [expr {$RY - 126.0}]
+# ---------------------------------------------------------------- RF: RF1..RF32 in 34 strips, a dummy at each edge
+# strip k centred at RX - 13.695 + 0.83 k, end contacts 32.25 um above and below RY
+set RX 17.8
+set RY 37.6
+gen rf sky130_fd_pr__res_high_po_0p35 $RX $RY {l 62.5 nx 34 viagt 100 viagb 100}
+proc sx {k} { expr {$::RX - 13.695 + 0.83 * $k} }
+set rtop [expr {$RY + 32.25}]
+set rbot [expr {$RY - 32.25}]
 # dummies tied to the ring with li at both ends
 foreach yc [list $rtop $rbot] {
-    r li [expr {$RX - 4.56}] [expr {$yc - 0.6}] [expr {[sx 0] + 0.175}] [expr {$yc + 0.6}]
-    r li [expr {[sx 9] - 0.175}] [expr {$yc - 0.6}] [expr {$RX + 4.56}] [expr {$yc + 0.6}]
+    r li [expr {$RX - 14.52}] [expr {$yc - 0.6}] [expr {[sx 0] + 0.175}] [expr {$yc + 0.6}]
+    r li [expr {[sx 33] - 0.175}] [expr {$yc - 0.6}] [expr {$RX + 14.52}] [expr {$yc + 0.6}]
 }
-# serpentine: 1-2 at the bottom, 2-3 at the top, ...; vg at the top of 1, vref at the top of 8
-for {set k 1} {$k < 8} {incr k} {
+# serpentine: 1-2 at the bottom, 2-3 at the top, ...; vg at the top of 1, vref at the top of 32
+for {set k 1} {$k < 32} {incr k} {
     set yc [expr {$k % 2 ? $rbot : $rtop}]
     r m1 [expr {[sx $k] - 0.125}] [expr {$yc - 0.45}] [expr {[sx [expr {$k + 1}]] + 0.125}] [expr {$yc + 0.45}]
 }
 rvia [sx 1] $rtop
-rvia [sx 8] $rtop
-# ring to both rails
-r m1 [expr {$RX - 0.3}] [expr {$RY + 127.4}] [expr {$RX + 0.3}] [expr {$RY + 127.9}]
-r m1 [expr {$RX - 0.3}] [expr {$RY - 127.9}] [expr {$RX + 0.3}] [expr {$RY - 127.4}]
-foreach y [list [expr {$RY + 127.65}] [expr {$RY - 127.65}]] { stack12 $RX $y; m3pad $RX $y; via3 $RX $y }
-r m4 [expr {$RX - 0.3}] [expr {$RY + 127.4}] [expr {$RX + 0.3}] $H
-r m4 [expr {$RX - 0.3}] 0 [expr {$RX + 0.3}] [expr {$RY - 127.4}]
+rvia [sx 32] $rtop
+# ring to the bottom rail
+r m1 [expr {$RX - 0.3}] [expr {$RY - 34.15}] [expr {$RX + 0.3}] [expr {$RY - 33.65}]
+set y [expr {$RY - 33.9}]
+stack12 $RX $y; m3pad $RX $y; via3 $RX $y
+r m4 [expr {$RX - 0.3}] 0 [expr {$RX + 0.3}] [expr {$RY - 33.65}]
 
-# ---------------------------------------------------------------- C1: 2 x 8 MIM units of 28.4 um
-# each column's top plates are one m4 strip; its bottom plates join in a 0.52 um m4 strip at
-# its right edge (0.86 um left of centre, 30.6 um right of it)
-set CX 77.5
-set CY 132.0
-gen c1 sky130_fd_pr__cap_mim_m3_1 $CX $CY {w 28.4 l 28.4 nx 2 ny 8}
-set ctop [expr {$CY + 120.0}]
-# top plates joined above the array
-foreach {x1 x2} {-30.465 -2.455 0.995 29.005} {
-    r m4 [expr {$CX + $x1}] [expr {$ctop - 0.5}] [expr {$CX + $x2}] [expr {$ctop + 1.0}]
+# ---------------------------------------------------------------- C1: 2 x 4 stacked MIM pairs of 28.4 um
+# per unit: cap_mim_m3_1 (m3 vss, capm to m4 vref) under cap_mim_m3_2 (m4 vref, capm2 to m5 vss),
+# both contacts 0.2 inside the cap; m3, m4 and m5 are whole plates; m3 and m5 reach the vss rails
+set CU 28.4
+set CS 1.2
+set CX0 37.5
+set CY0 4.0
+for {set i 0} {$i < 2} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        set x1 [expr {$CX0 + $i * ($CU + $CS)}]
+        set y1 [expr {$CY0 + $j * ($CU + $CS)}]
+        set x2 [expr {$x1 + $CU}]
+        set y2 [expr {$y1 + $CU}]
+        r mimcap $x1 $y1 $x2 $y2
+        r mimcap2 $x1 $y1 $x2 $y2
+        r mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        r mim2cc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    }
 }
-set YVR [expr {$ctop + 1.5}]
-r m4 42.5 [expr {$YVR - 1.0}] 110.2 [expr {$YVR + 1.0}]
-# bottom plates down to the rail
-foreach {x1 x2} {-1.12 -0.6 30.34 30.86} {
-    r m4 [expr {$CX + $x1}] 0 [expr {$CX + $x2}] [expr {$CY - 119.0}]
+set CX1 [expr {$CX0 + 2 * $CU + $CS}]
+set CY1 [expr {$CY0 + 4 * $CU + 3 * $CS}]
+# vref plate, reaching left to the vref stacks and right to the pin
+r m4 34.5 [expr {$CY0 - 0.2}] [expr {$W - 0.5}] [expr {$CY1 + 0.2}]
+# vss plates: m3 below, m5 above, each down to both rails
+r m3 [expr {$CX0 - 0.2}] 0.5 [expr {$CX1 + 0.2}] [expr {$H - 0.5}]
+r m5 [expr {$CX0 - 0.2}] 0.2 [expr {$CX1 + 0.2}] [expr {$H - 0.2}]
+for {set x [expr {$CX0 + 1.0}]} {$x < $CX1 - 0.5} {set x [expr {$x + 3.0}]} {
+    foreach y [list 1.2 [expr {$H - 1.2}]] {
+        via3 $x $y
+        cbox $x $y 1.18 1.18; sky130::via4_draw
+    }
 }
 
 # ---------------------------------------------------------------- nets between the parts
 # vg: R0 top, MC drains, gate bar, MSW sources, RF1 top
-set YVG 254.5
+set YVG 116.5
 vm2 4.5 [expr {$YIR + 14.0}] $YVG
-r m2 4.3 [expr {$YVG - 0.2}] [expr {[sx 1] + 0.15}] [expr {$YVG + 0.2}]
-vm2 [sx 1] $YVG $rtop
-vm2 $s0 252.45 $YVG
-vm3 10.5 [expr {$YG - 0.2}] [expr {$YVG + 0.2}]
+r m2 4.3 [expr {$YVG - 0.2}] [expr {$s0 + 0.15}] [expr {$YVG + 0.2}]
+vm2 $s0 114.45 $YVG
+set YRG [expr {$rtop + 1.0}]
+vm3 10.5 [expr {$YRG - 0.2}] [expr {$YVG + 0.2}]
 stack12 10.5 $YG
-foreach y [list 228.4 $YVG] { via2 10.5 $y }
-# vref: MSW drain, RF8 top, C1 top plates, down the right edge
-hm2 251.4 $SX [expr {[sx 8] + 0.15}]
-vm2 [sx 8] 251.25 $rtop
-via2 [sx 8] $YVR
-m3pad [sx 8] $YVR
-via3 [sx 8] $YVR
-r m4 109.2 199.5 110.2 [expr {$YVR + 1.0}]
-via3 109.7 200.0
-r m3 109.2 199.6 $W 200.4
-# ibias: m2 under RF and C1 to the right edge
-hm2 228.4 [col 13.5 0.5 1 1] $W
-# itime and fast: down in m3, then m2 under RF and C1
-set YIT 100.0
-set YFA 120.0
+foreach y [list 90.4 $YVG $YRG] { via2 10.5 $y }
+hm2 $YRG [expr {[sx 1] - 0.15}] 10.65
+vm2 [sx 1] $rtop $YRG
+# vref: MSW drain and RF32 top up to the C1 plate
+hm2 113.4 $SX 35.15
+hm2 $rtop [expr {[sx 32] - 0.15}] 35.15
+foreach y [list 113.4 $rtop] { via2 35.0 $y; m3pad 35.0 $y; via3 35.0 $y }
+set YVR 84.0
+via3 [expr {$W - 0.9}] $YVR
+r m3 [expr {$W - 1.3}] [expr {$YVR - 0.4}] $W [expr {$YVR + 0.4}]
+# ibias: m2 under C1 to the right edge
+hm2 90.4 [col 13.5 0.5 1 1] $W
+# itime and fast: down in m3 between the device ring and RF, then m2 under C1
+set YIT 73.6
+set YFA 74.6
 vm3 $xmct1 [expr {$YIT - 0.2}] [expr {$ymct + 0.2}]
 via2 $xmct1 $YIT
 hm2 $YIT [expr {$xmct1 - 0.2}] $W
-vm3 32.18 [expr {$YFA - 0.2}] 252.2
+vm3 32.18 [expr {$YFA - 0.2}] 114.2
 via2 32.18 $YFA
 hm2 $YFA 31.98 $W
 # vcasc and vg up to the top edge
@@ -282,9 +297,9 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin iref m2 0 [expr {$YIR - 0.15}] 0.5 [expr {$YIR + 0.15}]
 pin vg m3 23.8 [expr {$H - 0.5}] 24.2 $H
-pin vref m3 [expr {$W - 0.5}] 199.6 $W 200.4
+pin vref m3 [expr {$W - 0.5}] [expr {$YVR - 0.4}] $W [expr {$YVR + 0.4}]
 pin vcasc m3 19.8 [expr {$H - 0.5}] 20.2 $H
-pin ibias m2 [expr {$W - 0.5}] 228.25 $W 228.55
+pin ibias m2 [expr {$W - 0.5}] 90.25 $W 90.55
 pin itime m2 [expr {$W - 0.5}] [expr {$YIT - 0.15}] $W [expr {$YIT + 0.15}]
 pin fast m2 [expr {$W - 0.5}] [expr {$YFA - 0.15}] $W [expr {$YFA + 0.15}]
 pin vss m4 [expr {$W / 2.0 - 0.5}] 0 [expr {$W / 2.0 + 0.5}] 2.4

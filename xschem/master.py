@@ -48,8 +48,8 @@ def resistor(name, x, y, width, length, plus, minus, body, note=None):
         text(x + 20, y + 40, note)
 
 
-def mim(name, x, y, side, top, bottom, note=None):
-    lines.append(f'C {{{KIT}cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 '
+def mim(name, model, x, y, side, top, bottom, note=None):
+    lines.append(f'C {{{KIT}{model}.sym}} {x} {y} 0 0 {{name={name} model={model} '
                  f'W={side} L={side} MF=1 spiceprefix=X}}')
     label(x, y - 30, top, True)
     label(x, y + 30, bottom, True)
@@ -90,16 +90,22 @@ for index in range(10):
                WIDTH_ITIME, 1, 1, stack[index], "vg", stack[index + 1], "vss", notes[index])
 
 # reference filter
-chain = ["vg"] + [f"f{index}" for index in range(1, 8)] + ["vref"]
-for index in range(8):
-    resistor(f"RF{index + 1}", 100 + 120 * index, 700, 0.35, 250, chain[index], chain[index + 1],
-             "vss")
-text(100, 780, "filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1")
-# C1 in 16 units: the MIM generator stops at 30 um
-C1_UNIT_SIDE = 28.4        # 16 x 28.4 um: 26.1 pF, as one 114 um plate with its perimeter
+# RF as 32 x 62.5 um, the 8 x 250 um length folded: 32 end contacts add 0.6 %
+RF_SEGMENTS, RF_LENGTH = 32, 62.5
+chain = ["vg"] + [f"f{index}" for index in range(1, RF_SEGMENTS)] + ["vref"]
+for index in range(RF_SEGMENTS):
+    resistor(f"RF{index + 1}", 100 + 120 * (index % 8), 700 + 140 * (index // 8), 0.35, RF_LENGTH,
+             chain[index], chain[index + 1], "vss")
+text(100, 1260, "filter 2.0 MOhm, 2000 um: 3 kHz with C1")
+# C1 in 8 stacked pairs: m3-m4 under m4-m5, vref on the shared m4, vss outside;
+# the MIM generator stops at 30 um. tt, both kinds: 2.00 fF/um2, 0.19 fF/um, 25 nm shrink:
+# 28.375^2 x 2.00 + 4 x 28.375 x 0.19 = 1631.8 fF a unit, x 16 = 26.1 pF
+C1_UNIT_SIDE = 28.4
 for index in range(16):
-    mim(f"C1{chr(ord('A') + index)}", 1100 + 80 * (index % 4), 700 + 120 * (index // 4),
-        C1_UNIT_SIDE, "vref", "vss",
+    lower = index < 8
+    mim(f"C1{chr(ord('A') + index)}", "cap_mim_m3_1" if lower else "cap_mim_m3_2",
+        1100 + 80 * (index % 4), 700 + 120 * (index // 4), C1_UNIT_SIDE,
+        "vref" if lower else "vss", "vss" if lower else "vref",
         "26 pF: filter R noise 7.3 nV at 100 kHz, 110 C" if index == 0 else None)
 transistor("MSW", "nfet_01v8_lvt", 1500, 700, 4, 0.15, 2, "vref", "fast", "vg", "vss",
            "fast bypass, lvt for 1.62 V gate")

@@ -122,92 +122,188 @@ C {lab_pin.sym} 920 430 0 1 {name=l75 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 880 460 0 0 {name=l76 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 920 490 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 460 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 700 0 0 {name=RF1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 700 0 0 {name=RF1 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 670 0 1 {name=l79 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 100 730 0 1 {name=l80 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 80 700 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 670 0 1 {name=l82 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 220 730 0 1 {name=l83 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 200 700 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 700 0 0 {name=RF3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 340 700 0 0 {name=RF3 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 340 670 0 1 {name=l85 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 340 730 0 1 {name=l86 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 320 700 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 700 0 0 {name=RF4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 700 0 0 {name=RF4 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 670 0 1 {name=l88 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 460 730 0 1 {name=l89 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 440 700 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 580 700 0 0 {name=RF5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 700 0 0 {name=RF5 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 670 0 1 {name=l91 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 580 730 0 1 {name=l92 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 560 700 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 700 0 0 {name=RF6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 700 0 0 {name=RF6 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 670 0 1 {name=l94 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 700 730 0 1 {name=l95 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 680 700 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 820 700 0 0 {name=RF7 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 700 0 0 {name=RF7 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 820 670 0 1 {name=l97 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 820 730 0 1 {name=l98 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 800 700 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 940 700 0 0 {name=RF8 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 700 0 0 {name=RF8 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 940 670 0 1 {name=l100 sig_type=std_logic lab=f7}
-C {lab_pin.sym} 940 730 0 1 {name=l101 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 940 730 0 1 {name=l101 sig_type=std_logic lab=f8}
 C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {filter 2.0 MOhm, 8 x 250 um: 3 kHz with C1} 100 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 840 0 0 {name=RF9 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 810 0 1 {name=l103 sig_type=std_logic lab=f8}
+C {lab_pin.sym} 100 870 0 1 {name=l104 sig_type=std_logic lab=f9}
+C {lab_pin.sym} 80 840 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 840 0 0 {name=RF10 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 810 0 1 {name=l106 sig_type=std_logic lab=f9}
+C {lab_pin.sym} 220 870 0 1 {name=l107 sig_type=std_logic lab=f10}
+C {lab_pin.sym} 200 840 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 840 0 0 {name=RF11 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 340 810 0 1 {name=l109 sig_type=std_logic lab=f10}
+C {lab_pin.sym} 340 870 0 1 {name=l110 sig_type=std_logic lab=f11}
+C {lab_pin.sym} 320 840 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 840 0 0 {name=RF12 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 810 0 1 {name=l112 sig_type=std_logic lab=f11}
+C {lab_pin.sym} 460 870 0 1 {name=l113 sig_type=std_logic lab=f12}
+C {lab_pin.sym} 440 840 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 580 840 0 0 {name=RF13 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 810 0 1 {name=l115 sig_type=std_logic lab=f12}
+C {lab_pin.sym} 580 870 0 1 {name=l116 sig_type=std_logic lab=f13}
+C {lab_pin.sym} 560 840 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 840 0 0 {name=RF14 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 810 0 1 {name=l118 sig_type=std_logic lab=f13}
+C {lab_pin.sym} 700 870 0 1 {name=l119 sig_type=std_logic lab=f14}
+C {lab_pin.sym} 680 840 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 840 0 0 {name=RF15 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 820 810 0 1 {name=l121 sig_type=std_logic lab=f14}
+C {lab_pin.sym} 820 870 0 1 {name=l122 sig_type=std_logic lab=f15}
+C {lab_pin.sym} 800 840 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 840 0 0 {name=RF16 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 940 810 0 1 {name=l124 sig_type=std_logic lab=f15}
+C {lab_pin.sym} 940 870 0 1 {name=l125 sig_type=std_logic lab=f16}
+C {lab_pin.sym} 920 840 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 980 0 0 {name=RF17 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 950 0 1 {name=l127 sig_type=std_logic lab=f16}
+C {lab_pin.sym} 100 1010 0 1 {name=l128 sig_type=std_logic lab=f17}
+C {lab_pin.sym} 80 980 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 980 0 0 {name=RF18 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 950 0 1 {name=l130 sig_type=std_logic lab=f17}
+C {lab_pin.sym} 220 1010 0 1 {name=l131 sig_type=std_logic lab=f18}
+C {lab_pin.sym} 200 980 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 980 0 0 {name=RF19 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 340 950 0 1 {name=l133 sig_type=std_logic lab=f18}
+C {lab_pin.sym} 340 1010 0 1 {name=l134 sig_type=std_logic lab=f19}
+C {lab_pin.sym} 320 980 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 980 0 0 {name=RF20 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 950 0 1 {name=l136 sig_type=std_logic lab=f19}
+C {lab_pin.sym} 460 1010 0 1 {name=l137 sig_type=std_logic lab=f20}
+C {lab_pin.sym} 440 980 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 580 980 0 0 {name=RF21 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 950 0 1 {name=l139 sig_type=std_logic lab=f20}
+C {lab_pin.sym} 580 1010 0 1 {name=l140 sig_type=std_logic lab=f21}
+C {lab_pin.sym} 560 980 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 980 0 0 {name=RF22 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 950 0 1 {name=l142 sig_type=std_logic lab=f21}
+C {lab_pin.sym} 700 1010 0 1 {name=l143 sig_type=std_logic lab=f22}
+C {lab_pin.sym} 680 980 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 980 0 0 {name=RF23 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 820 950 0 1 {name=l145 sig_type=std_logic lab=f22}
+C {lab_pin.sym} 820 1010 0 1 {name=l146 sig_type=std_logic lab=f23}
+C {lab_pin.sym} 800 980 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 980 0 0 {name=RF24 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 940 950 0 1 {name=l148 sig_type=std_logic lab=f23}
+C {lab_pin.sym} 940 1010 0 1 {name=l149 sig_type=std_logic lab=f24}
+C {lab_pin.sym} 920 980 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 1120 0 0 {name=RF25 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1090 0 1 {name=l151 sig_type=std_logic lab=f24}
+C {lab_pin.sym} 100 1150 0 1 {name=l152 sig_type=std_logic lab=f25}
+C {lab_pin.sym} 80 1120 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 1120 0 0 {name=RF26 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 1090 0 1 {name=l154 sig_type=std_logic lab=f25}
+C {lab_pin.sym} 220 1150 0 1 {name=l155 sig_type=std_logic lab=f26}
+C {lab_pin.sym} 200 1120 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 1120 0 0 {name=RF27 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 340 1090 0 1 {name=l157 sig_type=std_logic lab=f26}
+C {lab_pin.sym} 340 1150 0 1 {name=l158 sig_type=std_logic lab=f27}
+C {lab_pin.sym} 320 1120 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 1120 0 0 {name=RF28 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 460 1090 0 1 {name=l160 sig_type=std_logic lab=f27}
+C {lab_pin.sym} 460 1150 0 1 {name=l161 sig_type=std_logic lab=f28}
+C {lab_pin.sym} 440 1120 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 580 1120 0 0 {name=RF29 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1090 0 1 {name=l163 sig_type=std_logic lab=f28}
+C {lab_pin.sym} 580 1150 0 1 {name=l164 sig_type=std_logic lab=f29}
+C {lab_pin.sym} 560 1120 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=RF30 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1090 0 1 {name=l166 sig_type=std_logic lab=f29}
+C {lab_pin.sym} 700 1150 0 1 {name=l167 sig_type=std_logic lab=f30}
+C {lab_pin.sym} 680 1120 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 1120 0 0 {name=RF31 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 820 1090 0 1 {name=l169 sig_type=std_logic lab=f30}
+C {lab_pin.sym} 820 1150 0 1 {name=l170 sig_type=std_logic lab=f31}
+C {lab_pin.sym} 800 1120 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 1120 0 0 {name=RF32 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 940 1090 0 1 {name=l172 sig_type=std_logic lab=f31}
+C {lab_pin.sym} 940 1150 0 1 {name=l173 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 920 1120 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {filter 2.0 MOhm, 2000 um: 3 kHz with C1} 100 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 700 0 0 {name=C1A model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 670 0 1 {name=l103 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1100 730 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 670 0 1 {name=l175 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 730 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {26 pF: filter R noise 7.3 nV at 100 kHz, 110 C} 1120 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 700 0 0 {name=C1B model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1180 670 0 1 {name=l105 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 730 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 670 0 1 {name=l177 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 730 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 700 0 0 {name=C1C model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 670 0 1 {name=l107 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1260 730 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 670 0 1 {name=l179 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 730 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 700 0 0 {name=C1D model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 670 0 1 {name=l109 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1340 730 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 670 0 1 {name=l181 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 730 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 820 0 0 {name=C1E model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 790 0 1 {name=l111 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1100 850 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 790 0 1 {name=l183 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 850 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 820 0 0 {name=C1F model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1180 790 0 1 {name=l113 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 850 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 790 0 1 {name=l185 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1180 850 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 820 0 0 {name=C1G model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 790 0 1 {name=l115 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1260 850 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 790 0 1 {name=l187 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1260 850 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 820 0 0 {name=C1H model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 790 0 1 {name=l117 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1340 850 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 940 0 0 {name=C1I model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 910 0 1 {name=l119 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1100 970 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 940 0 0 {name=C1J model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1180 910 0 1 {name=l121 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 970 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 940 0 0 {name=C1K model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 910 0 1 {name=l123 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1260 970 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 940 0 0 {name=C1L model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 910 0 1 {name=l125 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1340 970 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1060 0 0 {name=C1M model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1030 0 1 {name=l127 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1100 1090 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 1060 0 0 {name=C1N model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1180 1030 0 1 {name=l129 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1180 1090 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1060 0 0 {name=C1O model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1030 0 1 {name=l131 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1260 1090 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1060 0 0 {name=C1P model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 1030 0 1 {name=l133 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1340 1090 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 790 0 1 {name=l189 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1340 850 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 940 0 0 {name=C1I model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 910 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 970 0 1 {name=l192 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1180 940 0 0 {name=C1J model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 910 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 970 0 1 {name=l194 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1260 940 0 0 {name=C1K model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 910 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 970 0 1 {name=l196 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1340 940 0 0 {name=C1L model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 910 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 970 0 1 {name=l198 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 1060 0 0 {name=C1M model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1030 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1090 0 1 {name=l200 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1180 1060 0 0 {name=C1N model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1180 1030 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1090 0 1 {name=l202 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1260 1060 0 0 {name=C1O model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1030 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1090 0 1 {name=l204 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1340 1060 0 0 {name=C1P model=cap_mim_m3_2 W=28.4 L=28.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 1030 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 1090 0 1 {name=l206 sig_type=std_logic lab=vref}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 700 0 0 {name=MSW W=4 L=0.15 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l135 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1480 700 0 0 {name=l136 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 1520 730 0 1 {name=l137 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1520 700 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 670 0 1 {name=l207 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1480 700 0 0 {name=l208 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1520 730 0 1 {name=l209 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1520 700 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {fast bypass, lvt for 1.62 V gate} 1570 650 0 0 0.2 0.2 {}
 T {vref on the shared drain: 5 pA at 110 C} 1570 760 0 0 0.2 0.2 {}
