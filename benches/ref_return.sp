@@ -21,7 +21,7 @@ let op_error_mv = (v(sense) - v(xdut.x1.vg))*1000
 let op_en_v = v(xdut.x1.en)
 print op_error_mv op_en_v
 let complete = v(complete)
-let tstop = complete + 300u
+let tstop = complete + 700u
 let from = complete + 19.5u
 let to = complete + 20.5u
 set from_text = "$&from"
@@ -36,22 +36,22 @@ print line_error_mv
 * events, each only if its signal ends in its final state
 let half = 0.5*v(vdd)
 let last = length(time) - 1
-meas tran en_on when v(xdut.x1.en)=half rise=last
-meas tran wake_off when v(xdut.x1.x4.wake)=half fall=last
-meas tran fast_off when v(xdut.x1.fast)=half fall=last
 if v(xdut.x1.en)[last] > half[last]
+  meas tran en_on when v(xdut.x1.en)=half rise=last
   let en_on_us = en_on*1e6
   print en_on_us
 else
   echo "en_on_us: none, en is low at the end"
 end
 if v(xdut.x1.x4.wake)[last] < half[last]
+  meas tran wake_off when v(xdut.x1.x4.wake)=half fall=last
   let wake_off_us = wake_off*1e6
   print wake_off_us
 else
   echo "wake_off_us: none, wake is high at the end"
 end
 if v(xdut.x1.fast)[last] < half[last]
+  meas tran fast_off when v(xdut.x1.fast)=half fall=last
   let fast_off_us = fast_off*1e6
   print fast_off_us
 else

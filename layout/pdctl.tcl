@@ -3,8 +3,8 @@
 # Floorplan, bottom to top at the left: pd input, release NOR3, hold and en drivers with the
 # supply-good comparator and itime detector; the wake one-shot, AOI21 and the R, Y inverters;
 # the matched mirror rows (nfet units, pfet units, dummies at both ends). At the right: CT and
-# CX over the bottom rows, the switches on out, line and fb at the right edge, CS (3 x 3 MIM
-# units) over the RS strips at the top.
+# CX over the bottom rows, the switches on out, line and fb at the right edge, CS (3 x 3 stacked
+# MIM pairs) over the RS strips at the top; metal 5 over CS only.
 # Wiring: each row pair has its source/drain tracks outside and its gate tracks in the channel
 # between the nfet and pfet rows (m2), m1 stubs to the tracks, m3 trunks between track groups,
 # m4 for the rails, the MIM plates and three jumpers.
@@ -234,6 +234,28 @@ for {set c 0} {$c < 3} {incr c} {
     # bottom plates (vdd) up into the rail
     set xb [expr {$CSX + $CS_U + 1.6 + $c * $CSP}]
     r m4 [expr {$xb - 0.26}] [expr {$CSY + $CSH - 0.5}] [expr {$xb + 0.26}] $H
+}
+
+# CS upper half: a cap_mim_m3_2 on each unit's top plate (slow; the units' MIM starts 0.8 above
+# CSY), 0.25 inside it to keep 1.34 um
+# from the vdd strips; each column's m4 one plate; the metal 5 plate on vdd
+set CS2_U [expr {$CS_U - 0.5}]
+for {set c 0} {$c < 3} {incr c} {
+    set x1 [expr {$CSX + 0.45 + $c * $CSP}]
+    set x2 [expr {$x1 + $CS2_U}]
+    r m4 [expr {$x1 - 0.14}] [expr {$CSY + 0.91}] [expr {$x2 + 0.14}] \
+        [expr {$CSY + 1.19 + 2 * ($CS_U + 1.6) + $CS2_U}]
+    for {set k 0} {$k < 3} {incr k} {
+        set y1 [expr {$CSY + 1.05 + $k * ($CS_U + 1.6)}]
+        set y2 [expr {$y1 + $CS2_U}]
+        r mimcap2 $x1 $y1 $x2 $y2
+        r mim2cc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    }
+}
+r m5 $CSX $CSY [expr {$CSX + $CSW - 1.0}] $H
+for {set x [expr {$CSX + 1.5}]} {$x < $CSX + $CSW - 2.0} {set x [expr {$x + 4.0}]} {
+    cbox $x [expr {$H - 0.8}] 1.18 1.18
+    sky130::via4_draw
 }
 
 # RS: strips 1 to 72 in series from s0 (bottom of 1) to slow (bottom of 72), dummies 0 and 73

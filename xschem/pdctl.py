@@ -130,14 +130,17 @@ for index in range(20):
     nets = dict(P=SLOW_CHAIN[index], M=SLOW_CHAIN[index + 1], B='vss')
     RESISTORS.append(('RS%d' % (index + 1), nets, '0.35', '250',
                       'slow copy 5 MOhm, 20 x 250 um' if index == 0 else ''))
-MIMS = [('CT', dict(c0='t', c1='vss'), '17', '17',
+MIMS = [('CT', 'cap_mim_m3_1', dict(c0='t', c1='vss'), '17', '17',
          'timing MIM 17x17, bottom plate on vss (2% estimate shorted)'),
-        ('CX', dict(c0='x', c1='vss'), '8', '8',
+        ('CX', 'cap_mim_m3_1', dict(c0='x', c1='vss'), '8', '8',
          'slows x until z settles on a fast ramp; bottom plate on vss'),
-        ('CS1', dict(c0='slow', c1='vdd'), '23.33', '23.33',
-         'slow copy 10 pF, 50 us, 3 x 3 units; to vdd, as the itime diode')]
-MIMS += [('CS%d' % index, dict(c0='slow', c1='vdd'), '23.33', '23.33', '')
+        ('CS1', 'cap_mim_m3_1', dict(c0='slow', c1='vdd'), '23.33', '23.33',
+         'slow copy 19.6 pF, 98 us: holds fast through a 1 ms ramp; 3 x 3 stacked pairs, '
+         'slow on the shared m4, vdd outside, as the itime diode')]
+MIMS += [('CS%d' % index, 'cap_mim_m3_1', dict(c0='slow', c1='vdd'), '23.33', '23.33', '')
          for index in range(2, 10)]
+MIMS += [('CS%d' % index, 'cap_mim_m3_2', dict(c0='vdd', c1='slow'), '22.83', '22.83', '')
+         for index in range(10, 19)]
 
 lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 lines.append('T {Typed out by pdctl.py beside this file; edit the script, not this file.} '
@@ -148,7 +151,7 @@ lines.append('T {release = NOR3(pd, vdd low, no itime), pulled up only through a
              'vdd low: x compares a pfet stack with Vsg = vdd against 1/4 of itime '
              '(rising 1.42 V at tt, 50 mV hysteresis by shorting MPCH).\n'
              'no itime: y compares two stacked pfets with Vsg = vdd against about 1x itime.\n'
-             'rise: a copy of itime against 6/4 of its 50 us low-passed copy, high while the '
+             'rise: a copy of itime against 6/4 of its 100 us low-passed copy, high while the '
              'reference current still rises.\n'
              'Modes: power-down en=0 clamp/bypass/short on, fast on unless no itime; wake (t below inverter threshold) '
              'en=1 bypass/short/fast on; normal en=1 all off, fast on while rise is high.} '
@@ -187,14 +190,15 @@ for index, (name, nets, width, length, note) in enumerate(RESISTORS):
     if note:
         lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
 y += 200
-for index, (name, nets, width, length, note) in enumerate(MIMS):
-    x = index * 400
-    lines.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 '
-                 'W=%s L=%s MF=1 spiceprefix=X}' % (x, y, name, width, length))
-    label(x, y - 30, nets['c0'])
-    label(x, y + 30, nets['c1'])
+for index, (name, model, nets, width, length, note) in enumerate(MIMS):
+    x = (index % 11) * 400
+    y_row = y + 200 * (index // 11)
+    lines.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s model=%s '
+                 'W=%s L=%s MF=1 spiceprefix=X}' % (model, x, y_row, name, model, width, length))
+    label(x, y_row - 30, nets['c0'])
+    label(x, y_row + 30, nets['c1'])
     if note:
-        lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y))
+        lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 40, y_row))
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name('pdctl.sch')
 output.write_text('\n'.join(lines) + '\n')
