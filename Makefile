@@ -49,8 +49,8 @@ build/macro/bias_driver.spice: $(NETLISTS) spice/bias_driver.spice
 	cat $^ > $@
 
 # layout pictures for the README; needs KLayout's Python module in $PYTHON_EXE
-layout-plots: layout
-	$(PYTHON_EXE) doc/layout_png.py $(LAYOUTS)
+layout-plots: layout macro
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUTS) bias_driver
 
 main: netlists layout
 	signoff sim $(CONFIG) main --corner tt
