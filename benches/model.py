@@ -203,6 +203,11 @@ def transistors(run, cload):
     kick, marker, _ = inline(BENCHES / "kickback.sp").partition("\n* twice the charge")
     if not marker:
         raise BenchError("benches/kickback.sp has no '* twice the charge' section")
+    # the bench saves the far end only; the error against vg needs vg too
+    kick, count = re.subn(r"^save v\(sense\)$", "save v(sense) v(xdut.x1.vg)", kick, count=1,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("benches/kickback.sp has no 'save v(sense)' line")
     kick += ("\nmeas tran vg0 find v(xdut.x1.vg) at=0.99u\nlet error_mv = (v0 - vg0)*1000\n"
              "let undershoot_mv = 1000*(abs(v0 - vlow) + v0 - vlow)/2\nprint error_mv undershoot_mv\n"
              "set filetype=ascii\nwrite kickback.raw v(sense)\n.endc")

@@ -31,9 +31,10 @@ sequence.
          └──────────┘
 
 The four blocks are leaf schematics (``master``, ``ota``, ``fbnet``, ``pdctl``) under a
-hand-written SPICE top level. ``ota`` and ``fbnet`` are drawn, and every figure of the macro below
-simulates their Magic extractions. ``master`` and ``pdctl`` are not drawn yet and are simulated
-as schematics with junction areas and estimated wire loads.
+hand-written SPICE top level. All four are drawn, and every figure of the macro below simulates
+their Magic extractions (capacitance only); the macro itself is drawn as one cell, 340.7 × 234.9 um,
+whose flat extraction, the wiring between the blocks included, holds the kickback row of its own
+configuration (see Layout).
 
 Default conditions
 ------------------
@@ -441,8 +442,13 @@ with their mean and 3 sigma either side, against the specification's limits. The
 Layout
 ------
 
-``ota`` and ``fbnet`` are drawn by Magic Tcl scripts with the kit's device generators. Both pass
-DRC in KLayout and Magic and match their schematics in LVS.
+Each block is drawn by a Magic Tcl script with the kit's device generators, and the macro by a
+script that places the four blocks and wires the nets between them by hand. ``make macro`` writes
+``build/layout/bias_driver.gds`` and the LEF abstract ``build/layout/bias_driver.lef``, pins on
+their metal and the rest obstruction. Every cell passes DRC in KLayout and Magic and matches its
+schematic in LVS, and the macro's LEF matches its layout (``signoff run`` of each block's
+configuration and of ``signoff/macro.toml`` in the CI run named under Electrical
+characteristics).
 
 .. list-table::
    :header-rows: 1
@@ -450,24 +456,71 @@ DRC in KLayout and Magic and match their schematics in LVS.
    * - Cell
      - Size (um)
      - Area (um²)
+   * - ``master``
+     - 98.5 × 126.0
+     - 12,411
    * - ``ota``
      - 166.9 × 69.6
      - 11,606
    * - ``fbnet``
      - 52.2 × 216.4
      - 11,291
+   * - ``pdctl``
+     - 167.0 × 128.8
+     - 21,504
+   * - ``bias_driver``
+     - 340.7 × 234.9
+     - 80,021
 
-In ``ota`` the pair halves form a common-centroid quad, ABBA over BAAB, with dummy fingers at each
-end, in a guard ring. The mirror load is interdigitated, and the Miller capacitor is a 2 × 2 array
-of MIM units beside its nulling resistor.
+.. image:: bias_driver_layout.png
 
-.. image:: ota_layout.png
+.. list-table:: LEF pins, lower-left corner at (0, 0)
+   :header-rows: 1
 
-In ``fbnet`` RF is ten straight strips of res_high_po joined in metal 1, with a dummy strip at each
-edge, and Riso one strip between two dummies. CF is six MIM units in one column beside RF, with the
-bottom plates on ``out``.
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - ``vdd``
+     - met5
+     - top
+     - strap across the width, y 229.9 to 234.9
+   * - ``vss``
+     - met5
+     - bottom
+     - strap across the width, y 0 to 5.0; LEF port x 155.1 to 292.8
+   * - ``iref``
+     - met2
+     - left
+     - y 100.0
+   * - ``pd``
+     - met3
+     - bottom
+     - x 104.5
+   * - ``line``
+     - met2
+     - right
+     - y 231.4
+   * - ``sense``
+     - met2
+     - right
+     - y 13.9
 
-.. image:: fbnet_layout.png
+A chip places the macro as a CLASS BLOCK from its LEF and feeds ``vdd`` and ``vss`` on metal 5.
+The capacitors take the most area, about a quarter of the outline: C1 and the detector's CS are
+stacked MIM pairs (cap_mim_m3_2 over cap_mim_m3_1), CF and the Miller capacitor single MIM units.
+The blocks fill 71% of the outline, and the corner above ``master``, about 100 × 100 um, is free.
+
+In ``master`` the diode and every device that copies it stand in one row with dummies, the filter
+resistor is 32 strips with dummies, and C1 shields ``vref`` between its ``vss`` plates. In ``ota``
+the pair halves form a common-centroid quad, ABBA over BAAB, with dummy fingers at each end, in a
+guard ring; the mirror load is interdigitated, and the Miller capacitor is a 2 × 2 array of MIM
+units beside its nulling resistor. In ``fbnet`` RF is ten straight strips of res_high_po joined in
+metal 1, with a dummy strip at each edge, and Riso one strip between two dummies; CF is six MIM
+units in one column beside RF, with the bottom plates on ``out``. In ``pdctl`` the devices stand in
+rows by function, with the switches on ``out``, ``line`` and ``fb`` at the edge where those nets
+leave. In the macro ``fb`` runs on its own track from the OTA to the CF plate along the bottom
+edge.
 
 Real-number model
 -----------------

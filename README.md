@@ -154,14 +154,53 @@ with `ota` and `fbnet` extracted. Two of them:
 
 ## Layout
 
-`ota` and `fbnet` are drawn by the Magic Tcl scripts `layout/ota.tcl` and `layout/fbnet.tcl`
-with the kit's device generators and explicit wires. `make layout` builds them into
-`build/layout/`, and `make layout-plots` writes the pictures below with KLayout.
+Every block is drawn by a short Magic Tcl script under `layout/` with the kit's device generators
+and explicit wires, and the macro by `layout/bias_driver.tcl`, which places the four blocks'
+GDS and wires the nets between them by hand. `make layout` builds the blocks and `make macro`
+the macro into `build/layout/`: `bias_driver.gds` and its LEF abstract `bias_driver.lef` (pins on
+their metal, the rest obstruction). `make layout-plots` writes the pictures below with KLayout.
 
-| Cell | Size (um) | Area (um²) | DRC (KLayout and Magic) | LVS |
-|---|---|---|---|---|
-| `ota` | 166.9 × 69.6 | 11,606 | clean | match |
-| `fbnet` | 52.2 × 216.4 | 11,291 | clean | match |
+| Cell | Size (um) | Area (um²) | Configuration |
+|---|---|---|---|
+| `master` | 98.5 × 126.0 | 12,411 | `signoff/master.toml` |
+| `ota` | 166.9 × 69.6 | 11,606 | `signoff/ota.toml` |
+| `fbnet` | 52.2 × 216.4 | 11,291 | `signoff/fbnet.toml` |
+| `pdctl` | 167.0 × 128.8 | 21,504 | `signoff/pdctl.toml` |
+| `bias_driver` | 340.7 × 234.9 | 80,021 | `signoff/macro.toml` |
+
+Each configuration runs DRC (KLayout and Magic), LVS and the extraction of its cell, and the
+macro's also checks its LEF against its layout; all pass in the run named under Results.
+
+![bias_driver layout](doc/bias_driver_layout.png)
+
+The macro's LEF pins, all at its edge, with the lower-left corner at (0, 0):
+
+| Pin | Layer | Edge | Position (um) |
+|---|---|---|---|
+| `vdd` | met5 | top | strap across the width, y 229.9 to 234.9 |
+| `vss` | met5 | bottom | strap across the width, y 0 to 5.0; LEF port x 155.1 to 292.8 |
+| `iref` | met2 | left | y 100.0 |
+| `pd` | met3 | bottom | x 104.5 |
+| `line` | met2 | right | y 231.4 |
+| `sense` | met2 | right | y 13.9 |
+
+`master` sits at the left, `ota` at the bottom of the middle column with `pdctl` above it, and
+`fbnet` at the right, mirrored so that its `line` pin faces pdctl's switches. The OTA's inputs and
+output and fbnet's CF plates all face a channel along the bottom edge. There `fb` runs on its own
+metal 2 track from the OTA's inverting input to the CF top plate, about 150 um, with `out` on
+metal 4 3.5 um beside it for 80 um; its 130 um branch to pdctl's CF short rises in the right-hand
+gap, 2.5 um from `line` over 31 um. On the macro's extraction (`signoff extract
+signoff/macro.toml`) the top-level wiring adds 40 fF from `fb` to `vss`, 6 fF to `out` (beside
+CF's 8 pF) and 1.0 fF to `line`, against `fbnet` extracted alone. Metal 3 tracks in the left-hand gap carry `vref`, `ibias`, `itime`, `fast`, `en`
+and `pd` from the master and pdctl. Supplies are metal 5 straps, `vss` along the bottom and
+`vdd` along the top, each with one riser to the blocks' metal 4 rails, inside a substrate tap ring.
+
+The capacitors take the most area: the MIM footprints of C1 (26 pF, 6,800 um²), the detector's
+CS (19.6 pF, 5,800 um²), CF (8 pF, 4,400 um²) and the Miller capacitor (2,400 um²) are about a
+quarter of the macro. C1 and CS are stacked pairs, cap_mim_m3_2 over cap_mim_m3_1 on a shared
+metal 4 plate, which halves their footprint. The blocks fill 71% of the outline; the largest free
+part is the corner above `master`, about 100 × 100 um, left because `fbnet` and the middle column
+set the height.
 
 In `ota` the four pair halves form a common-centroid quad, ABBA over BAAB, of 44 fingers a row
 with two dummy fingers at each end, all in one orientation, in a guard ring. The mirror load is
@@ -172,10 +211,25 @@ capacitor is four units too.
 
 In `fbnet`, RF is ten straight 210 um strips of res_high_po joined in metal 1, with a dummy strip
 at each edge, and Riso one strip between two dummies. CF is six 25.2 um MIM units in one column
-beside RF, bottom plates on `out`: four units of at most 30 um give only 7.3 pF. `fb` runs about
-20 um from the last RF strip to the top plates, at the far side from `line`. Magic's extraction
-adds about 0.087 fF/um² between the metal 4 and metal 3 of each MIM unit, 0.3 pF in all, which the
-network's rows include.
+beside RF, bottom plates on `out`: four units of at most 30 um give only 7.3 pF. Magic's
+extraction adds about 0.087 fF/um² between the metal 4 and metal 3 of each MIM unit, 0.3 pF in
+all, which the network's rows include.
+
+In `master`, `MM` and every device that copies it (the bias stack `MB1` to `MB4` and the `itime`
+stack `MT1` to `MT10`) stand side by side in one row of L = 1 um with a dummy at each end, the
+cascodes above them. The 2 MOhm filter resistor is 32 strips of 62.5 um with a dummy at each
+edge, and C1 is a 2 × 4 array of stacked 28.4 um pairs with `vref` on the shared metal 4 and `vss`
+on the metal 3 and metal 5 plates, so `vref` is shielded on both sides.
+
+In `pdctl` the devices stand in rows by function: the `pd` inverters and the release NOR3, the
+hold and `en` drivers with the supply-good comparator, the one-shot with its MIM, and the matched
+mirror rows of the detectors with dummies at both ends. The switches on `out`, `line` and `fb` sit
+at the right edge, where those nets leave, and CS (3 × 3 stacked pairs) lies over the strips of its
+5 MOhm resistor.
+
+![master layout](doc/master_layout.png)
+
+![pdctl layout](doc/pdctl_layout.png)
 
 ![ota layout](doc/ota_layout.png)
 
