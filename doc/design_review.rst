@@ -125,3 +125,116 @@ named as in the configurations under ``signoff/``.
      - Not changed: all of it lies below the specified 1.62 V.
      - Not covered by a kept bench. The datasheet's Brown-out section states what the design-time
        runs showed below 1.62 V, and that a chip that can brown out should raise ``pd``.
+
+Review of the drawn blocks, the model and the datasheet
+-------------------------------------------------------
+
+With ``ota`` and ``fbnet`` drawn, the macro was reviewed again on a clean clone, through 66
+mode-change runs, the crossings, and the model against the transistors on cases it was not tuned
+on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of commit a32cf0c
+(``ota`` and ``fbnet`` extracted, ``master`` and ``pdctl`` schematics) or from the review;
+"after" figures are from the CI run named in the README's Results, every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make`` on a fresh clone stopped: ``main`` needs the layouts, which only ``make layout``
+       wrote, and CI never ran ``make`` alone.
+     - serious
+     - ``main`` depends on the netlists and the layouts; ``.ci/run`` runs ``make clean``,
+       ``make`` and ``make test``.
+     - ``.ci/run`` on a clean clone.
+   * - D2
+     - ``main`` clocked the cells from 40 us, while ``fast`` still shorted the filter (it fell
+       142 to 254 us after the supply ramp): the function rows read -1.21, -0.03 and -2.35 mV
+       with the filter out of circuit.
+     - serious
+     - The clock starts at 800 us, after ``fast`` falls (306 to 507 us with the detector of D4),
+       with a 200 ns step before it. ``main`` prints ``fast`` during the clock, its fall and the
+       error before and after the clock, and gives ``line_error_mv`` only if ``fast`` is below
+       0.1 V throughout: 0.084, -0.079 and 0.188 mV (tt, ss_cold, ff_hot), ``fast`` at most
+       0.8 mV during the clock.
+     - ``function_typical`` and ``function`` (``main``).
+   * - D3
+     - The kickback bench took the last crossing of 1 mV inside its window, so a slow tail that
+       left the band late read as an early recovery: 2 pC gave 1.07 us.
+     - serious
+     - ``kickback`` gives a recovery only if the far end is back within 1 mV at the end of its
+       window, and prints the undershoot and the residual there; a second run at 1 pC, over
+       21 us, prints the same. At 0.5 pC and 10 pF: 0.73, 0.81 and 0.67 us, undershoot 0.55,
+       0.49 and 0.61 mV, residual -0.46, -0.43 and -0.49 mV. At 1 pC: 3.58, 0.90 and 4.66 us,
+       undershoot 1.09, 0.98 and 1.22 mV, so 1 pC at 10 pF does not recover within 2 us at tt
+       and ff_hot. The same guard is on every measure with ``cross=last`` or ``fall=last``
+       (``ds_kickback``, ``wake``, ``ds_wake``, ``ds_power_up``, ``ref_ramp``, ``ref_return``,
+       the model's ``pdctl`` deck).
+     - ``kickback_recovery``; the 1 pC figures are printed and gate nothing.
+   * - D4
+     - A reference ramped in over 400 us or 1 ms was held within ±6 mV only by 0.6 mV at tt
+       (-5.4 mV). Ramps in between were worse: -6.0 mV at tt over 500 us and -6.5 mV at ss_cold
+       over 600 us (``ref_ramp``, every block extracted), since ``fast`` fell about 400 us into
+       the ramp.
+     - moderate
+     - The detector's slow copy is doubled to 100 us by stacking a cap_mim_m3_2 on each unit of
+       its capacitor, in the same area (see ``doc/failures.rst``). 400 us: 0.32, 0.24 and
+       0.36 mV; 1 ms: -3.41, -4.02 and -2.80 mV. Over nine ramps from 400 us to 2.5 ms at the
+       three corners the worst is -4.02 mV (1 ms, ss_cold; ``signoff sim ... ref_ramp`` while
+       designing). The filter now opens 290 to 480 us after a step of the reference.
+     - ``reference_ramp_400us`` and ``reference_ramp_1ms``, the project's own rows.
+   * - D5
+     - At a reference loss the hold tripped, ``fast`` closed the bypass, ``vref``'s charge went
+       back onto ``vg``, ``itime`` returned for a moment and ``en`` pulsed again: three ``en``
+       edges at tt.
+     - moderate
+     - ``fast`` is an AOI21 that stays low while no ``itime`` flows, so no charge is shared at
+       the trip. ``ref_return`` counts the ``en`` edges while the reference is away: one at
+       every corner, and the returns stay within 1.0 to 2.2 mV.
+     - ``reference_loss_trip`` (exactly one edge), the project's own row.
+   * - D6
+     - The model lacks the step that the wake switches give the line when they open, and the
+       slew into 10 pF: its wake-up is 14% slow at 10 pF and its return after a ``pd`` pulse
+       77 to 81% early.
+     - moderate
+     - Not done yet.
+     - Not covered.
+   * - D7
+     - Mid-band supply rejection is 25 dB near 3 MHz at ff_hot, and nothing states what the
+       supply may carry.
+     - moderate
+     - Not done yet.
+     - ``ds_psrr`` (``make datasheet``) prints the rejection; no row holds it.
+   * - L1
+     - ``follower.sp`` typed the sizes of ``fbnet`` and pdctl's switches.
+     - minor
+     - It includes the built netlists of ``pdctl`` and ``fbnet``, with pdctl awake; the row's
+       figures stay 61.14 and 76.5 degrees at tt.
+     - ``follower_phase_margin`` (``signoff/ota.toml``).
+   * - L2
+     - ``MCT`` kept 45 mV of saturation margin at sf_cold, and the saturation bench covered
+       ``master`` and ``ota`` only.
+     - minor
+     - ``MCT`` is W = 1.7 um, L = 0.35 um: 53.3 mV at sf_cold, the worst of 13 corners; the bench
+       also prints pdctl's mirrors and the one-shot's current source, 280 mV or more everywhere.
+     - ``saturation`` with ``--schematic`` at the sign-off corners and the crossings, run while
+       designing; ``make crossings`` runs it too. Not a sign-off row.
+   * - L3
+     - Kickback recovery at 100 pF is 2.6 to 3.1 us, set by Riso·CL.
+     - minor
+     - Not done yet.
+     - Not covered by a row.
+   * - L4
+     - The missed stretch row was absent from ``signoff/pending``.
+     - minor
+     - A comment line there keeps it in view with its best figure.
+     - ``signoff/pending``.
+   * - L5
+     - The leaf schematics are typed out by scripts as grids of labelled devices.
+     - minor
+     - Not done yet.
+     - Not covered.
