@@ -67,8 +67,9 @@ Every figure in this datasheet holds under these conditions unless its row state
    * - Devices
      - Nominal, no mismatch
    * - Netlists
-     - ``ota`` and ``fbnet`` extracted by Magic (capacitance only), ``master`` and ``pdctl`` as
-       schematics, and estimated wire loads between the blocks
+     - Every block extracted by Magic (capacitance only) under the hand-written top level; the
+       wiring between the blocks only in the macro's own configuration, which simulates the whole
+       macro's flat extraction
 
 Pins
 ----
@@ -97,7 +98,8 @@ Pins
      - analog
      - input
      - 20 uA nominal, the only value simulated. The reference benches also step it from 0 A, ramp
-       it in over 10 us, and lose it for 10 us and ramp it back over 10 and 100 us.
+       it in over 10 us, 400 us and 1 ms, and lose it for 10 us and ramp it back over 10 and
+       100 us.
      - Reference current into the macro, sunk by the master's cascoded diode
    * - ``pd``
      - digital
@@ -143,7 +145,7 @@ Operation
      - on
      - on
      - none, line at 0 V
-   * - Wake (one-shot running, about 2.5 us)
+   * - Wake (one-shot running, 2.8 to 3.0 us from the ``pd`` edge)
      - 1
      - off
      - on
@@ -169,12 +171,14 @@ and ``fast`` stay on, and the OTA drives the line as a follower through the bypa
 one-shot ends the switches open with the far end, ``out`` and ``fb`` already at ``vg``, so no
 RF·CF tail is left. The ``wake_up`` row gives the time from the ``pd`` edge to within 1% of the
 final far-end voltage at 100 pF, and ``wake_up_mismatch`` the same over 20 mismatch samples at
-ss_cold. On the ``pdctl`` block bench, run while designing and not kept, the one-shot lasted 2.25
-to 2.78 us (mean and 3 sigma of mismatch) at every corner.
+ss_cold. The ``wake_sequence`` row of ``signoff/pdctl.toml``, on the drawn ``pdctl``, gives the
+time from the ``pd`` edge to the end of the sequence at 100 pF: 2.83 us at tt, 2.96 us at ss_cold
+and 2.81 us at ff_hot. On the ``pdctl`` block bench, run on the schematic while designing and not
+kept, the one-shot lasted 2.25 to 2.78 us (mean and 3 sigma of mismatch) at every corner; the
+extraction adds about 0.4 us at tt (``T_ONESHOT`` of the model bench, 2.94 us against 2.58 us).
 
-Into 10 pF the far end overshoots its final value on release, by 17.8 mV at tt, 19.6 mV at
-ss_cold and 30.3 mV at ff_hot (``wake`` bench, ``signoff sim`` with ``ota`` and ``fbnet``
-extracted). Into 100 pF there is no overshoot. The overshoot is printed, and no row
+Into 10 pF the far end overshoots its final value on release, by 17.0 mV at tt, 18.5 mV at
+ss_cold and 29.4 mV at ff_hot (``wake`` bench in the CI run, every block extracted). Into 100 pF there is no overshoot. The overshoot is printed, and no row
 holds it.
 
 A new ``pd`` pulse discharges the timing capacitor and restarts the sequence. No kept bench
@@ -186,10 +190,11 @@ Power-up
 The supply-good hold keeps the macro in power-down until ``vdd`` is high enough and the master's
 ``itime`` current flows, so a supply ramp with ``pd`` tied low ends in the wake sequence above.
 The ``function_typical`` and ``function`` rows come from this case: every supply ramps from 0 V
-over 30 us with ``pd`` tied low, and the 16 delay cells are clocked at 100 MHz for 2 us from 10 us
-after the ramp ends. The figure is the far end minus ``vg`` averaged over the clocking, and it
-still carries the small RF·CF tail of the ramp, since the hold does not wait for the supply to stop
-rising.
+over 30 us with ``pd`` tied low, and the 16 delay cells are clocked at 100 MHz for 2 us from
+800 us, in normal mode: the reference detector keeps ``fast`` on after the ramp, and it fell at
+401 us at tt, 507 us at ss_cold and 306 us at ff_hot (``main`` in the CI run). The figure is the
+far end minus ``vg`` averaged over the clocking, and ``main`` gives none if ``fast`` is above
+0.1 V during the clock.
 
 On a slow supply ramp of the schematic, run while designing and not kept, the hold released at
 1.42 V at tt, 1.48 V at ss_cold and 1.32 V at ff_hot, with about 50 mV of hysteresis. Under
@@ -197,9 +202,9 @@ mismatch on the ``pdctl`` block bench the threshold spread with a sigma of 12.8 
 highest rising threshold was 1.52 V at ss_cold. The same block bench ran supply ramps of 1, 30 and
 300 us at the three corners, but the sign-off benches ramp over 30 us only.
 
-On the 30 us ramp of the ``ds_power_up`` bench (``make datasheet``) the hold released at
-1.47 V at tt, 1.52 V at ss_cold and 1.37 V at ff_hot, and the one-shot ended 2.2, 2.5 and 1.9 us
-later.
+On the 30 us ramp of the ``ds_power_up`` bench (``make datasheet``, every block extracted) the
+hold released at 1.48 V at tt, 1.53 V at ss_cold and 1.39 V at ff_hot, and the one-shot ended
+2.6, 2.9 and 2.2 us later.
 
 Late or slow reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,15 +216,24 @@ release.
 
 A reference current that starts or returns slowly would leave ``vref`` behind ``vg`` once the
 one-shot ends, by as much as the master moved within the filter's time constant. So ``pdctl``
-compares a copy of ``itime`` with 1.5 times a copy taken from a 50 us low-passed version of its
+compares a copy of ``itime`` with 1.5 times a copy taken from a 100 us low-passed version of its
 gate voltage, and keeps ``fast`` on while the present current is the larger. ``vref`` then equals
-``vg`` until the master has settled. The filter opened 94 to 229 us after the reference current
-was complete (``fast_off_us`` of the three reference benches at the three corners, ``signoff sim``
-with ``ota`` and ``fbnet`` extracted). Until then the master's noise reaches the line unfiltered,
-so the noise rows do not hold in that window. At rest and after a ``pd`` release the detector
-stays off.
+``vg`` until the master has settled. After a step of the reference, or a return over 10 or 100 us,
+the filter opened 290 to 480 us after the reference current was complete (``fast_off_us`` of
+``ref_ramp`` and ``ref_return`` at the three corners, in the CI run, every block extracted). Until
+then the master's noise reaches the line unfiltered, so the noise rows do not hold in that window.
+At rest and after a ``pd`` release the detector stays off.
 
-Four rows hold the far end against ``vg`` at 100 pF in these cases:
+A ramp of the reference can outlast the detector: on a ramp over 1 ms the filter opened 190 to
+240 us before the ramp ended, and the far end then lags ``vg`` by the rate of ``vg`` times the
+filter's 53 us. Over nine ramps from 400 us to 2.5 ms at the three corners (``signoff sim ...
+ref_ramp`` while designing, every block extracted) the far end stood at most 4.0 mV below ``vg``
+20 us after the ramp, at 1 ms and ss_cold; longer ramps leave less, since ``vg`` moves more slowly.
+
+When the reference is lost while the macro runs, ``fast`` stays off while no ``itime`` flows, so
+``vref``'s charge is not shared back onto ``vg``, and the hold trips once.
+
+Seven rows hold the far end against ``vg`` at 100 pF in these cases, and one counts the trips:
 
 .. list-table::
    :header-rows: 1
@@ -233,11 +247,19 @@ Four rows hold the far end against ``vg`` at 100 pF in these cases:
    * - ``reference_start_slow``
      - Ramps from 0 to 20 uA over 10 us, from 20 us after the supply. Judged 20 us after the
        ramp ends.
+   * - ``reference_ramp_400us``
+     - Ramps from 0 to 20 uA over 400 us, from 20 us after the supply. Judged 20 us after the
+       ramp ends.
+   * - ``reference_ramp_1ms``
+     - Ramps from 0 to 20 uA over 1 ms, from 20 us after the supply. Judged 20 us after the ramp
+       ends.
    * - ``reference_return_10us``
      - Lost for 10 us while running, then ramps back over 10 us. Judged 20 us after the ramp ends.
    * - ``reference_return_100us``
      - Lost for 10 us while running, then ramps back over 100 us. Judged 20 us after the ramp
        ends.
+   * - ``reference_loss_trip``
+     - Lost for 10 us while running: exactly one ``en`` edge while it is away.
 
 Brown-out
 ~~~~~~~~~
@@ -269,8 +291,8 @@ Main curves
 -----------
 
 Every plot below is written by ``doc/datasheet.py`` from the runs of ``make datasheet`` (in
-``build/datasheet/``), with ``ota`` and ``fbnet`` extracted and ``master`` and ``pdctl`` as
-schematics. The figures quoted beside them come from the same runs.
+``build/datasheet/``), with every block extracted. The figures quoted beside them come from the
+same runs.
 
 Loop gain
 ~~~~~~~~~
@@ -281,7 +303,7 @@ The loop gain by Middlebrook's double injection between ``fb`` and the OTA input
 phase against frequency (``stability`` bench). The crossover sits well above the pole and zero of
 Riso with the load, so the phase margin barely moves between the lightest and the heaviest load.
 
-The crossover lies at 13.3 MHz at tt, 13.9 MHz at ss_cold and 11.6 MHz at ff_hot, with a gain
+The crossover lies at 13.4 MHz at tt, 14.0 MHz at ss_cold and 11.6 MHz at ff_hot, with a gain
 margin of 17.5, 16.7 and 19.4 dB, the same to 0.1 dB at 10, 100 and 300 pF.
 
 Phase margin against load
@@ -291,8 +313,8 @@ Phase margin against load
 
 The phase margin at each corner against the load capacitance, from 10 pF to the 300 pF of the
 stretch row, with the specification's 45 degrees (``stability`` bench). It moves by less than
-0.4 degrees over that range: from 78.3 to 78.5 degrees at tt, 85.9 to 86.1 at ss_cold and 71.3 to
-71.6 at ff_hot.
+0.4 degrees over that range: from 78.4 to 78.6 degrees at tt, 86.0 to 86.2 at ss_cold and 71.4 to
+71.7 at ff_hot.
 
 Noise
 ~~~~~
@@ -304,8 +326,8 @@ at ``sense``, with each block's share at tt (``noise`` bench). The master's flic
 at the lowest frequencies, and the reference filter cuts it above its corner of about 3 kHz, so
 Riso and RF dominate at 100 kHz.
 
-At 100 kHz into 10 pF at tt, of 28.4 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 25.1, ``ota``
-11.2, ``master`` with its filter 6.4 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
+At 100 kHz into 10 pF at tt, of 28.3 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 25.1, ``ota``
+11.2, ``master`` with its filter 6.1 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
 the total is 18.4 nV/rtHz.
 
 Jitter
@@ -334,17 +356,17 @@ with the cells at rest.
      - 17.9
      - 19.2
    * - ss_cold
-     - 1.85
+     - 1.86
      - 0.70
      - 23.1
      - 24.9
    * - ff_hot
      - 2.04
      - 0.99
-     - 44.0
-     - 47.1
+     - 43.9
+     - 47.0
 
-Into 100 pF the sigma per cell is lower: 14.3, 18.3 and 34.9 fs from 1 kHz to 10 MHz.
+Into 100 pF the sigma per cell is lower: 14.2, 18.2 and 34.7 fs from 1 kHz to 10 MHz.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -364,25 +386,25 @@ supplies.
      - 1 MHz (dB)
      - Worst to 100 MHz (dB)
    * - tt, 10 pF
-     - 71.5
-     - 39.8
-     - 27.8
+     - 70.8
+     - 39.7
+     - 27.9
      - 26.4 at 3.2 MHz
    * - ss_cold, 10 pF
-     - 59.1
-     - 39.7
-     - 28.0
+     - 58.9
+     - 39.6
+     - 28.1
      - 26.9 at 2.8 MHz
    * - ff_hot, 10 pF
-     - 76.0
-     - 39.0
+     - 75.2
+     - 38.9
      - 26.7
-     - 24.9 at 3.5 MHz
+     - 25.0 at 3.5 MHz
    * - tt, 100 pF
-     - 71.5
-     - 43.6
-     - 45.5
-     - 42.0
+     - 70.8
+     - 43.5
+     - 45.6
+     - 41.8
 
 Kickback
 ~~~~~~~~
@@ -392,8 +414,8 @@ Kickback
 The far end after 0.5 pC injected there in 1 ns at 10 pF, the charge that the slaves' gate-drain
 capacitance couples when the cells switch, and the recovery time to 1 mV against the load
 (``ds_kickback`` bench). The disturbance decays through Riso into the OTA output, and only a small
-tail passes through RF. At 10 pF it recovers in 0.73 us at tt, 0.80 us at ss_cold and 0.67 us at
-ff_hot. The recovery grows with the load, as Riso·CL does, up to 3.2 us at 220 pF at tt (3.6 us at
+tail passes through RF. At 10 pF it recovers in 0.73 us at tt, 0.81 us at ss_cold and 0.67 us at
+ff_hot. The recovery grows with the load, as Riso·CL does, up to 3.2 us at 220 pF at tt (3.5 us at
 ss_cold), and falls again at 300 pF, where the 0.5 pC gives only 6.3 mV. The specification holds
 the recovery at 10 pF only.
 
@@ -404,8 +426,8 @@ Wake-up
 
 The far end after ``pd`` falls at 1 us, from 0 V to its final value at each corner into 10 and
 100 pF, with the one-shot's bypass charging the line (``ds_wake`` bench). Into 10 pF the far end
-overshoots before it settles. Within 1% of the final level after 0.51 us at 10 pF and 1.30 us at
-100 pF at tt, 0.77 and 1.55 us at ss_cold, 0.44 and 1.15 us at ff_hot.
+overshoots before it settles. Within 1% of the final level after 0.52 us at 10 pF and 1.31 us at
+100 pF at tt, 0.77 and 1.58 us at ss_cold, 0.46 and 1.16 us at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -416,9 +438,10 @@ Every supply ramped from 0 V over 30 us with ``pd`` tied low (``ds_power_up`` be
 not clocked). Above, ``vdd``, ``en``, ``fast`` and the one-shot at tt. Below, the far end at each
 corner, which rises once the hold releases, and ``vg`` at tt.
 
-``en`` rose at 1.47 V at tt (24.4 us), 1.52 V at ss_cold and 1.37 V at ff_hot. At 40 us, 10 us
-after the ramp, the far end stood -1.35 mV from ``vg`` at tt, -0.05 mV at ss_cold and -2.64 mV at
-ff_hot, the RF·CF tail of the ramp.
+``en`` rose at 1.48 V at tt (24.6 us), 1.53 V at ss_cold and 1.39 V at ff_hot. At 40 us, 10 us
+after the ramp, the far end stood -1.13 mV from ``vg`` at tt, -0.05 mV at ss_cold and -2.48 mV at
+ff_hot, the RF·CF tail of the ramp, with ``fast`` still on; it falls 306 to 507 us after the start
+of the ramp (``main``).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -437,7 +460,7 @@ Accuracy
 
 The far end minus ``vg`` over the 50 mismatch samples of the ``accuracy`` bench at tt and 33 pF,
 with their mean and 3 sigma either side, against the specification's limits. The mean is
-0.21 mV and sigma 0.79 mV, so mean minus and plus 3 sigma are -2.16 and 2.57 mV.
+0.03 mV and sigma 0.74 mV, so mean minus and plus 3 sigma are -2.19 and 2.26 mV.
 
 Layout
 ------
@@ -613,8 +636,7 @@ Parameters
 
 The ``model`` bench (``benches/model.py``, a command bench of ``signoff/bias_driver.toml``) takes
 every parameter from block runs at the corner it is given, through the same netlists as every
-other bench: ``master`` and ``pdctl`` as schematics, ``ota`` and ``fbnet`` from their
-extractions. It writes them into ``bias_driver_params.svh`` in its run folder. ``make
+other bench: every block from its extraction. It writes them into ``bias_driver_params.svh`` in its run folder. ``make
 model-params`` copies that file at tt into ``model/params_tt.svh``, and the delay cells' current
 over one period into ``model/kick_period_tt.txt``; both say so in their first lines.
 
@@ -636,7 +658,8 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
      - ``ota.sp``
      - open-loop gain at 10 Hz and unity-gain frequency, loaded with CF to ground and Riso into
        the line; output impedance at 1 MHz; capacitance at ``inn`` at 1 MHz, plus ``fbnet``'s
-       ``fb`` to substrate and the 30 fF wire estimate of the top level
+       ``fb`` to substrate and a fixed 30 fF for the top level's wiring (the macro's extraction
+       gives 40 fF from ``fb`` to ``vss`` and 6 fF to ``out``)
    * - ``VOS``, ``SR_UP``, ``SR_DOWN``, ``T_OTA_ON``
      - ``ota_slew.sp``
      - as a follower loaded as above: its DC error, the steepest rise and fall of a 0.3 V step,
@@ -663,8 +686,7 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``model`` bench of the same CI run, at 10 pF, where the macro is ``ota`` and ``fbnet``
-extracted and ``master`` and ``pdctl`` schematics. The kickback case is that of the ``kickback``
+The ``model`` bench of the same CI run, at 10 pF, where every block is extracted. The kickback case is that of the ``kickback``
 bench, 0.5 pC at the far end; undershoot is the far end's excursion below its level after the
 kick. The wake-up case is that of the ``wake`` bench, into 100 pF. Only the recovery time is held
 by a row (``model_agreement``, within 15%).
@@ -765,13 +787,13 @@ These limits of what was run apply to every figure above.
 
 * The transistor corners sf and fs, supply and temperature crossed against the process, and
   passives skewed against the transistors are run only once, outside CI, at ten crossings of the
-  specification's ranges (the Crossings record). Every row was met there. They are not in the
-  table above.
+  specification's ranges (the Crossings record). They are not in the table above.
 * Mismatch is simulated only for the far-end error row (50 samples at each corner) and the
   mismatch wake-up row (20 samples at ss_cold). Every other figure is nominal.
-* ``master`` and ``pdctl`` are not drawn, so the macro has no complete layout and no LEF. Their
-  schematics carry junction areas and estimated wire loads, and the wiring between the blocks is
-  estimated too.
+* The wiring between the blocks is in the simulation of one row only, ``kickback_recovery_macro``,
+  on the macro's flat extraction; it gives the same recovery as the four extracted blocks to
+  0.001 us. Every other row runs the extracted blocks under the hand-written top level without
+  that wiring, which adds 40 fF from ``fb`` to ``vss``, 6 fF to ``out`` and 1 fF to ``line``.
 * The extractions hold capacitance only. Wire resistance, antennas and the voltage across each
   device are not checked.
 * Noise comes from ``.noise`` with the delay cells still. ngspice devices are silent in a
@@ -781,9 +803,8 @@ These limits of what was run apply to every figure above.
 * The 25 nV/rtHz noise stretch row is missed at 10 pF at tt and ff_hot. The thermal noise of Riso
   and RF, under the specification's bound on RF·CF, sits about at that limit at 27 °C.
 * The far end overshoots on release into 10 pF (see Power-down and release), which no row holds.
-* At the sf_cold crossing the ``itime`` cascode in ``master`` keeps only 45 mV of saturation
-  margin, below the 50 mV that the design keeps at the sign-off corners. Every row that depends on
-  it is still met there.
+* At the sf_cold crossing the ``itime`` cascode in ``master`` keeps 53 mV of saturation margin,
+  the least of any device at any corner (``saturation`` on the schematic).
 * Closest to their limits are the two ratios of ``fbnet``, RF/Riso and RF·CF/(Riso·100 pF), then
   the noise at 100 kHz and the wake follower's phase margin, both at ff_hot into 10 pF. RF/Riso is
   set by the strip count and barely moves over the corners. At the crossings RF·CF/(Riso·100 pF)

@@ -40,23 +40,24 @@ macro up in a timed sequence that bypasses Riso and shorts CF.
 Each block is one xschem schematic under `xschem/`, typed out by the Python script beside it.
 `spice/bias_driver.spice` is written by hand and holds the two levels above them:
 `bias_driver_open`, with `fb` and the OTA input `inn` as separate pins for the stability bench, and
-`bias_driver`, which joins them. `ota` and `fbnet` are also drawn (see Layout), and every bench of
-the macro simulates their extractions; `master` and `pdctl` are simulated as schematics with
-junction areas and estimated wire loads.
+`bias_driver`, which joins them. All four blocks are also drawn (see Layout), and every bench of
+the macro simulates their extractions, with no estimated wire loads left; the macro itself is
+drawn as one cell, and `signoff/macro.toml` simulates its flat extraction, the wiring between the
+blocks included.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
 | `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF Miller capacitor with a nulling resistor, power-down switches |
 | `fbnet` | `out line sense fb vss` | Riso 20 kOhm and RF 2.1 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
-| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
+| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current with a 100 us slow copy, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
 
 ## Operation
 
 | Mode | `en` | Clamp | Bypass, CF short | `fast` | Loop |
 |---|---|---|---|---|---|
 | Power-down (`pd` high, supply not good, or no reference current) | 0 | on | on | on | none, line at 0 V |
-| Wake (one-shot running, about 2.5 us) | 1 | off | on | on | OTA as a follower through the bypass |
+| Wake (one-shot running, 2.8 to 3.0 us from the `pd` edge) | 1 | off | on | on | OTA as a follower through the bypass |
 | Normal | 1 | off | off | off, or on while the reference current still rises | RF at DC, CF at high frequency, Riso isolates the load |
 
 In normal mode the far end sits at `vg` plus the OTA's offset, whatever current leaks through
@@ -74,79 +75,95 @@ shorted, so no slow RF·CF tail is left when the loop closes.
 
 A reference current that starts or returns slowly would leave `vref` behind `vg` once the
 one-shot ends, by as much as the master moved during the 53 us of the filter. So `pdctl` compares
-a copy of `itime` with 1.5 times a copy taken from a 50 us low-passed version of its gate voltage,
-and keeps `fast` on while the present current is the larger, which is while the reference still
-rises. `vref` then equals `vg` until the master has settled, and the filter opens 94 to 229 us
-after the reference current is complete (`fast_off_us` of the three reference benches). Until
-then the master's noise reaches the line unfiltered. At rest and after a `pd` wake-up the detector is off. On a
-block bench run while designing and not kept, its trip point held 7.7 sigma of mismatch margin at
-ss_cold over 20 samples.
+a copy of `itime` with 1.5 times a copy taken from a 100 us low-passed version of its gate
+voltage, and keeps `fast` on while the present current is the larger, which is while the
+reference still rises. `vref` then equals `vg` until the master has settled, and the filter opens
+290 to 480 us after a step of the reference current or the end of a supply ramp (`fast_off_us` of
+`ref_return`, `ref_ramp` and `main`). Until then the master's noise reaches the line unfiltered.
+On a 400 us ramp it opens 106 to 220 us after the ramp ends; on a 1 ms ramp it opens 190 to
+240 us before the end, and the far end stands 2.8 to 4.0 mV below `vg` 20 us after the ramp. Over
+nine ramps from 400 us to 2.5 ms at the three corners, run while designing, the worst was that
+4.0 mV. If the reference is lost, `fast` stays off while
+no `itime` flows, so the hold trips once. At rest and after a `pd` wake-up the detector is off. On
+a block bench run while designing and not kept, its trip point held 7.7 sigma of mismatch margin
+at ss_cold over 20 samples.
 
 ## Results
 
-All figures are from `signoff run` on `signoff/bias_driver.toml`, `signoff/ota.toml` and
-`signoff/fbnet.toml`, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives
-high) and ff_hot (ff, 1.98 V, 110 °C, passives low), in the CI run of 2026-12-25 (`.ci/run` on a
-clean clone of commit a32cf0c, which runs `make test`); the datasheet's table comes from the same
-run. In the
-macro's benches `ota` and `fbnet` are their Magic extractions (capacitance only) and `master` and
-`pdctl` schematics; signoff labels such a mixed run "on the schematic". Each figure is the worst
-over the loads named.
+All figures are from `signoff run` on every configuration in `signoff/`, at the corners tt
+(1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C,
+passives low), in the CI run of 2026-12-25 named below the table (`.ci/run` on a clean clone,
+which runs `make` and `make test`); the datasheet's table comes from the same run. Every block is
+its Magic extraction (capacitance only); signoff still labels the macro's runs "on the schematic",
+since the hand-written top level and the benches' kit cells are netlists. Each figure is the
+worst over the loads named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Loads |
 |---|---|---|---|---|---|
-| Phase margin, double injection (deg) | ≥ 45 | 78.3 | 85.9 | 71.3 | 10 to 100 pF |
-| Phase margin at 300 pF (deg), stretch | ≥ 45 | 78.5 | 86.1 | 71.6 | 300 pF |
+| Phase margin, double injection (deg) | ≥ 45 | 78.4 | 86.0 | 71.4 | 10 to 100 pF |
+| Phase margin at 300 pF (deg), stretch | ≥ 45 | 78.6 | 86.2 | 71.7 | 300 pF |
 | Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.1 | 72.2 | 53.6 | 10 and 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.4 | 24.7 | 34.8 | 10 pF, worse than 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.4 | 24.7 | 34.8 | missed at tt and ff_hot |
-| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.6 | 33.1 | 44.7 | 10 pF |
-| Far-end error, mean and 3 sigma of 50 samples (mV) | ± 6 | -2.16 to 2.57 | -2.30 to 2.42 | -2.10 to 2.70 | 33 pF |
-| Kickback overshoot (%) | ≤ 20 | 0.59 | 0.54 | 0.66 | 10 pF |
-| Kickback recovery to 1 mV (us) | ≤ 2 | 0.73 | 0.80 | 0.67 | 10 pF |
-| Wake-up to 1% (us) | ≤ 5 | 1.30 | 1.56 | 1.15 | 100 pF |
-| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.59 | | 100 pF, ss_cold only |
+| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.3 | 24.7 | 34.6 | 10 pF, worse than 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.3 | 24.7 | 34.6 | missed at tt and ff_hot |
+| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.3 | 32.8 | 44.4 | 10 pF |
+| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -2.19 to 2.26 | -2.33 to 2.09 | -2.18 to 2.43 | 33 pF |
+| Kickback overshoot (%) | ≤ 20 | 0.59 | 0.53 | 0.66 | 10 pF |
+| Kickback recovery to 1 mV (us) | ≤ 2 | 0.73 | 0.81 | 0.67 | 10 pF |
+| Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.73 | 0.81 | 0.67 | 10 pF |
+| Wake-up to 1% (us) | ≤ 5 | 1.31 | 1.58 | 1.16 | 100 pF |
+| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.60 | | 100 pF, ss_cold only |
+| Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.83 | 2.96 | 2.81 | 100 pF |
+| Master start-up to 1% of `vg` (us) | ≤ 5 | 0.69 | 0.76 | 0.79 | |
 | Supply current, `vdd` pin (uA) | ≤ 350 | 147 | | | 33 pF, tt only |
-| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | -1.21 | -0.03 | -2.35 | 33 pF |
-| Late reference, far end minus `vg` (mV) | ± 6 | 0.10 | -0.05 | 0.24 | 100 pF |
-| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 2.10 | 2.45 | 1.35 | 100 pF |
-| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 2.12 | 2.45 | 1.36 | 100 pF |
-| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.20 | 1.39 | 1.02 | 100 pF |
+| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | 0.08 | -0.08 | 0.19 | 33 pF |
+| Late reference, far end minus `vg` (mV) | ± 6 | 0.11 | -0.06 | 0.25 | 100 pF |
+| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 1.25 | 1.89 | 0.44 | 100 pF |
+| Reference ramped in over 400 us (mV) | ± 6 | 0.32 | 0.24 | 0.36 | 100 pF |
+| Reference ramped in over 1 ms (mV) | ± 6 | -3.41 | -4.02 | -2.80 | 100 pF |
+| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 1.84 | 2.21 | 1.09 | 100 pF |
+| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.18 | 1.36 | 1.01 | 100 pF |
+| `en` edges while the reference is lost | exactly 1 | 1 | 1 | 1 | 100 pF |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | -0.93 | -1.27 | -0.93 | 10 pF |
+| Kickback recovery of the model against the macro (%) | ± 15 | MODEL_TT | MODEL_SS | MODEL_FF | 10 pF |
 
-The four rows of reference current and the mismatch wake-up row are the project's own. The
-whole-macro row holds the far end averaged over the 2 us of clocking, which starts 10 us after the
-supply ramp ends. It still carries the RF·CF tail of the ramp, so `main` also prints the error
-just before the clock starts and over the last 100 ns: -1.34 and -1.15 mV at tt, -2.64 and
--2.20 mV at ff_hot.
+The macro's kickback row is the locked `kickback_recovery_macro` of `signoff/macro.toml`, run on
+one flat extraction of `bias_driver`; beside it the same bench on the four extracted leaves under
+the hand-written top level gives 0.734, 0.805 and 0.670 us, against 0.734, 0.806 and 0.671 us.
+The wake-sequence and start-up rows are the locked rows of `signoff/pdctl.toml` and
+`signoff/master.toml`. The rows of reference current, the loss trip and the mismatch wake-up are
+the project's own. The whole-macro row holds the far end averaged over 2 us of clocking that
+starts at 800 us, after the supply ramp and after `fast` has fallen (306 to 507 us); `main`
+prints `fast` during the clock (at most 0.8 mV) and gives no figure if it is above 0.1 V.
 
-The same benches with every block a schematic (`signoff sim ... --schematic`, in which the drawn
-blocks' schematics no longer carry estimated wire loads) give, against the extraction:
+`kickback` also prints, at 0.5 pC, the undershoot (0.55, 0.49 and 0.61 mV) and the residual at
+6 us (-0.46, -0.43 and -0.49 mV), and the same case at 1 pC: recovery 3.58, 0.90 and 4.66 us, so
+twice the row's charge at 10 pF does not recover within 2 us at tt and ff_hot. No row holds 1 pC.
+
+The same benches with every block a schematic (`signoff sim ... --schematic`, no wire loads),
+against the CI run's extraction:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Phase margin, 10 to 100 pF (deg), schematic / extracted | 82.1 / 78.3 | 90.1 / 85.9 | 74.6 / 71.3 |
+| Phase margin, 10 to 100 pF (deg), schematic / extracted | 82.7 / 78.4 | 90.7 / 86.0 | 75.1 / 71.4 |
 | Wake follower's margin (deg), schematic / extracted | 63.9 / 61.1 | 74.9 / 72.2 | 56.1 / 53.6 |
-| Kickback recovery (us), schematic / extracted | 0.73 / 0.73 | 0.80 / 0.80 | 0.67 / 0.67 |
-| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 28.9 / 28.4 | 25.0 / 24.7 | 35.5 / 34.8 |
+| Kickback recovery (us), schematic / extracted | 0.73 / 0.73 | 0.80 / 0.81 | 0.67 / 0.67 |
+| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 28.8 / 28.3 | 25.0 / 24.7 | 35.5 / 34.6 |
 
-The noise bench also prints each block's share. At tt and 10 pF, of 28.4 nV/rtHz at 100 kHz,
-`fbnet` (Riso and RF) gives 25.1, `ota` 11.2, `master` with its filter 6.4, and the bench's own
-load and reference source 2.9. The loop crosses over at 13.3 MHz (tt), 13.9 MHz (ss_cold) and
+The noise bench also prints each block's share. At tt and 10 pF, of 28.3 nV/rtHz at 100 kHz,
+`fbnet` (Riso and RF) gives 25.1, `ota` 11.2, `master` with its filter 6.1, and the bench's own
+load and reference source 2.9. The loop crosses over at 13.4 MHz (tt), 14.0 MHz (ss_cold) and
 11.6 MHz (ff_hot) with 17.5, 16.7 and 19.4 dB of gain margin. The wake bench also prints the far
-end's overshoot above its final value on release: 18, 20 and 30 mV at 10 pF, and none at 100 pF.
+end's overshoot above its final value on release: 17, 18 and 29 mV at 10 pF, and none at 100 pF.
 The wake follower's margin is measured by double injection at the OTA's input on the `follower`
-bench, with pdctl's own bypass and CF-short devices and the bench line; the earlier estimate from
-a step's overshoot is no longer printed.
+bench, with pdctl's own bypass and CF-short devices and the bench line.
 
-Every bench was also run once at ten crossings of the specification's ranges, before and after
-the layouts (`make crossings`, outside CI): every row is met there, and `doc/crossings.rst` holds
-the figures.
+Every bench was also run once at ten crossings of the specification's ranges, before `master`
+and `pdctl` were drawn (`make crossings`, outside CI): every row was met there, and
+`doc/crossings.rst` holds those figures; they have not been rerun on the drawn macro.
 
 The datasheet's plots are written into `doc/plots/` by `doc/datasheet.py` (`make datasheet`),
-with `ota` and `fbnet` extracted. Two of them:
+with every block extracted. Two of them:
 
 ![Loop gain](doc/plots/loop_gain.png)
 
@@ -260,24 +277,26 @@ electrical characteristics over the corners (`doc/datasheet_table.rst`, written 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice,
-xschem, Magic, Netgen, KLayout, Icarus and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
-reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models) holds the macro's
-rows, and `signoff/ota.toml` and `signoff/fbnet.toml` (kind analog) hold each drawn block alone
-with its DRC, LVS, extraction and own rows. Each includes its locked copy of the specification's
-corners and limits, `signoff/NAME.limits.toml`. Rows not met yet, and parts not built yet, would
-be listed in `signoff/pending` with their reasons; it lists none. The two stretch rows are printed
-and gate nothing: `phase_margin_300p` is met, and `noise_100k_stretch` is missed at 10 pF at tt and
-ff_hot (see Results).
+xschem, Magic, Netgen, KLayout, Icarus and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models) holds the
+macro's rows on its four extracted blocks. `signoff/master.toml`, `signoff/ota.toml`,
+`signoff/fbnet.toml` and `signoff/pdctl.toml` (kind analog) hold each drawn block alone with its
+DRC, LVS, extraction and own row, and `signoff/macro.toml` (kind analog) the whole macro as one
+cell: DRC, LVS, the LEF check and `kickback_recovery_macro` on its flat extraction. Each includes
+its locked copy of the specification's corners and limits, `signoff/NAME.limits.toml`. Rows not
+met yet, and parts not built yet, would be listed in `signoff/pending` with their reasons; it
+lists none, and keeps the missed stretch row `noise_100k_stretch` in view as a comment. The two
+stretch rows are printed and gate nothing: `phase_margin_300p` is met, and `noise_100k_stretch`
+is missed at 10 pF at tt and ff_hot (see Results).
 
-Three planted faults check that the rows can fail. `fault_circuit` types the reference filter's
-capacitor a decade small, and `noise_100k` catches it (163 nV/rtHz at tt). `fault_circuit_model`
-swaps the first two ports of `fbnet` in the hand-written top level, so that CF hangs from the line
-side of Riso: the macro rings after a kickback while the model, built from the unchanged blocks,
-does not, and `model_agreement` catches it: the model recovers 44 to 64% sooner than the ringing
-macro over the corners, 0.73 against 1.65 us at tt, where the macro undershoots by 31 mV against
-the model's 0.5 mV. `fault_layout` draws RF one segment short, and `rf_over_riso` catches it
-(94.6). signoff's LVS also reports that fault, since it compares the merged length of RF's
-segments.
+Four planted faults check that the checks can fail. `fault_circuit` swaps the master's `vg` and
+`vref` ports in the hand-written top level, so the OTA follows the unfiltered master gate, and
+`noise_100k` catches it (69 nV/rtHz at tt, on a run made while designing). `fault_circuit_model`
+swaps the first two ports of `fbnet` there, so that CF hangs from the line side of Riso: the macro
+rings after a kickback while the model, built from the unchanged blocks, does not, and
+`model_agreement` catches it. In `signoff/fbnet.toml`, `fault_layout` draws RF one segment short,
+and `rf_over_riso` catches it, as does LVS. In `signoff/macro.toml`, `fault_layout` labels `line`
+and `sense` on each other's pins in the top script, and the macro's LVS catches it.
 
 ## Use
 
@@ -285,8 +304,9 @@ On a fresh machine with the tools above:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and runs the whole-macro `main` bench at tt |
-| `make layout` | draws `ota` and `fbnet` into `build/layout/` |
+| `make` | builds the netlists and the layouts and runs the whole-macro `main` bench at tt |
+| `make layout` | draws the four blocks into `build/layout/` |
+| `make macro` | places and wires them into `build/layout/bias_driver.gds` and writes `bias_driver.lef` and the macro's LVS netlist |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs every bench once at the crossings and prints the saturation margins (outside CI) |
 | `make datasheet`, `make layout-plots` | write the datasheet's plots (the first installs matplotlib; the second needs KLayout's Python module in `$PYTHON_EXE`) |
