@@ -659,7 +659,7 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
      - open-loop gain at 10 Hz and unity-gain frequency, loaded with CF to ground and Riso into
        the line; output impedance at 1 MHz; capacitance at ``inn`` at 1 MHz, plus ``fbnet``'s
        ``fb`` to substrate and a fixed 30 fF for the top level's wiring (the macro's extraction
-       gives 40 fF from ``fb`` to ``vss`` and 6 fF to ``out``)
+       gives 40 fF from ``fb`` to ``vss`` and 7 fF to ``out``)
    * - ``VOS``, ``SR_UP``, ``SR_DOWN``, ``T_OTA_ON``
      - ``ota_slew.sp``
      - as a follower loaded as above: its DC error, the steepest rise and fall of a 0.3 V step,
@@ -793,7 +793,7 @@ These limits of what was run apply to every figure above.
 * The wiring between the blocks is in the simulation of one row only, ``kickback_recovery_macro``,
   on the macro's flat extraction; it gives the same recovery as the four extracted blocks to
   0.001 us. Every other row runs the extracted blocks under the hand-written top level without
-  that wiring, which adds 40 fF from ``fb`` to ``vss``, 6 fF to ``out`` and 1 fF to ``line``.
+  that wiring, which adds 40 fF from ``fb`` to ``vss``, 7 fF to ``out`` and 0.7 fF to ``line``.
 * The extractions hold capacitance only. Wire resistance, antennas and the voltage across each
   device are not checked.
 * Noise comes from ``.noise`` with the delay cells still. ngspice devices are silent in a

@@ -161,8 +161,8 @@ r m4 [expr {$xstrip - 0.26}] [expr {$YOUT - 0.3}] [expr {$xstrip + 0.26}] [ay fb
 
 # ---------------------------------------------------------------- right gap: pdctl's switches
 set XP [expr {$XC + 167.0}]
-set XFB2 [expr {$XP + 1.5}]
-set XLINE [expr {$XP + 4.0}]
+set XFB2 [expr {$XP + 1.0}]
+set XLINE [expr {$XP + 5.0}]
 # fb: up from the channel to pdctl's CF short
 set yp [ay pdctl 47.58]
 via2 $XFB2 $YFB

@@ -204,13 +204,14 @@ The macro's LEF pins, all at its edge, with the lower-left corner at (0, 0):
 `master` sits at the left, `ota` at the bottom of the middle column with `pdctl` above it, and
 `fbnet` at the right, mirrored so that its `line` pin faces pdctl's switches. The OTA's inputs and
 output and fbnet's CF plates all face a channel along the bottom edge. There `fb` runs on its own
-metal 2 track from the OTA's inverting input to the CF top plate, about 150 um, with `out` on
-metal 4 3.5 um beside it for 80 um; its 130 um branch to pdctl's CF short rises in the right-hand
-gap, 2.5 um from `line` over 31 um. On the macro's extraction (`signoff extract
-signoff/macro.toml`) the top-level wiring adds 40 fF from `fb` to `vss`, 6 fF to `out` (beside
-CF's 8 pF) and 1.0 fF to `line`, against `fbnet` extracted alone. Metal 3 tracks in the left-hand gap carry `vref`, `ibias`, `itime`, `fast`, `en`
-and `pd` from the master and pdctl. Supplies are metal 5 straps, `vss` along the bottom and
-`vdd` along the top, each with one riser to the blocks' metal 4 rails, inside a substrate tap ring.
+metal 2 track from the OTA's inverting input to the CF top plate, about 150 um, with `out` on metal
+4 3.5 um beside it for 80 um; its 130 um branch to pdctl's CF short rises in the right-hand gap, 4
+um from `line` over 31 um. On the macro's extraction (`signoff extract signoff/macro.toml`) the
+top-level wiring adds 40 fF from `fb` to `vss`, 7 fF to `out` (beside CF's 8 pF) and 0.7 fF to
+`line`, against `fbnet` extracted alone. Metal 3 tracks in the left-hand gap carry `vref`, `ibias`,
+`itime`, `fast`, `en` and `pd` from the master and pdctl. Supplies are metal 5 straps, `vss` along
+the bottom and `vdd` along the top, each with one riser to the blocks' metal 4 rails, inside a
+substrate tap ring.
 
 The capacitors take the most area: the MIM footprints of C1 (26 pF, 6,800 um²), the detector's
 CS (19.6 pF, 5,800 um²), CF (8 pF, 4,400 um²) and the Miller capacitor (2,400 um²) are about a
