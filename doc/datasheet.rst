@@ -733,8 +733,9 @@ A record that CI cannot afford on transistors: the far end over 1 ms with the de
 at 100 MHz, on the model at tt into 33 pF, the ``main`` bench's load (``make model-record``, from
 ``model/params_tt.svh`` and ``model/kick_period_tt.txt``). The cells' current into each of the
 four sections over one period, taken from the transistors by ``cells.sp`` (at the far section
-its peaks are 51 uA in and 19 uA out; its net charge a period is -0.23 fC, which the period
-recorded had not quite settled), is put into the line period after period. ``model/tb_long.sv``
+its peak is 51 uA, ``kick_far_peak_ua`` of the model bench at tt; the net charge a period is
++0.06 fC, which the period recorded had not quite settled), is put into the line period after
+period. ``model/tb_long.sv``
 writes each period's mean, least and greatest far end and every step of the last 100 us, and
 ``model/record.py`` reads them.
 
@@ -748,16 +749,15 @@ writes each period's mean, least and greatest far end and every step of the last
    * - Ripple, last 100 us, rms
      - 197 uV
    * - Lines at 100, 200 and 300 MHz, last 100 us
-     - 5.0, 117 and 10.9 uVrms
+     - 5.1, 118 and 11.0 uVrms
    * - Mean over the last 100 us, against the level before the clock
      - +0.05 uV
    * - Largest move of the period mean over the record
-     - 121 uV, at about 2 us
+     - 119 uV, at about 2 us
 
-The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt and prints
-0.95 mV of ripple, peak to peak, in the CI run named above; its figure also holds the RF·CF tail
-of its supply ramp. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
-The mean over each period rises by 121 uV within the first 2 us, with Riso·CL, and returns to the
+The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt, from 800 us
+in normal mode, and prints 0.89 mV of ripple, peak to peak, in the CI run named above. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
+The mean over each period rises by 119 uV within the first 2 us, with Riso·CL, and returns to the
 level before the clock within about 100 us, with RF·CF, where it stays to the end of the record.
 
 .. image:: plots/long_record.png
