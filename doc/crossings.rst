@@ -58,14 +58,14 @@ names), at the crossings and the sign-off corners. A series mirror stack is show
 device. The tables below give each row's worst figure over its loads, as printed by
 ``crossings/table.py`` from the runs' ``spec/values.csv`` and logs.
 
-Every row is met at every crossing in both runs. The tightest figures after the layouts are the
-follower's phase margin, 58.4 degrees at fs_hot and 10 pF, the noise at 100 kHz, 32.8 nV/rtHz at
-fs_lowv_hot and 10 pF, and RF·CF/(Riso·100 pF), 9.49 with high passives. The saturation margin of
-the ``itime`` cascode ``MCT`` in ``master`` is 45 mV at sf_cold, below the 50 mV that the plan
-keeps at ss_cold and at ff, 1.62 V, 110 °C (60 and 108 mV there): slow pfets raise the drop of
-``pdctl``'s ``itime`` diode, which is the cascode's drain. The mirror still sets its current, and
-every row that depends on it is met there. The worst margins at the sign-off corners are 107 mV
-(tt, ``master`` MT1), 60 mV (ss_cold, MCT) and 79 mV (ff_hot, MT1).
+Every row is met at every crossing in all three runs below. On the drawn macro, every block
+extracted, the tightest figures are the follower's phase margin, 58.4 degrees at fs_hot and
+10 pF, the noise at 100 kHz, 32.7 nV/rtHz at fs_lowv_hot and 10 pF, RF·CF/(Riso·100 pF), 9.49
+with high passives, and the reference ramped in over 1 ms, -4.27 mV at ff_lowv_hot. The saturation
+margin of the ``itime`` cascode ``MCT`` in ``master`` is 53 mV at sf_cold, the least of any
+device anywhere: slow pfets raise the drop of ``pdctl``'s ``itime`` diode, which is the cascode's
+drain. ``MCT`` was shortened to L = 0.35 um for it (45 mV before). The worst margins at the
+sign-off corners are 101 mV (tt, ``master`` MT1), 73 mV (ss_cold, MCT) and 78 mV (ff_hot, MT1).
 
 Before the layouts
 ------------------
@@ -488,3 +488,280 @@ Run by ``make crossings`` with ``ota`` and ``fbnet`` simulated from their Magic 
      - 98.03
      - 100.4
      - 91.67
+
+The drawn macro
+---------------
+
+Run by ``make crossings`` with every block simulated from its Magic extraction (capacitance
+only), after the repairs of the second review (the detector's 100 us slow copy, the loss trip,
+``main`` in normal mode), on the commit that the README's Results name; the ``saturation``
+bench on the schematic. The rows of ramps over 400 us and 1 ms and of the loss trip are new.
+
+.. list-table:: The drawn macro: every block extracted
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - ff_lowv_hot
+     - ss_lowv_hot
+     - ss_cold_plow
+     - ff_hot_phigh
+     - sf_cold
+     - fs_cold
+     - sf_hot
+     - fs_hot
+     - sf_lowv_hot
+     - fs_lowv_hot
+   * - phase_margin
+     - 76.42
+     - 75.63
+     - 73.98
+     - 82.17
+     - 81.16
+     - 80.2
+     - 76.81
+     - 76.17
+     - 76.42
+     - 75.65
+   * - phase_margin_300p
+     - 76.72
+     - 75.97
+     - 74.25
+     - 82.43
+     - 81.37
+     - 80.41
+     - 77.12
+     - 76.48
+     - 76.74
+     - 75.98
+   * - noise_100k
+     - 32.73
+     - 32.72
+     - 27.88
+     - 31.61
+     - 25.83
+     - 25.76
+     - 32.61
+     - 32.63
+     - 32.71
+     - 32.73
+   * - noise_100k_stretch
+     - 32.73
+     - 32.72
+     - 27.88
+     - 31.61
+     - 25.83
+     - 25.76
+     - 32.61
+     - 32.63
+     - 32.71
+     - 32.73
+   * - noise_integrated
+     - 42.24
+     - 42.71
+     - 36.28
+     - 40.11
+     - 34.28
+     - 34.28
+     - 42.3
+     - 42.35
+     - 42.44
+     - 42.5
+   * - kickback_overshoot
+     - 0.5879
+     - 0.5899
+     - 0.668
+     - 0.5268
+     - 0.5949
+     - 0.5932
+     - 0.5872
+     - 0.5871
+     - 0.5897
+     - 0.5883
+   * - kickback_recovery
+     - 0.7952
+     - 0.7447
+     - 0.5924
+     - 0.9119
+     - 0.7268
+     - 0.7216
+     - 0.7677
+     - 0.7678
+     - 0.7699
+     - 0.7686
+   * - wake_up
+     - 1.332
+     - 1.366
+     - 1.286
+     - 1.438
+     - 1.429
+     - 1.425
+     - 1.31
+     - 1.302
+     - 1.346
+     - 1.359
+   * - supply_current
+     - 142.2
+     - 142
+     - 148.7
+     - 146.4
+     - 147.4
+     - 147.7
+     - 146
+     - 146.6
+     - 141.8
+     - 142.1
+   * - function_typical
+     - 0.2006
+     - 0.1644
+     - -0.03677
+     - 0.1786
+     - -0.09455
+     - 0.02581
+     - 0.161
+     - 0.1802
+     - 0.1827
+     - 0.1889
+   * - function
+     - 0.2006
+     - 0.1644
+     - -0.03677
+     - 0.1786
+     - -0.09455
+     - 0.02581
+     - 0.161
+     - 0.1802
+     - 0.1827
+     - 0.1889
+   * - late_reference
+     - 0.2384
+     - 0.1897
+     - -0.01939
+     - 0.2267
+     - -0.06904
+     - 0.04625
+     - 0.2168
+     - 0.2169
+     - 0.217
+     - 0.2117
+   * - reference_start_slow
+     - 2.245
+     - 2.418
+     - 1.354
+     - 0.2204
+     - 1.853
+     - 1.643
+     - 0.9308
+     - 0.3769
+     - 2.629
+     - 2.14
+   * - reference_ramp_400us
+     - 0.5518
+     - 0.4689
+     - 0.06905
+     - 0.6742
+     - 0.1261
+     - 0.2444
+     - 0.4727
+     - 0.4856
+     - 0.5082
+     - 0.5166
+   * - reference_ramp_1ms
+     - -4.269
+     - -4.027
+     - -2.044
+     - 0.3695
+     - -3.203
+     - -3.083
+     - -3.969
+     - -3.749
+     - -4.138
+     - -4.15
+   * - reference_return_10us
+     - 3.049
+     - 2.972
+     - 1.528
+     - 0.8828
+     - 2.251
+     - 1.958
+     - 1.79
+     - 1.227
+     - 3.292
+     - 2.722
+   * - reference_return_100us
+     - 1.764
+     - 1.525
+     - 0.4442
+     - 2.148
+     - 0.911
+     - 1.012
+     - 1.533
+     - 1.534
+     - 1.642
+     - 1.648
+   * - reference_loss_trip
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - follower_phase_margin
+     - 58.9
+     - 59.65
+     - 61.61
+     - 64.38
+     - 64.13
+     - 68.01
+     - 58.94
+     - 58.42
+     - 58.81
+     - 59.83
+   * - rf_over_riso
+     - 105.3
+     - 105.3
+     - 104.9
+     - 105.4
+     - 105.1
+     - 105.1
+     - 105.3
+     - 105.3
+     - 105.3
+     - 105.3
+   * - rfcf_over_riso_cmax
+     - 8.48
+     - 8.474
+     - 7.503
+     - 9.485
+     - 8.457
+     - 8.457
+     - 8.477
+     - 8.477
+     - 8.477
+     - 8.477
+   * - wake overshoot at 10 pF (mV)
+     - 24.81
+     - 33.06
+     - 24.6
+     - 15.02
+     - 7.247
+     - 20.04
+     - 21.21
+     - 24.15
+     - 25.24
+     - 32.1
+   * - worst saturation margin (mV)
+     - 104.2
+     - 77.65
+     - 58.92
+     - 145.3
+     - 53.27
+     - 93.49
+     - 106.3
+     - 91.23
+     - 97.94
+     - 83.47
