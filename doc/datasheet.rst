@@ -177,9 +177,9 @@ and 2.81 us at ff_hot. On the ``pdctl`` block bench, run on the schematic while 
 kept, the one-shot lasted 2.25 to 2.78 us (mean and 3 sigma of mismatch) at every corner; the
 extraction adds about 0.4 us at tt (``T_ONESHOT`` of the model bench, 2.94 us against 2.58 us).
 
-Into 10 pF the far end overshoots its final value on release, by 17.0 mV at tt, 18.5 mV at
-ss_cold and 29.4 mV at ff_hot (``wake`` bench in the CI run, every block extracted). Into 100 pF there is no overshoot. The overshoot is printed, and no row
-holds it.
+Into 10 pF the far end overshoots its final value on release, by 17.0 mV at tt, 18.5 mV at ss_cold
+and 29.4 mV at ff_hot (``wake`` bench in the CI run, every block extracted). Into 100 pF there is
+no overshoot. The overshoot is printed, and no row holds it.
 
 A new ``pd`` pulse discharges the timing capacitor and restarts the sequence. No kept bench
 checks a short ``pd`` pulse, or ``pd`` raised again while the one-shot runs.
@@ -277,7 +277,7 @@ Electrical characteristics
 --------------------------
 
 The table below is generated from the values of the CI run of 2026-12-25 (``.ci/run`` on a
-clean clone of commit a32cf0c, which runs ``make test``), whose files its title names. Measured min and
+clean clone of commit 1c1a50d, which runs ``make test``), whose files its title names. Measured min and
 max are taken over the corners and loads of the row, and typ is the tt figure, the worst over the
 row's loads (— where the row is not run at tt). In the far-end error row, min is the lowest mean
 minus 3 sigma over the corners, max the highest mean plus 3 sigma, and typ the mean at tt. The
@@ -686,10 +686,10 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``model`` bench of the same CI run, at 10 pF, where every block is extracted. The kickback case is that of the ``kickback``
-bench, 0.5 pC at the far end; undershoot is the far end's excursion below its level after the
-kick. The wake-up case is that of the ``wake`` bench, into 100 pF. Only the recovery time is held
-by a row (``model_agreement``, within 15%).
+The ``model`` bench of the same CI run, at 10 pF, where every block is extracted. The kickback case
+is that of the ``kickback`` bench, 0.5 pC at the far end; undershoot is the far end's excursion
+below its level after the kick. The wake-up case is that of the ``wake`` bench, into 100 pF. Only
+the recovery time is held by a row (``model_agreement``, within 15%).
 
 .. list-table::
    :header-rows: 1
@@ -699,29 +699,29 @@ by a row (``model_agreement``, within 15%).
      - ss_cold, model / transistors
      - ff_hot, model / transistors
    * - Kickback recovery to 1 mV (us)
-     - 0.725 / 0.732
-     - 0.793 / 0.803
-     - 0.663 / 0.669
+     - 0.725 / 0.734
+     - 0.793 / 0.805
+     - 0.663 / 0.670
    * - Recovery error of the model (%)
-     - -0.93
-     - -1.27
-     - -0.93
+     - -1.16
+     - -1.50
+     - -1.16
    * - Peak of the kick (mV)
      - 94.5 / 92.5
      - 94.2 / 91.8
      - 94.6 / 92.7
    * - Undershoot after the kick (mV)
-     - 0.545 / 0.547
+     - 0.545 / 0.546
      - 0.490 / 0.491
-     - 0.610 / 0.611
+     - 0.610 / 0.610
    * - Wake-up to 1%, 100 pF (us)
-     - 1.31 / 1.30
-     - 1.59 / 1.55
-     - 1.14 / 1.15
+     - 1.32 / 1.31
+     - 1.61 / 1.58
+     - 1.15 / 1.16
    * - Far end minus ``vg`` before the kick (mV)
-     - 0.059 / 0.054
-     - -0.079 / -0.096
-     - 0.155 / 0.148
+     - 0.059 / 0.052
+     - -0.079 / -0.099
+     - 0.155 / 0.146
 
 The model's line has the bench line's four sections, so in both the far section takes the charge
 first, and the kick's peaks agree.

@@ -14,7 +14,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ["signoff/bias_driver.toml", "signoff/ota.toml", "signoff/fbnet.toml"]
+CONFIGS = ["signoff/bias_driver.toml", "signoff/master.toml", "signoff/ota.toml", "signoff/fbnet.toml",
+           "signoff/pdctl.toml", "signoff/macro.toml"]
 OUT = "doc/datasheet_table.rst"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

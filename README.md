@@ -92,8 +92,9 @@ at ss_cold over 20 samples.
 
 All figures are from `signoff run` on every configuration in `signoff/`, at the corners tt
 (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C,
-passives low), in the CI run of 2026-12-25 named below the table (`.ci/run` on a clean clone,
-which runs `make` and `make test`); the datasheet's table comes from the same run. Every block is
+passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 1c1a50d, which
+runs `make` and `make test`, 7 min 19 s on 8 cores); the datasheet's table comes from the same
+run. Every block is
 its Magic extraction (capacitance only); signoff still labels the macro's runs "on the schematic",
 since the hand-written top level and the benches' kit cells are netlists. Each figure is the
 worst over the loads named.
@@ -125,7 +126,7 @@ worst over the loads named.
 | `en` edges while the reference is lost | exactly 1 | 1 | 1 | 1 | 100 pF |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | MODEL_TT | MODEL_SS | MODEL_FF | 10 pF |
+| Kickback recovery of the model against the macro (%) | ± 15 | -1.16 | -1.50 | -1.16 | 10 pF |
 
 The macro's kickback row is the locked `kickback_recovery_macro` of `signoff/macro.toml`, run on
 one flat extraction of `bias_driver`; beside it the same bench on the four extracted leaves under
