@@ -30,7 +30,7 @@ build/sch/%.sch: xschem/%.py
 # each script draws its block in the current folder and writes NAME.gds there
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }

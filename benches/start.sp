@@ -21,7 +21,6 @@ x2 vdd 0 vref fb out ibias en ota
 x3 out line sense fb 0 fbnet
 x4 vdd 0 pd itime out line fb en fast pdctl
 
-
 .control
 * vg with the current on, as a check of the window's end
 alter ion = 20u

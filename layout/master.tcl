@@ -8,22 +8,7 @@
 
 drc off
 load master
-snap internal
-set sw 0.005
-
-proc q {v} { return [format %.3f [expr {round($v / $::sw) * $::sw}]] }
-proc r {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-proc cbox {x y w h} {
-    box [q [expr {$x - $w / 2.0}]]um [q [expr {$y - $h / 2.0}]]um \
-        [q [expr {$x + $w / 2.0}]]um [q [expr {$y + $h / 2.0}]]um
-}
-proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
-proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
-proc via3 {x y} { cbox $x $y 0.32 0.32; sky130::via3_draw }
-proc mcon {x y} { cbox $x $y 0.17 0.17; sky130::mcon_draw }
+source [file join [file dirname [info script]] draw.tcl]
 proc stack12 {x y} { via1 $x $y; via2 $x $y }
 proc stackli {x y} { mcon $x $y; via1 $x $y; via2 $x $y }
 # m3 landing of a via stack, at its minimum area

@@ -10,8 +10,7 @@
 # m4 for the rails, the MIM plates and three jumpers.
 
 load pdctl
-snap internal
-set sw 0.005
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------- sizes {w l}
 # units: itime mirror and copies, nfet sinks
@@ -39,19 +38,6 @@ set CS_U 23.33
 set CT_W 17
 set CX_W 8
 
-proc q {v} { return [format %.3f [expr {round($v / $::sw) * $::sw}]] }
-proc r {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-proc cbox {x y w h} {
-    box [q [expr {$x - $w / 2.0}]]um [q [expr {$y - $h / 2.0}]]um \
-        [q [expr {$x + $w / 2.0}]]um [q [expr {$y + $h / 2.0}]]um
-}
-proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
-proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
-proc via3 {x y} { cbox $x $y 0.32 0.32; sky130::via3_draw }
-proc mcon {x y} { cbox $x $y 0.17 0.17; sky130::mcon_draw }
 # vias on a track: m2 along the track, m1 (via1) or m3 (via2) along the stub or trunk
 proc tvia {cut lo hi x y} {
     cbox $x $y 0.26 0.26

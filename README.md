@@ -173,7 +173,8 @@ with every block extracted. Two of them:
 ## Layout
 
 Every block is drawn by a short Magic Tcl script under `layout/` with the kit's device generators
-and explicit wires, and the macro by `layout/bias_driver.tcl`, which places the four blocks'
+and explicit wires, on the snapped boxes and vias of `layout/draw.tcl`, and the macro by
+`layout/bias_driver.tcl`, which places the four blocks'
 GDS and wires the nets between them by hand. `make layout` builds the blocks and `make macro`
 the macro into `build/layout/`: `bias_driver.gds` and its LEF abstract `bias_driver.lef` (pins on
 their metal, the rest obstruction). `make layout-plots` writes the pictures below with KLayout.
