@@ -4,16 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by ota.py beside this file; edit the script, not this file.} -400 -740 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -520 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -480 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -440 0 0 {name=p5 lab=out}
-C {ipin.sym} -400 -400 0 0 {name=p6 lab=ibias}
-C {ipin.sym} -400 -360 0 0 {name=p7 lab=en}
-T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on} -400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB
+C {iopin.sym} -1620 -800 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1620 100 0 1 {name=p2 lab=vss}
+C {ipin.sym} -820 -320 0 0 {name=p3 lab=inp}
+C {ipin.sym} 360 -320 0 1 {name=p4 lab=inn}
+C {opin.sym} 2700 -220 0 0 {name=p5 lab=out}
+C {ipin.sym} -1620 -560 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -1560 480 0 0 {name=p7 lab=en}
+T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on} -1620 -920 0 0 0.4 0.4 {}
+N -1620 -800 2740 -800 {lab=vdd}
+N -1620 100 2740 100 {lab=vss}
+T {bias} -1400 -880 0 0 0.3 0.3 {}
+T {first stage} -600 -880 0 0 0.3 0.3 {}
+T {Miller compensation} 480 -880 0 0 0.3 0.3 {}
+T {second stage} 1300 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1320 -700 0 1 {name=MPB
 W=40
 L=1
 nf=4
@@ -21,12 +26,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {ibias diode, 5 uA} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPM1
+T {ibias diode, 5 uA} -1350 -668 0 1 0.2 0.2 {}
+N -1340 -730 -1340 -800 {lab=vdd}
+N -1340 -700 -1450 -700 {lab=vdd}
+N -1450 -700 -1450 -800 {lab=vdd}
+N -1340 -670 -1340 -560 {lab=ibias}
+N -1620 -560 -1340 -560 {lab=ibias}
+T {~0.78 V} -1560 -585 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=MPM1
 W=40
 L=1
 nf=4
@@ -34,12 +41,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l6 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {x2 mirror, 10 uA} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPM2
+N -1300 -700 -1220 -700 {lab=pb}
+N -1180 -730 -1180 -800 {lab=vdd}
+N -1180 -700 -1070 -700 {lab=vdd}
+N -1070 -700 -1070 -800 {lab=vdd}
+N -1180 -670 -1180 -540 {lab=nb}
+C {sky130_fd_pr/pfet_01v8.sym} -980 -700 0 0 {name=MPM2
 W=40
 L=1
 nf=4
@@ -47,12 +54,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 430 0 1 {name=l10 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -20 400 0 0 {name=l11 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {x2 mirror, 10 uA} 90 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNB
+T {x2 mirror, 10 uA} -1150 -600 0 0 0.2 0.2 {}
+N -960 -730 -960 -800 {lab=vdd}
+N -960 -700 -850 -700 {lab=vdd}
+N -850 -700 -850 -800 {lab=vdd}
+N -960 -670 -960 -540 {lab=nb}
+N -1180 -540 -960 -540 {lab=nb}
+N -1260 -700 -1260 -620 {lab=pb}
+N -1260 -620 -1000 -620 {lab=pb}
+N -1000 -620 -1000 -700 {lab=pb}
+C {lab_wire.sym} -1100 -620 0 0 {name=l1 sig_type=std_logic lab=pb}
+T {~0.78 V} -1095 -638 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} -940 -60 0 1 {name=MNB
 W=30
 L=1
 nf=4
@@ -60,12 +73,19 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 1 {name=l13 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 630 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l15 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 600 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {nfet diode, 10 uA unit} 90 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MT1
+T {nfet diode, 10 uA unit} -975 -115 0 1 0.2 0.2 {}
+N -960 -540 -960 -90 {lab=nb}
+N -960 -30 -960 100 {lab=vss}
+N -960 -60 -1070 -60 {lab=vss}
+N -1070 -60 -1070 100 {lab=vss}
+N -920 -60 -600 -60 {lab=nb}
+N -900 -60 -900 -150 {lab=nb}
+N -900 -150 -960 -150 {lab=nb}
+N -900 -60 -900 30 {lab=nb}
+N -900 30 2400 30 {lab=nb}
+C {lab_wire.sym} -680 30 0 0 {name=l2 sig_type=std_logic lab=nb}
+T {~0.60 V} -675 14 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -60 0 0 {name=MT1
 W=30
 L=1
 nf=4
@@ -73,12 +93,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 770 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 830 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 800 0 0 {name=l19 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 440 800 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {tail 4 units, 38 uA at Vds 0.3 V} 510 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1000 0 0 {name=MT2
+N -560 -90 -560 -200 {lab=tail}
+N -560 -30 -560 100 {lab=vss}
+N -560 -60 -550 -60 {lab=vss}
+N -550 -60 -550 -30 {lab=vss}
+N -550 -30 -560 -30 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -60 0 0 {name=MT2
 W=30
 L=1
 nf=4
@@ -86,12 +106,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 970 0 1 {name=l21 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 1030 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1000 0 0 {name=l23 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 440 1000 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {tail 4 units, 38 uA at Vds 0.3 V} 510 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=MT3
+N -360 -90 -360 -200 {lab=tail}
+N -360 -30 -360 100 {lab=vss}
+N -360 -60 -350 -60 {lab=vss}
+N -350 -60 -350 -30 {lab=vss}
+N -350 -30 -360 -30 {lab=vss}
+N -400 -60 -400 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -60 0 0 {name=MT3
 W=30
 L=1
 nf=4
@@ -99,12 +120,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1170 0 1 {name=l25 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 1230 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1200 0 0 {name=l27 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 440 1200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {tail 4 units, 38 uA at Vds 0.3 V} 510 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1400 0 0 {name=MT4
+N -160 -90 -160 -200 {lab=tail}
+N -160 -30 -160 100 {lab=vss}
+N -160 -60 -150 -60 {lab=vss}
+N -150 -60 -150 -30 {lab=vss}
+N -150 -30 -160 -30 {lab=vss}
+N -200 -60 -200 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -60 0 0 {name=MT4
 W=30
 L=1
 nf=4
@@ -112,12 +134,17 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1370 0 1 {name=l29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 1430 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1400 0 0 {name=l31 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 440 1400 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {tail 4 units, 38 uA at Vds 0.3 V} 510 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M1A
+N 40 -90 40 -200 {lab=tail}
+N 40 -30 40 100 {lab=vss}
+N 40 -60 50 -60 {lab=vss}
+N 50 -60 50 -30 {lab=vss}
+N 50 -30 40 -30 {lab=vss}
+N 0 -60 0 30 {lab=nb}
+T {tail 4 units, 38 uA at Vds 0.3 V} 140 -75 0 0 0.2 0.2 {}
+N -660 -200 180 -200 {lab=tail}
+C {lab_wire.sym} -480 -200 0 0 {name=l3 sig_type=std_logic lab=tail}
+T {~0.30 V} -515 -192 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -320 0 0 {name=M1A
 W=150
 L=0.5
 nf=20
@@ -125,12 +152,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -30 0 1 {name=l33 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 440 30 0 1 {name=l34 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 400 0 0 0 {name=l35 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 440 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {pair half, 75 um2, gm/Id 25} 510 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=M2A
+N -820 -320 -700 -320 {lab=inp}
+T {~0.77 V} -800 -345 0 0 0.2 0.2 {layer=8}
+N -660 -290 -660 -200 {lab=tail}
+N -660 -320 -550 -320 {lab=vss}
+C {lab_pin.sym} -550 -320 0 1 {name=l4 sig_type=std_logic lab=vss}
+N -660 -350 -660 -400 {lab=n1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -440 -320 0 0 {name=M1B
 W=150
 L=0.5
 nf=20
@@ -138,12 +166,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 170 0 1 {name=l37 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 440 230 0 1 {name=l38 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 400 200 0 0 {name=l39 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 440 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {pair half, 75 um2, gm/Id 25} 510 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M2B
+N -720 -320 -720 -250 {lab=inp}
+N -720 -250 -460 -250 {lab=inp}
+N -460 -250 -460 -320 {lab=inp}
+N -420 -290 -420 -200 {lab=tail}
+N -420 -320 -310 -320 {lab=vss}
+C {lab_pin.sym} -310 -320 0 1 {name=l5 sig_type=std_logic lab=vss}
+N -420 -350 -420 -400 {lab=n1}
+N -660 -400 -420 -400 {lab=n1}
+T {pair halves, 75 um2, gm/Id 25} -390 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 -320 0 1 {name=M2A
 W=150
 L=0.5
 nf=20
@@ -151,12 +183,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 370 0 1 {name=l41 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 440 430 0 1 {name=l42 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 400 400 0 0 {name=l43 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 440 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {pair half, 75 um2, gm/Id 25} 510 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 600 0 0 {name=M1B
+N -60 -290 -60 -200 {lab=tail}
+N -60 -320 -170 -320 {lab=vss}
+C {lab_pin.sym} -170 -320 0 0 {name=l6 sig_type=std_logic lab=vss}
+N -60 -350 -60 -400 {lab=nd}
+N -20 -320 -20 -250 {lab=inn}
+N -20 -250 240 -250 {lab=inn}
+N 240 -250 240 -320 {lab=inn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -320 0 1 {name=M2B
 W=150
 L=0.5
 nf=20
@@ -164,12 +198,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 440 570 0 1 {name=l45 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 440 630 0 1 {name=l46 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 400 600 0 0 {name=l47 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 440 600 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {pair half, 75 um2, gm/Id 25} 510 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M3
+N 360 -320 220 -320 {lab=inn}
+T {~0.77 V} 250 -345 0 0 0.2 0.2 {layer=8}
+N 180 -290 180 -200 {lab=tail}
+N 180 -320 70 -320 {lab=vss}
+C {lab_pin.sym} 70 -320 0 0 {name=l7 sig_type=std_logic lab=vss}
+N 180 -350 180 -400 {lab=nd}
+N -60 -400 180 -400 {lab=nd}
+C {lab_wire.sym} 120 -400 0 0 {name=l8 sig_type=std_logic lab=nd}
+T {~0.69 V} 125 -416 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} -520 -560 0 1 {name=M4
 W=100
 L=1
 nf=8
@@ -177,12 +215,25 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -30 0 1 {name=l49 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 860 30 0 1 {name=l50 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 820 0 0 0 {name=l51 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 860 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {load 100 um2, low Vsg, n1 headroom} 930 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M4
+N -540 -530 -540 -400 {lab=n1}
+N -540 -590 -540 -670 {lab=s4}
+C {lab_pin.sym} -540 -640 0 1 {name=l25 sig_type=std_logic lab=s4}
+T {~1.75 V} -505 -646 0 0 0.2 0.2 {layer=8}
+N -540 -560 -650 -560 {lab=vdd}
+N -650 -560 -650 -800 {lab=vdd}
+N -500 -560 20 -560 {lab=nd}
+T {load 100 um2, low Vsg, n1 headroom} -460 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -540 -700 0 0 {name=RD4
+W=1.41
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -540 -730 -540 -800 {lab=vdd}
+N -560 -700 -580 -700 {lab=vdd}
+N -580 -700 -580 -800 {lab=vdd}
+T {2.6 kOhm, Gm = 0.3 x gm1} -400 -715 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -560 0 0 {name=M3
 W=100
 L=1
 nf=8
@@ -190,32 +241,68 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 170 0 1 {name=l53 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 860 230 0 1 {name=l54 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 820 200 0 0 {name=l55 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 860 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {load 100 um2, low Vsg, n1 headroom} 930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=RD3
+N 60 -530 60 -400 {lab=nd}
+N 0 -560 0 -490 {lab=nd}
+N 0 -490 60 -490 {lab=nd}
+N 60 -590 60 -670 {lab=s3}
+C {lab_pin.sym} 60 -640 0 1 {name=l26 sig_type=std_logic lab=s3}
+T {~1.75 V} 95 -646 0 0 0.2 0.2 {layer=8}
+N 60 -560 180 -560 {lab=vdd}
+N 180 -560 180 -800 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 60 -700 0 0 {name=RD3
 W=1.41
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 410 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 470 0 1 {name=l58 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=vdd}
-T {2.6 kOhm, Gm = 0.3 x gm1} 930 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 680 0 0 {name=RD4
+N 60 -730 60 -800 {lab=vdd}
+N 40 -700 20 -700 {lab=vdd}
+N 20 -700 20 -800 {lab=vdd}
+N -540 -460 2240 -460 {lab=n1}
+C {lab_wire.sym} 400 -460 0 0 {name=l9 sig_type=std_logic lab=n1}
+T {~0.69 V} 405 -476 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 480 -400 0 0 {name=RZ
 W=1.41
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 650 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 710 0 1 {name=l61 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 820 680 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {2.6 kOhm, Gm = 0.3 x gm1} 930 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M6A
+T {2.5 kOhm > 1/Gm6 1.6 kOhm, LHP zero} 590 -410 0 0 0.2 0.2 {}
+N 480 -460 480 -430 {lab=n1}
+N 480 -370 480 -330 {lab=cz}
+N 460 -400 440 -400 {lab=vss}
+C {lab_pin.sym} 440 -400 0 0 {name=l10 sig_type=std_logic lab=vss}
+N 480 -330 1200 -330 {lab=cz}
+C {lab_wire.sym} 540 -330 0 0 {name=l11 sig_type=std_logic lab=cz}
+T {~0.69 V} 545 -346 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -280 0 0 {name=CC1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 600 -330 600 -310 {lab=cz}
+N 600 -250 600 -220 {lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -280 0 0 {name=CC2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 800 -330 800 -310 {lab=cz}
+N 800 -250 800 -220 {lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -280 0 0 {name=CC3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 1000 -330 1000 -310 {lab=cz}
+N 1000 -250 1000 -220 {lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -280 0 0 {name=CC4 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 1200 -330 1200 -310 {lab=cz}
+N 1200 -250 1200 -220 {lab=out}
+T {4 units: Cc 4.4 pF, 13 MHz crossover} 600 -205 0 0 0.2 0.2 {}
+N 600 -220 2700 -220 {lab=out}
+T {~0.77 V} 2580 -245 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1320 -700 0 0 {name=RD6A
+W=1.41
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1320 -730 1320 -800 {lab=vdd}
+N 1300 -700 1270 -700 {lab=vdd}
+N 1270 -700 1270 -800 {lab=vdd}
+N 1320 -670 1320 -590 {lab=s6a}
+C {lab_pin.sym} 1320 -640 0 1 {name=l27 sig_type=std_logic lab=s6a}
+T {~1.74 V} 1365 -646 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M6A
 W=75
 L=0.75
 nf=6
@@ -223,22 +310,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -30 0 1 {name=l63 sig_type=std_logic lab=s6a}
-C {lab_pin.sym} 1280 30 0 1 {name=l64 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1240 0 0 0 {name=l65 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 0 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {unit = load W/L, 20 uA, L 0.75 nulls offset} 1350 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 200 0 0 {name=RD6A
+N 1320 -560 1430 -560 {lab=vdd}
+N 1430 -560 1430 -800 {lab=vdd}
+N 1320 -530 1320 -220 {lab=out}
+N 1280 -560 1280 -460 {lab=n1}
+C {sky130_fd_pr/res_high_po.sym} 1640 -700 0 0 {name=RD6B
 W=1.41
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 170 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 230 0 1 {name=l68 sig_type=std_logic lab=s6a}
-C {lab_pin.sym} 1240 200 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {= load RD, matched unit} 1350 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=M6B
+N 1640 -730 1640 -800 {lab=vdd}
+N 1620 -700 1590 -700 {lab=vdd}
+N 1590 -700 1590 -800 {lab=vdd}
+N 1640 -670 1640 -590 {lab=s6b}
+C {lab_pin.sym} 1640 -640 0 1 {name=l28 sig_type=std_logic lab=s6b}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -560 0 0 {name=M6B
 W=75
 L=0.75
 nf=6
@@ -246,22 +333,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 370 0 1 {name=l70 sig_type=std_logic lab=s6b}
-C {lab_pin.sym} 1280 430 0 1 {name=l71 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1240 400 0 0 {name=l72 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 400 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {unit = load W/L, 20 uA, L 0.75 nulls offset} 1350 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=RD6B
+N 1640 -560 1750 -560 {lab=vdd}
+N 1750 -560 1750 -800 {lab=vdd}
+N 1640 -530 1640 -220 {lab=out}
+N 1600 -560 1600 -460 {lab=n1}
+C {sky130_fd_pr/res_high_po.sym} 1960 -700 0 0 {name=RD6C
 W=1.41
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 570 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 630 0 1 {name=l75 sig_type=std_logic lab=s6b}
-C {lab_pin.sym} 1240 600 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {= load RD, matched unit} 1350 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=M6C
+N 1960 -730 1960 -800 {lab=vdd}
+N 1940 -700 1910 -700 {lab=vdd}
+N 1910 -700 1910 -800 {lab=vdd}
+N 1960 -670 1960 -590 {lab=s6c}
+C {lab_pin.sym} 1960 -640 0 1 {name=l29 sig_type=std_logic lab=s6c}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -560 0 0 {name=M6C
 W=75
 L=0.75
 nf=6
@@ -269,22 +356,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 770 0 1 {name=l77 sig_type=std_logic lab=s6c}
-C {lab_pin.sym} 1280 830 0 1 {name=l78 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1240 800 0 0 {name=l79 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 800 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {unit = load W/L, 20 uA, L 0.75 nulls offset} 1350 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=RD6C
+N 1960 -560 2070 -560 {lab=vdd}
+N 2070 -560 2070 -800 {lab=vdd}
+N 1960 -530 1960 -220 {lab=out}
+N 1920 -560 1920 -460 {lab=n1}
+C {sky130_fd_pr/res_high_po.sym} 2280 -700 0 0 {name=RD6D
 W=1.41
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 970 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 1030 0 1 {name=l82 sig_type=std_logic lab=s6c}
-C {lab_pin.sym} 1240 1000 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {= load RD, matched unit} 1350 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=M6D
+N 2280 -730 2280 -800 {lab=vdd}
+N 2260 -700 2230 -700 {lab=vdd}
+N 2230 -700 2230 -800 {lab=vdd}
+N 2280 -670 2280 -590 {lab=s6d}
+C {lab_pin.sym} 2280 -640 0 1 {name=l30 sig_type=std_logic lab=s6d}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -560 0 0 {name=M6D
 W=75
 L=0.75
 nf=6
@@ -292,22 +379,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1170 0 1 {name=l84 sig_type=std_logic lab=s6d}
-C {lab_pin.sym} 1280 1230 0 1 {name=l85 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1240 1200 0 0 {name=l86 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 1200 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {unit = load W/L, 20 uA, L 0.75 nulls offset} 1350 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1400 0 0 {name=RD6D
-W=1.41
-L=10
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1260 1370 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 1430 0 1 {name=l89 sig_type=std_logic lab=s6d}
-C {lab_pin.sym} 1240 1400 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {= load RD, matched unit} 1350 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=M7A
+N 2280 -560 2390 -560 {lab=vdd}
+N 2390 -560 2390 -800 {lab=vdd}
+N 2280 -530 2280 -220 {lab=out}
+N 2240 -560 2240 -460 {lab=n1}
+T {= load RD, matched unit} 2420 -715 0 0 0.2 0.2 {}
+T {unit = load W/L, 20 uA, L 0.75 nulls offset} 2420 -575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=M7A
 W=30
 L=1
 nf=4
@@ -315,12 +393,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 570 0 1 {name=l91 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 630 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 600 0 0 {name=l93 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 600 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=M7B
+N 1320 -90 1320 -220 {lab=out}
+N 1320 -30 1320 100 {lab=vss}
+N 1320 -60 1330 -60 {lab=vss}
+N 1330 -60 1330 -30 {lab=vss}
+N 1330 -30 1320 -30 {lab=vss}
+N 1280 -60 1280 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=M7B
 W=30
 L=1
 nf=4
@@ -328,12 +407,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 770 0 1 {name=l95 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 830 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 800 0 0 {name=l97 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 800 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1000 0 0 {name=M7C
+N 1480 -90 1480 -220 {lab=out}
+N 1480 -30 1480 100 {lab=vss}
+N 1480 -60 1490 -60 {lab=vss}
+N 1490 -60 1490 -30 {lab=vss}
+N 1490 -30 1480 -30 {lab=vss}
+N 1440 -60 1440 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -60 0 0 {name=M7C
 W=30
 L=1
 nf=4
@@ -341,12 +421,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 970 0 1 {name=l99 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1030 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1000 0 0 {name=l101 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 1000 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=M7D
+N 1640 -90 1640 -220 {lab=out}
+N 1640 -30 1640 100 {lab=vss}
+N 1640 -60 1650 -60 {lab=vss}
+N 1650 -60 1650 -30 {lab=vss}
+N 1650 -30 1640 -30 {lab=vss}
+N 1600 -60 1600 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -60 0 0 {name=M7D
 W=30
 L=1
 nf=4
@@ -354,12 +435,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1170 0 1 {name=l103 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1230 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1200 0 0 {name=l105 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 1200 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1400 0 0 {name=M7E
+N 1800 -90 1800 -220 {lab=out}
+N 1800 -30 1800 100 {lab=vss}
+N 1800 -60 1810 -60 {lab=vss}
+N 1810 -60 1810 -30 {lab=vss}
+N 1810 -30 1800 -30 {lab=vss}
+N 1760 -60 1760 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 -60 0 0 {name=M7E
 W=30
 L=1
 nf=4
@@ -367,12 +449,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1370 0 1 {name=l107 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1430 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1400 0 0 {name=l109 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 1400 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=M7F
+N 1960 -90 1960 -220 {lab=out}
+N 1960 -30 1960 100 {lab=vss}
+N 1960 -60 1970 -60 {lab=vss}
+N 1970 -60 1970 -30 {lab=vss}
+N 1970 -30 1960 -30 {lab=vss}
+N 1920 -60 1920 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -60 0 0 {name=M7F
 W=30
 L=1
 nf=4
@@ -380,12 +463,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1570 0 1 {name=l111 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1630 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1600 0 0 {name=l113 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 1600 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=M7G
+N 2120 -90 2120 -220 {lab=out}
+N 2120 -30 2120 100 {lab=vss}
+N 2120 -60 2130 -60 {lab=vss}
+N 2130 -60 2130 -30 {lab=vss}
+N 2130 -30 2120 -30 {lab=vss}
+N 2080 -60 2080 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -60 0 0 {name=M7G
 W=30
 L=1
 nf=4
@@ -393,12 +477,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1770 0 1 {name=l115 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1830 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1800 0 0 {name=l117 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 1800 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=M7H
+N 2280 -90 2280 -220 {lab=out}
+N 2280 -30 2280 100 {lab=vss}
+N 2280 -60 2290 -60 {lab=vss}
+N 2290 -60 2290 -30 {lab=vss}
+N 2290 -30 2280 -30 {lab=vss}
+N 2240 -60 2240 30 {lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 -60 0 0 {name=M7H
 W=30
 L=1
 nf=4
@@ -406,38 +491,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1970 0 1 {name=l119 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 2030 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 2000 0 0 {name=l121 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1700 2000 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {sink 8 units, 80 uA} 1770 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=RZ
-W=1.41
-L=10
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1680 -30 0 1 {name=l123 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1680 30 0 1 {name=l124 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 1660 0 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {2.5 kOhm > 1/Gm6 1.6 kOhm, LHP zero} 1770 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 240 0 0 {name=CC1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 210 0 1 {name=l126 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 1680 270 0 1 {name=l127 sig_type=std_logic lab=out}
-T {Cc 4.4 pF, 13 MHz crossover} 1770 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 400 0 0 {name=CC2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 370 0 1 {name=l128 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 1680 430 0 1 {name=l129 sig_type=std_logic lab=out}
-T {Cc unit} 1770 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 560 0 0 {name=CC3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 530 0 1 {name=l130 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 1680 590 0 1 {name=l131 sig_type=std_logic lab=out}
-T {Cc unit} 1770 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 720 0 0 {name=CC4 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 690 0 1 {name=l132 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 1680 750 0 1 {name=l133 sig_type=std_logic lab=out}
-T {Cc unit} 1770 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MSU
+N 2440 -90 2440 -220 {lab=out}
+N 2440 -30 2440 100 {lab=vss}
+N 2440 -60 2450 -60 {lab=vss}
+N 2450 -60 2450 -30 {lab=vss}
+N 2450 -30 2440 -30 {lab=vss}
+N 2400 -60 2400 30 {lab=nb}
+T {sink 8 units, 80 uA} 2540 -75 0 0 0.2 0.2 {}
+B 4 -1660 140 -100 760 {dash=8 fill=false}
+T {power-down, en low = off} -1560 165 0 0 0.3 0.3 {}
+N -1560 260 -600 260 {lab=vdd}
+C {lab_pin.sym} -1560 260 0 0 {name=l12 sig_type=std_logic lab=vdd}
+N -1560 720 -600 720 {lab=vss}
+C {lab_pin.sym} -1560 720 0 0 {name=l13 sig_type=std_logic lab=vss}
+N -1560 480 -1420 480 {lab=en}
+T {1.8 V} -1550 455 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 340 0 0 {name=MIP
 W=1
 L=0.15
 nf=1
@@ -445,12 +514,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 30 0 1 {name=l135 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 0 0 0 {name=l136 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 0 0 1 {name=l137 sig_type=std_logic lab=vdd}
-T {off: pb to vdd} 2190 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MSN
+N -1380 310 -1380 260 {lab=vdd}
+N -1380 340 -1270 340 {lab=vdd}
+N -1270 340 -1270 260 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 620 0 0 {name=MIN
 W=1
 L=0.15
 nf=1
@@ -458,12 +525,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 170 0 1 {name=l138 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2120 230 0 1 {name=l139 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 200 0 0 {name=l140 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 200 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {diode link, open when off} 2190 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MSP
+N -1380 650 -1380 720 {lab=vss}
+N -1380 620 -1270 620 {lab=vss}
+N -1270 620 -1270 720 {lab=vss}
+N -1420 340 -1420 620 {lab=en}
+N -1380 370 -1380 590 {lab=enb}
+T {en inverter} -1370 410 0 0 0.2 0.2 {}
+N -1380 500 -340 500 {lab=enb}
+C {lab_wire.sym} -1300 500 0 0 {name=l14 sig_type=std_logic lab=enb}
+T {0 V} -1295 484 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} -1180 440 0 0 {name=l15 sig_type=std_logic lab=en}
+N -1180 440 -420 440 {lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 340 0 0 {name=MSU
 W=1
 L=0.15
 nf=1
@@ -471,12 +544,29 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 370 0 1 {name=l142 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2120 430 0 1 {name=l143 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2080 400 0 0 {name=l144 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 400 0 1 {name=l145 sig_type=std_logic lab=vdd}
-T {diode link, open when off} 2190 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MSD
+T {off: pb to vdd} -1070 285 0 0 0.2 0.2 {}
+N -1120 340 -1120 440 {lab=en}
+N -1080 310 -1080 260 {lab=vdd}
+N -1080 340 -970 340 {lab=vdd}
+N -970 340 -970 260 {lab=vdd}
+N -1080 370 -1080 400 {lab=pb}
+C {lab_pin.sym} -1080 400 0 1 {name=l16 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/pfet_01v8.sym} -780 340 0 0 {name=MSO
+W=1
+L=0.15
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {off: stage 2 gate to vdd} -640 325 0 0 0.2 0.2 {}
+N -800 340 -800 440 {lab=en}
+N -760 310 -760 260 {lab=vdd}
+N -760 340 -650 340 {lab=vdd}
+N -650 340 -650 260 {lab=vdd}
+N -760 370 -760 400 {lab=n1}
+C {lab_pin.sym} -760 400 0 1 {name=l17 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 620 0 0 {name=MSD
 W=1
 L=0.15
 nf=1
@@ -484,38 +574,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 570 0 1 {name=l146 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2120 630 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 600 0 0 {name=l148 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 600 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {off: nb to vss} 2190 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MSO
-W=1
-L=0.15
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 770 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 830 0 1 {name=l151 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2080 800 0 0 {name=l152 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 800 0 1 {name=l153 sig_type=std_logic lab=vdd}
-T {off: stage 2 gate to vdd} 2190 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MIP
-W=1
-L=0.15
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 970 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1030 0 1 {name=l155 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2080 1000 0 0 {name=l156 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 1000 0 1 {name=l157 sig_type=std_logic lab=vdd}
-T {en inverter} 2190 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MIN
+T {off: nb to vss} -970 660 0 0 0.2 0.2 {}
+N -1020 620 -1020 500 {lab=enb}
+N -980 590 -980 560 {lab=nb}
+C {lab_pin.sym} -980 560 0 1 {name=l18 sig_type=std_logic lab=nb}
+N -980 650 -980 720 {lab=vss}
+N -980 620 -870 620 {lab=vss}
+N -870 620 -870 720 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 340 0 0 {name=MSN
 W=1
 L=0.15
 nf=1
@@ -523,8 +589,26 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1170 0 1 {name=l158 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 1230 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1200 0 0 {name=l160 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 1200 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {en inverter} 2190 1180 0 0 0.2 0.2 {}
+N -420 340 -420 440 {lab=en}
+N -380 310 -380 290 {lab=ibias}
+C {lab_pin.sym} -380 290 0 1 {name=l19 sig_type=std_logic lab=ibias}
+N -380 370 -380 400 {lab=pb}
+C {lab_pin.sym} -380 400 0 1 {name=l20 sig_type=std_logic lab=pb}
+N -380 340 -270 340 {lab=vss}
+C {lab_pin.sym} -270 340 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -320 620 0 0 {name=MSP
+W=1
+L=0.15
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -340 620 -340 500 {lab=enb}
+N -300 590 -300 560 {lab=ibias}
+C {lab_pin.sym} -300 560 0 1 {name=l22 sig_type=std_logic lab=ibias}
+N -300 650 -300 680 {lab=pb}
+C {lab_pin.sym} -300 680 0 1 {name=l23 sig_type=std_logic lab=pb}
+N -300 620 -190 620 {lab=vdd}
+C {lab_pin.sym} -190 620 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {diode link, open when off} -330 465 0 0 0.2 0.2 {}
