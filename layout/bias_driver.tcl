@@ -27,7 +27,7 @@ array set BB {
     master {0 0 98.5 126.0}
     ota    {-52.9 -8.6 113.96 60.955}
     pdctl  {0 0 167.0 128.765}
-    fbnet  {-3.0 -0.21 49.18 216.175}
+    fbnet  {-3.0 -0.21 45.86 216.175}
 }
 # a block's lower-left corner at (x, y); flip h mirrors it left to right
 proc place {name x y {flip ""}} {
@@ -129,7 +129,7 @@ set YFB [expr {$CH - 5.5}]
 lassign [at ota 3.0 -8.3] xinn yinn
 vm3 $xinn [expr {$YFB - 0.2}] [ay ota -8.2]
 via2 $xinn $YFB
-set xfb [ax fbnet 25.0]
+set xfb [ax fbnet 21.68]
 hm2 $YFB [expr {$xinn - 0.2}] [expr {$xfb + 0.3}]
 stack23 $xfb $YFB
 cbox $xfb $YFB 0.6 0.6; paint m3
@@ -140,7 +140,7 @@ lassign [at ota 47.8 -5.75] xo yo
 via3 $xo $yo
 vm3 $xo [expr {$YOUT - 0.2}] [expr {$yo + 0.2}]
 via3 $xo $YOUT
-set xstrip [ax fbnet 40.695]
+set xstrip [ax fbnet 37.375]
 hm4 $YOUT [expr {$xo - 0.3}] [expr {$xstrip + 0.26}]
 r m4 [expr {$xstrip - 0.26}] [expr {$YOUT - 0.3}] [expr {$xstrip + 0.26}] [ay fbnet 2.0]
 
@@ -156,8 +156,8 @@ via2 $XFB2 $yp
 hm2 $yp [expr {$XP - 0.4}] [expr {$XFB2 + 0.2}]
 # out: pdctl's clamp and bypass into fbnet, onto the CF bottom plate
 set yp [ay pdctl 3.8]
-hm2 $yp [expr {$XP - 0.4}] [ax fbnet 40.6]
-via2 [ax fbnet 40.6] $yp
+hm2 $yp [expr {$XP - 0.4}] [ax fbnet 37.28]
+via2 [ax fbnet 37.28] $yp
 # line: pdctl's bypass, fbnet's Riso end, over fbnet to the right edge
 set yp [ay pdctl 16.43]
 hm2 $yp [expr {$XP - 0.4}] [expr {$XLINE + 0.2}]

@@ -61,7 +61,7 @@ proc tie_dummy {x y length k side} {
 }
 
 # RF: 210 kOhm segments in one array, a dummy strip at each edge
-set rf_segments 10
+set rf_segments 6
 set rf_length 210
 set rf_strips [expr {$rf_segments + 2}]
 set rf_x 0
@@ -116,7 +116,7 @@ rect m2 -3 [expr {$sense_y - 0.2}] [expr {$sense_strip + 0.335}] [expr {$sense_y
 pin sense m2 -3 [expr {$sense_y - 0.2}] -2.5 [expr {$sense_y + 0.2}]
 
 # Riso: one strip between two dummies, right of CF, its out stack below the strip's top end
-set riso_length 19.1
+set riso_length 11.07
 set riso_x [expr {$out_x2 + 3}]
 set riso_y [expr {$cf_y - 0.1}]
 resistor_array riso $riso_x $riso_y $riso_length 3
