@@ -1,13 +1,12 @@
 CELLS := master ota fbnet pdctl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := ota fbnet master pdctl
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists schematics layout macro layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
+.PHONY: all netlists layout macro layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
 
 all: main
 
@@ -19,13 +18,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
-
-# fresh copies from the generators, which sign-off compares with the committed ones
-schematics: $(SCHEMATICS)
-
-build/sch/%.sch: xschem/%.py
-	@mkdir -p $(dir $@)
-	python3 $< $@
 
 # each script draws its block in the current folder and writes NAME.gds there
 layout: $(GDS)
@@ -62,7 +54,7 @@ pytest:
 
 # every configuration runs whole, and any that fails fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists schematics layout macro
+signoff: netlists layout macro
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -83,7 +75,8 @@ crossings: netlists layout
 	@grep -h '^row' build/crossings/benches.log build/crossings/ota.log build/crossings/fbnet.log
 
 # datasheet plots in doc/plots/ and their figures in build/datasheet/figures.txt, with ota and
-# fbnet extracted; outside CI, about 7 minutes on 3 cores
+# fbnet extracted; outside CI. The runs marked - hold rows that signoff/pending lists as out of
+# reach, so signoff sim exits 1 there; doc/datasheet.py stops on any run that printed no figure.
 DATASHEET := datasheet/bias_driver.toml
 DATASHEET_RUNS := build/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
@@ -91,9 +84,10 @@ DATASHEET_LOADS := 10p,22p,47p,100p,150p,220p,300p
 DATASHEET_SIM := signoff sim $(DATASHEET) --corner $(DATASHEET_CORNERS) --samples 0 -j 3
 datasheet: netlists layout
 	python3 -m pip install -q matplotlib numpy
-	$(DATASHEET_SIM) stability --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/stability
 	$(DATASHEET_SIM) ds_kickback --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/kickback
-	$(DATASHEET_SIM) noise ds_noise_wide ds_psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
+	-$(DATASHEET_SIM) stability zout noise --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/stability
+	-$(DATASHEET_SIM) kickback --at cload=10p --out $(DATASHEET_RUNS)/kick_1pc
+	-$(DATASHEET_SIM) noise ds_noise_wide ds_psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
 	$(DATASHEET_SIM) supply ds_powerdown ds_power_up ds_cell_delay --out $(DATASHEET_RUNS)/supply
 	signoff sim $(DATASHEET) accuracy --corner tt --samples 50 -j 3 --out $(DATASHEET_RUNS)/accuracy
 	python3 doc/datasheet.py $(DATASHEET_RUNS)
@@ -109,6 +103,7 @@ model:
 	cp model/kick_period_tt.txt $(MODEL_RUN)/kick_period.txt
 	$(call MODEL_TB,tb_kickback)
 	$(call MODEL_TB,tb_wake)
+	$(call MODEL_TB,tb_pd_pulse)
 
 # renews the committed parameters from the model bench at tt, on the extracted blocks
 MODEL_BENCH_RUN := build/model/params/spec/model/tt_cload_10p

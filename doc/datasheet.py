@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from post import loopgain, noiseshare, rawfile
+from post import loopgain, noiseshare, rawfile, zoutmargin
 
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -118,22 +118,31 @@ def loop_gain(runs):
 
 def phase_margin_load(runs):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
+    loads_pf = [farads(load) * 1e12 for load in SWEEP_LOADS]
     for corner in CORNERS:
-        margins = []
+        margins, outer = [], []
         for load in SWEEP_LOADS:
             folder = runs.folder("stability", "stability", corner, load)
             freq, gain = loopgain.from_runs(rawfile.read(folder / "loop_v.raw"), rawfile.read(folder / "loop_i.raw"))
             margins.append(loopgain.margins(freq, gain)["pm_deg"])
             runs.record("phase_margin", "phase margin", margins[-1], "deg", corner, load, folder)
-        axis.semilogx([farads(load) * 1e12 for load in SWEEP_LOADS], margins, "o-", color=COLOURS[corner],
-                      label=corner, markersize=4)
+            folder = runs.folder("stability", "zout", corner, load)
+            record = rawfile.read(folder / "zout.raw")
+            outer.append(zoutmargin.margins(np.real(record["frequency"]), record["v(sense)"])["pm_deg"])
+            runs.record("phase_margin", "far end's pole pair, output impedance", outer[-1], "deg", corner, load,
+                        folder)
+        axis.semilogx(loads_pf, margins, "o-", color=COLOURS[corner], label=f"{corner}, double injection",
+                      markersize=4)
+        axis.semilogx(loads_pf, outer, "s:", color=COLOURS[corner], label=f"{corner}, output impedance",
+                      markersize=3, linewidth=0.8)
     axis.axhline(45, color="grey", linestyle="--", linewidth=0.8, label="specification, 10 to 100 pF")
+    axis.axhline(60, color="grey", linestyle=":", linewidth=0.8, label="own row, 10 to 300 pF")
     axis.axvspan(100, 300, color="grey", alpha=0.1, label="stretch, 300 pF")
     axis.set_xlabel("load (pF)")
     axis.set_ylabel("phase margin (deg)")
     axis.set_ylim(0, 100)
-    axis.legend(fontsize=8, loc="lower right")
-    axis.set_title(f"Phase margin against load, {NETLIST} (stability bench)", fontsize=9)
+    axis.legend(fontsize=6, loc="lower right", ncol=2)
+    axis.set_title(f"Phase margin against load, {NETLIST} (stability and zout benches)", fontsize=9)
     save(figure, "phase_margin_load.png")
 
 
@@ -183,6 +192,26 @@ def noise(runs):
     axes[1].legend(fontsize=6)
     figure.suptitle(f"Far-end noise and block shares, {NETLIST} (noise bench)", fontsize=9)
     save(figure, "noise.png")
+
+
+def noise_load(runs):
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
+    for corner in CORNERS:
+        densities = []
+        for load in SWEEP_LOADS:
+            folder = runs.folder("stability", "noise", corner, load)
+            densities.append(runs.printed(folder, "vn_100k_nv")[0])
+            runs.record("noise_load", "far-end noise at 100 kHz", densities[-1], "nV/rtHz", corner, load, folder)
+        axis.semilogx([farads(load) * 1e12 for load in SWEEP_LOADS], densities, "o-", color=COLOURS[corner],
+                      label=corner, markersize=4)
+    axis.axhline(40, color="grey", linestyle="--", linewidth=0.8, label="specification, 10 and 100 pF")
+    axis.axhline(25, color="grey", linestyle=":", linewidth=0.8, label="stretch and own row, 10 and 100 pF")
+    axis.set_xlabel("load (pF)")
+    axis.set_ylabel("far-end noise at 100 kHz (nV/rtHz)")
+    axis.set_ylim(0, 50)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(f"Noise against load, {NETLIST} (noise bench)", fontsize=9)
+    save(figure, "noise_load.png")
 
 
 def cumulative_rms(freq, density):
@@ -271,7 +300,12 @@ def kickback(runs):
             runs.record("kickback", "recovery to 1 mV", settled, "us", corner, load, folder)
             times.append(settled)
         recovery.semilogx([farads(load) * 1e12 for load in SWEEP_LOADS], times, "o-", color=COLOURS[corner],
-                          label=corner, markersize=4)
+                          label=f"{corner}, 0.5 pC", markersize=4)
+        folder = runs.folder("kick_1pc", "kickback", corner, "10p")
+        found = {"recovery_1pc_us": runs.printed(folder, "recovery_1pc_us")[0]}
+        runs.record("kickback", "recovery to 1 mV, 1 pC", found["recovery_1pc_us"], "us", corner, "10p", folder)
+        recovery.semilogx([10], [found["recovery_1pc_us"]], "x", color=COLOURS[corner], markersize=7,
+                          label=f"{corner}, 1 pC")
     wave.axhspan(-1, 1, color="grey", alpha=0.2, label="1 mV")
     wave.set_yscale("symlog", linthresh=1)
     wave.set_yticks([-1, 0, 1, 10, 100], ["-1", "0", "1", "10", "100"])
@@ -281,10 +315,11 @@ def kickback(runs):
     wave.legend(fontsize=7)
     wave.set_title("0.5 pC at the far end, 10 pF", fontsize=8)
     recovery.plot([10], [2], "v", color="grey", label="specification at 10 pF")
+    recovery.plot([33, 100], [2, 2], "v", color="grey", fillstyle="none", label="own rows, 33 and 100 pF")
     recovery.set_ylim(0, 5)
     recovery.set_xlabel("load (pF)")
     recovery.set_ylabel("recovery to 1 mV (us)")
-    recovery.legend(fontsize=7)
+    recovery.legend(fontsize=5)
     recovery.set_title("Recovery against load", fontsize=8)
     figure.suptitle(f"Kickback, {NETLIST} (ds_kickback)", fontsize=9)
     save(figure, "kickback.png")
@@ -412,7 +447,7 @@ def accuracy(runs, count=50):
 def main(argv):
     runs = Runs(argv[1] if len(argv) > 1 else ROOT / "build" / "datasheet")
     PLOTS.mkdir(parents=True, exist_ok=True)
-    for plot in (loop_gain, phase_margin_load, noise, jitter, psrr, kickback, wake, power_up, supply_current,
+    for plot in (loop_gain, phase_margin_load, noise, noise_load, jitter, psrr, kickback, wake, power_up, supply_current,
                  accuracy):
         plot(runs)
     runs.write()

@@ -201,8 +201,11 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
        slew into 10 pF: its wake-up is 14% slow at 10 pF and its return after a ``pd`` pulse
        77 to 81% early.
      - moderate
-     - Not done yet.
-     - Not covered.
+     - The model injects the charge that pdctl's switches give ``fb`` and the line when the
+       one-shot ends, and slews at the rate measured into the wake-up load; both come from block
+       runs (datasheet, Real-number model).
+     - The ``model`` bench prints wake-up and overshoot at 10 pF and the return after a 3 us
+       ``pd`` pulse beside the transistors'. They gate nothing.
    * - D7
      - Mid-band supply rejection is 25 dB near 3 MHz at ff_hot, and nothing states what the
        supply may carry.
@@ -226,8 +229,9 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
    * - L3
      - Kickback recovery at 100 pF is 2.6 to 3.1 us, set by Riso·CL.
      - minor
-     - Not done yet.
-     - Not covered by a row.
+     - Riso is 12 kOhm and RF 1.26 MOhm, with CF and both locked ratios unchanged (see Margins
+       at every load): 1.56 to 1.87 us at 100 pF.
+     - ``kickback_recovery_heavy`` at 33 and 100 pF, the project's own row.
    * - L4
      - The missed stretch row was absent from ``signoff/pending``.
      - minor
@@ -236,5 +240,113 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
    * - L5
      - The leaf schematics are typed out by scripts as grids of labelled devices.
      - minor
-     - Not done yet.
-     - Not covered.
+     - The four sheets are drawn in xschem with wires, in signal flow, with the reason for each
+       size and the node voltages at tt beside them. The scripts are gone.
+     - LVS of each drawn block against its sheet's netlist.
+
+Margins at every load
+---------------------
+
+The specification holds kickback at 10 pF and noise against 40 nV/rtHz, and asks for a line
+that is quiet and stable at every load. The project adds rows of its own, at every corner:
+0.5 pC recovered within 2 us at 33 and 100 pF, 1 pC within 2 us at 10 pF, 25 nV/rtHz at
+100 kHz at 10 and 100 pF, 60 degrees of phase margin from 10 to 300 pF, and the margin of the
+far end's own pole pair (below). The network was worked out on paper first, with the OTA taken as
+ideal, so that ``out`` is held still above the RF·CF corner. With T = RF·CF, τL = Riso·CL,
+k = RF/Riso and m = RF·CF/(Riso·100 pF), the impedance at the far end is
+
+   Z(s) = Riso · sT / (T·τL·s² + T·s + 1)
+
+which is Riso/(1 + sτL) divided by 1 + 1/(sT(1 + sτL)): the far end sits in an outer loop of
+one integrator and one pole.
+
+Kickback. A charge Q at the far end leaves a fast part that decays with about τL and a tail of
+-Q·Riso/T = -Q/(m·100 pF), which returns with about T. At 100 pF the 0.5 pC step is 5 mV and
+recovery to 1 mV takes about 2.1·Riso·CL, so Riso = 20 kOhm gave 2.6 to 3.1 us and Riso must be
+about 13 kOhm or less. The tail of 1 pC is 1.19 mV at tt (m = 8.46), 1.33 mV at ff_hot (7.53) and
+1.06 mV at ss_cold (9.45), whatever Riso. Under the locked m of at most 10 at every corner, m can
+be at most 8.9 at tt, so the tail of 1 pC always leaves the 1 mV band and comes back after about
+T·ln(tail/1 mV) = m·Riso·100 pF·ln(tail/1 mV). Inside 2 us at ff_hot that needs Riso of about
+7 kOhm or less.
+
+Noise. At 100 kHz and 10 pF the line follows ``out`` plus Riso's own noise, and RF's noise
+current reaches ``out`` through CF:
+
+   vn² = 4kT · (Riso + k / ((2π·100 kHz·m·100 pF)² · Riso))
+
+The first term grows with Riso and the second falls with it. At k = 105 and m = 8.46 the least
+sum is at Riso = 19.4 kOhm and is 25.3 nV/rtHz at 27 °C, before the OTA (11 nV/rtHz), the master
+and its filter (6) and the bench (3) are added. With the locked ratios at their edges (k = 100,
+m = 10) it is 22.9 nV/rtHz at 27 °C and 25.9 at 110 °C. So 25 nV/rtHz at 10 pF is out of reach
+at tt and ff_hot whatever Riso. A smaller Riso also moves the line's pole above 100 kHz, so the
+100 pF figure rises towards the 10 pF one.
+
+Trade. At ff_hot, the second term times the 1 pC recovery time is k·ln(tail/1 mV)/((2π·100
+kHz)²·m·100 pF), about 0.1 Ohm·s. Recovering 1 pC within 2 us there puts RF's noise alone near
+36 nV/rtHz at 110 °C, and with the OTA over the locked 40 nV/rtHz. The 1 pC row is therefore out
+of reach beside the locked noise row. More OTA current lowers only the OTA's 11 to 15 nV/rtHz
+(the pair's thermal noise is 9.6 of the 11.2 at tt), which does not change either conclusion, so
+the OTA is left as it is.
+
+Four networks were run at the three corners (``doc/attempts/``), with RF = 105·Riso and CF
+unchanged, so that both locked ratios stay where they were (105.0 to 105.4 and 7.53 to 9.45). The
+worst over the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Riso (kOhm)
+     - 0.5 pC at 100 pF (us)
+     - 1 pC at 10 pF (us)
+     - Noise at 10 pF, ff_hot (nV/rtHz)
+     - Noise at 33 pF, ff_hot
+     - Noise at 100 pF, ff_hot
+     - Phase margin (deg)
+   * - 10
+     - 1.56
+     - 2.52
+     - 38.8
+     - 39.4
+     - 37.0
+     - 72.7
+   * - 12, as built
+     - 1.87
+     - 2.93
+     - 37.2
+     - 37.4
+     - 33.2
+     - 72.0
+   * - 14
+     - 2.17
+     - 3.39
+     - 36.2
+     - 36.1
+     - 30.3
+     - 72.4
+   * - 20, before
+     - 3.08
+     - 4.71
+     - 34.7
+     - 33.5
+     - 23.8
+     - 71.9
+
+The 10, 14 and 20 kOhm networks were run with ``fbnet`` as a schematic plus its extracted 0.3 pF;
+the 12 kOhm row is the drawn network, every block extracted. Riso = 12 kOhm meets the heavy-load
+kickback row with 0.13 us to spare and keeps 2.6 nV/rtHz under the locked noise limit at every
+load (ff_hot, 37.4 nV/rtHz at worst, at 18 and 33 pF, in a sweep of 10 to 100 pF while
+designing); 10 kOhm would leave 0.6 nV/rtHz at 33 pF. The rows ``kickback_recovery_1pc`` and
+``noise_100k_margin`` stay in ``signoff/pending`` with these records.
+
+Stability with no test point. On the macro's flat extraction ``fb`` and ``inn`` are one net, so
+the loop cannot be broken there. ``zout`` injects 1 A of AC current at the far end, and
+``post/zoutmargin.py`` reads the group delay of the far end's impedance at its extremum, takes
+Q = π·f·tg, and turns Q into the phase margin of a loop of one integrator and one pole (the
+method of "Evaluate Feedback Stability When There's No Test Point", Electronic Design, 2012).
+That loop is exactly the outer loop above, so the figure is the margin of the far end's own pole
+pair: 90 degrees less atan(ωc·τL), where |1/(sT(1 + sτL))| = 1. It is not the margin that double
+injection measures at ``fb``, which is set where the fast loop through CF crosses over at 12 to
+14 MHz; Riso and the load hide that crossover from the far end, whose impedance there is the
+load's own. The two figures therefore differ, and both are printed; ``zout_margin`` holds the
+outer one at 45 degrees or more on the macro's flat extraction (``signoff/macro.toml``) and on the
+four extracted blocks (``signoff/bias_driver.toml``).

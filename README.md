@@ -13,10 +13,10 @@ A power-down block holds the line at 0 V while `pd` is high or the supply is low
 macro up in a timed sequence that bypasses Riso and shorts CF.
 
 ```
-  iref ──►┌────────┐ vref  ┌─────┐ out        Riso 20k          line ═══ wire + 16 slave gates ═══ far end
+  iref ──►┌────────┐ vref  ┌─────┐ out        Riso 12k          line ═══ wire + 16 slave gates ═══ far end
           │ master ├──────►│+    ├────┬───────/\/\/\───────────┬──►  (10 to 100 pF)                │
           │ + ref  │ ibias │ ota │    │   ║ CF 8p              │                                  │
-          │ filter ├──────►│-    │    │   ║          RF 2.1M   │                           sense ◄┘
+          │ filter ├──────►│-    │    │   ║          RF 1.26M  │                           sense ◄┘
           └─┬──▲───┘       └──▲──┘    └───╫──── fb ──/\/\/\────┼─────────────────────────────────┘
       itime │  │ fast         │ en        fb                   │
   pd ──►┌───▼──┴─┐────────────┘                                │
@@ -37,7 +37,8 @@ macro up in a timed sequence that bypasses Riso and shorts CF.
 
 ## Blocks
 
-Each block is one xschem schematic under `xschem/`, typed out by the Python script beside it.
+Each block is one xschem schematic under `xschem/`, drawn with wires in signal flow, with the reason
+for each size and the node voltages at tt beside the devices.
 `spice/bias_driver.spice` is written by hand and holds the two levels above them:
 `bias_driver_open`, with `fb` and the OTA input `inn` as separate pins for the stability bench, and
 `bias_driver`, which joins them. All four blocks are also drawn (see Layout), and every bench of
@@ -49,7 +50,7 @@ blocks included.
 |---|---|---|
 | `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
 | `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF Miller capacitor with a nulling resistor, power-down switches |
-| `fbnet` | `out line sense fb vss` | Riso 20 kOhm and RF 2.1 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
+| `fbnet` | `out line sense fb vss` | Riso 12 kOhm and RF 1.26 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
 | `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current with a 100 us slow copy, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
 
 ## Operation
@@ -183,9 +184,9 @@ their metal, the rest obstruction). `make layout-plots` writes the pictures belo
 |---|---|---|---|
 | `master` | 98.5 × 126.0 | 12,411 | `signoff/master.toml` |
 | `ota` | 166.9 × 69.6 | 11,606 | `signoff/ota.toml` |
-| `fbnet` | 52.2 × 216.4 | 11,291 | `signoff/fbnet.toml` |
+| `fbnet` | 48.9 × 216.4 | 10,573 | `signoff/fbnet.toml` |
 | `pdctl` | 167.0 × 128.8 | 21,504 | `signoff/pdctl.toml` |
-| `bias_driver` | 340.7 × 234.9 | 80,021 | `signoff/macro.toml` |
+| `bias_driver` | 337.4 × 234.9 | 79,241 | `signoff/macro.toml` |
 
 Each configuration runs DRC (KLayout and Magic), LVS and the extraction of its cell, and the
 macro's also checks its LEF against its layout; all pass in the run named under Results.
@@ -229,7 +230,7 @@ share one array, and the Miller capacitor is a 2 × 2 array of 23.5 um MIM units
 nulling resistor. The kit's MIM generator stops at a 30 um side, so the schematic's Miller
 capacitor is four units too.
 
-In `fbnet`, RF is ten straight 210 um strips of res_high_po joined in metal 1, with a dummy strip
+In `fbnet`, RF is six straight 210 um strips of res_high_po joined in metal 1, with a dummy strip
 at each edge, and Riso one strip between two dummies. CF is six 25.2 um MIM units in one column
 beside RF, bottom plates on `out`: four units of at most 30 um give only 7.3 pF. Magic's
 extraction adds about 0.087 fF/um² between the metal 4 and metal 3 of each MIM unit, 0.3 pF in
