@@ -18,12 +18,12 @@ sequence.
 
 ::
 
-                                     out          Riso 20 kOhm                  line
+                                     out          Riso 12 kOhm                  line
    iref ──►┌──────────┐ vref ┌───────┐   ┌───────────/\/\/\──────────────────────────►  bias line,
            │  master  ├─────►│ +     ├───┤                                              10 to 100 pF
            │  + ref   │ibias │  ota  │   │ CF 8 pF
            │  filter  ├─────►│       │  ═╪═
-           │          │      │ -     │◄┐ │            RF 2.1 MOhm                  sense
+           │          │      │ -     │◄┐ │            RF 1.26 MOhm                 sense
            └──┬───▲───┘      └───▲───┘ └─┴── fb ──────/\/\/\──────────────────────◄──  far end
         itime │   │ fast         │ en
    pd ──►┌────▼───┴─┐────────────┘
@@ -32,7 +32,7 @@ sequence.
 
 The four blocks are leaf schematics (``master``, ``ota``, ``fbnet``, ``pdctl``) under a
 hand-written SPICE top level. All four are drawn, and every figure of the macro below simulates
-their Magic extractions (capacitance only); the macro itself is drawn as one cell, 340.7 × 234.9 um,
+their Magic extractions (capacitance only); the macro itself is drawn as one cell, 337.4 × 234.9 um,
 whose flat extraction, the wiring between the blocks included, holds the kickback row of its own
 configuration (see Layout).
 
@@ -177,8 +177,8 @@ and 2.81 us at ff_hot. On the ``pdctl`` block bench, run on the schematic while 
 kept, the one-shot lasted 2.25 to 2.78 us (mean and 3 sigma of mismatch) at every corner; the
 extraction adds about 0.4 us at tt (``T_ONESHOT`` of the model bench, 2.94 us against 2.58 us).
 
-Into 10 pF the far end overshoots its final value on release, by 17.0 mV at tt, 18.5 mV at ss_cold
-and 29.4 mV at ff_hot (``wake`` bench in the CI run, every block extracted). Into 100 pF there is
+Into 10 pF the far end overshoots its final value on release, by 19.7 mV at tt, 19.4 mV at ss_cold
+and 32.7 mV at ff_hot (``ds_wake`` bench of ``make datasheet``, every block extracted). Into 100 pF there is
 no overshoot. The overshoot is printed, and no row holds it.
 
 A new ``pd`` pulse discharges the timing capacitor and restarts the sequence. No kept bench
@@ -303,8 +303,8 @@ The loop gain by Middlebrook's double injection between ``fb`` and the OTA input
 phase against frequency (``stability`` bench). The crossover sits well above the pole and zero of
 Riso with the load, so the phase margin barely moves between the lightest and the heaviest load.
 
-The crossover lies at 13.4 MHz at tt, 14.0 MHz at ss_cold and 11.6 MHz at ff_hot, with a gain
-margin of 17.5, 16.7 and 19.4 dB, the same to 0.1 dB at 10, 100 and 300 pF.
+The crossover lies at 12.7 MHz at tt, 13.3 MHz at ss_cold and 11.0 MHz at ff_hot, with a gain
+margin of 18.0, 17.2 and 20.0 dB, the same to 0.1 dB at 10, 100 and 300 pF.
 
 Phase margin against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,9 +312,17 @@ Phase margin against load
 .. image:: plots/phase_margin_load.png
 
 The phase margin at each corner against the load capacitance, from 10 pF to the 300 pF of the
-stretch row, with the specification's 45 degrees (``stability`` bench). It moves by less than
-0.4 degrees over that range: from 78.4 to 78.6 degrees at tt, 86.0 to 86.2 at ss_cold and 71.4 to
-71.7 at ff_hot.
+stretch row, with the specification's 45 degrees and the project's own 60 degrees from 10 to
+300 pF (``stability`` bench). It moves by less than 1 degree over that range: from 78.9 to 79.5
+degrees at tt, 86.4 to 86.9 at ss_cold and 72.0 to 73.0 at ff_hot.
+
+The dotted curves are the margin read from the far end's output impedance and its group delay
+(``zout`` bench), the method that needs no break in the loop and that the macro's flat extraction
+is checked with. It is the margin of the far end's own pole pair, the outer loop of RF·CF with
+Riso and the load, and not the crossover of the fast loop that double injection sees, which Riso
+and the load hide from the far end (see the design review, Margins at every load). So it starts
+near 89 degrees at 10 pF and falls as the load approaches RF·CF/Riso: 83.3, 84.0 and 82.5 degrees
+at 100 pF and 71.5, 73.2 and 69.6 degrees at 300 pF (tt, ss_cold, ff_hot).
 
 Noise
 ~~~~~
@@ -326,9 +334,21 @@ at ``sense``, with each block's share at tt (``noise`` bench). The master's flic
 at the lowest frequencies, and the reference filter cuts it above its corner of about 3 kHz, so
 Riso and RF dominate at 100 kHz.
 
-At 100 kHz into 10 pF at tt, of 28.3 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 25.1, ``ota``
+At 100 kHz into 10 pF at tt, of 29.5 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 26.4, ``ota``
 11.2, ``master`` with its filter 6.1 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
-the total is 18.4 nV/rtHz.
+the total is 25.2 nV/rtHz, since the line's pole Riso·CL now lies just above 100 kHz.
+
+Noise against load
+~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/noise_load.png
+
+The far-end density at 100 kHz against the load at each corner (``noise`` bench), with the
+specification's 40 nV/rtHz and the 25 nV/rtHz of the stretch row and the project's own row. It is
+flat up to about 47 pF, where Riso and RF set it, and falls above, as the load filters Riso's noise
+and the OTA's. The worst is 37.4 nV/rtHz at ff_hot and 22 pF. The 25 nV/rtHz row is met only at ss_cold
+(24.8 nV/rtHz at 10 pF and 20.4 at 100 pF); the design review (Margins at every load) shows that Riso
+and RF alone come to about 25 nV/rtHz at 27 °C under the locked ratios, so it stays open.
 
 Jitter
 ~~~~~~
@@ -353,20 +373,20 @@ with the cells at rest.
    * - tt
      - 1.35
      - 0.48
-     - 17.9
-     - 19.2
+     - 19.0
+     - 20.6
    * - ss_cold
      - 1.86
      - 0.70
-     - 23.1
-     - 24.9
+     - 24.5
+     - 26.7
    * - ff_hot
      - 2.04
      - 0.99
-     - 43.9
-     - 47.0
+     - 47.1
+     - 51.0
 
-Into 100 pF the sigma per cell is lower: 14.2, 18.2 and 34.7 fs from 1 kHz to 10 MHz.
+Into 100 pF the sigma per cell is lower: 14.4, 18.4 and 35.2 fs from 1 kHz to 10 MHz.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -386,25 +406,28 @@ supplies.
      - 1 MHz (dB)
      - Worst to 100 MHz (dB)
    * - tt, 10 pF
-     - 70.8
-     - 39.7
-     - 27.9
-     - 26.4 at 3.2 MHz
+     - 65.3
+     - 40.1
+     - 25.6
+     - 22.3 at 4.0 MHz
    * - ss_cold, 10 pF
-     - 58.9
-     - 39.6
-     - 28.1
-     - 26.9 at 2.8 MHz
+     - 57.4
+     - 40.0
+     - 25.6
+     - 22.9 at 3.5 MHz
    * - ff_hot, 10 pF
-     - 75.2
-     - 38.9
-     - 26.7
-     - 25.0 at 3.5 MHz
+     - 66.3
+     - 39.5
+     - 24.6
+     - 20.8 at 4.5 MHz
    * - tt, 100 pF
-     - 70.8
-     - 43.5
-     - 45.6
-     - 41.8
+     - 65.3
+     - 41.5
+     - 41.3
+     - 41.3
+
+The 12 kOhm Riso filters ``out`` less than the 20 kOhm before it, so the rejection near 4 MHz at
+10 pF fell by about 4 dB (26.4, 26.9 and 25.0 dB before).
 
 Kickback
 ~~~~~~~~
@@ -414,10 +437,13 @@ Kickback
 The far end after 0.5 pC injected there in 1 ns at 10 pF, the charge that the slaves' gate-drain
 capacitance couples when the cells switch, and the recovery time to 1 mV against the load
 (``ds_kickback`` bench). The disturbance decays through Riso into the OTA output, and only a small
-tail passes through RF. At 10 pF it recovers in 0.73 us at tt, 0.81 us at ss_cold and 0.67 us at
-ff_hot. The recovery grows with the load, as Riso·CL does, up to 3.2 us at 220 pF at tt (3.5 us at
-ss_cold), and falls again at 300 pF, where the 0.5 pC gives only 6.3 mV. The specification holds
-the recovery at 10 pF only.
+tail passes through RF. At 10 pF it recovers in 0.44 us at tt, 0.48 us at ss_cold and 0.40 us at
+ff_hot. The recovery grows with the load, as Riso·CL does: at 100 pF 1.71, 1.87 and 1.56 us, up to
+1.97 us at 220 pF at tt (2.11 us at ss_cold already at 150 pF), and falls again at 300 pF, where
+the 0.5 pC gives only 6.3 mV. The specification holds the recovery at 10 pF, and the project's own
+row at 33 and 100 pF. The crosses are 1 pC at 10 pF (``kickback`` bench): 2.30, 0.54 and 2.93 us,
+since the tail of 1 pC, 1 pC/(RF·CF/Riso), is 1.1 to 1.2 mV at tt and ff_hot and returns with
+RF·CF. That row stays open (design review, Margins at every load).
 
 Wake-up
 ~~~~~~~
@@ -426,8 +452,8 @@ Wake-up
 
 The far end after ``pd`` falls at 1 us, from 0 V to its final value at each corner into 10 and
 100 pF, with the one-shot's bypass charging the line (``ds_wake`` bench). Into 10 pF the far end
-overshoots before it settles. Within 1% of the final level after 0.52 us at 10 pF and 1.31 us at
-100 pF at tt, 0.77 and 1.58 us at ss_cold, 0.46 and 1.16 us at ff_hot.
+overshoots before it settles. Within 1% of the final level after 0.52 us at 10 pF and 1.27 us at
+100 pF at tt, 0.75 and 1.51 us at ss_cold, 0.46 and 1.12 us at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -439,7 +465,7 @@ not clocked). Above, ``vdd``, ``en``, ``fast`` and the one-shot at tt. Below, th
 corner, which rises once the hold releases, and ``vg`` at tt.
 
 ``en`` rose at 1.48 V at tt (24.6 us), 1.53 V at ss_cold and 1.39 V at ff_hot. At 40 us, 10 us
-after the ramp, the far end stood -1.13 mV from ``vg`` at tt, -0.05 mV at ss_cold and -2.48 mV at
+after the ramp, the far end stood -0.70 mV from ``vg`` at tt, -0.06 mV at ss_cold and -1.24 mV at
 ff_hot, the RF·CF tail of the ramp, with ``fast`` still on; it falls 306 to 507 us after the start
 of the ramp (``main``).
 
@@ -486,14 +512,14 @@ characteristics).
      - 166.9 × 69.6
      - 11,606
    * - ``fbnet``
-     - 52.2 × 216.4
-     - 11,291
+     - 48.9 × 216.4
+     - 10,573
    * - ``pdctl``
      - 167.0 × 128.8
      - 21,504
    * - ``bias_driver``
-     - 340.7 × 234.9
-     - 80,021
+     - 337.4 × 234.9
+     - 79,241
 
 .. image:: bias_driver_layout.png
 
@@ -538,7 +564,7 @@ In ``master`` the diode and every device that copies it stand in one row with du
 resistor is 32 strips with dummies, and C1 shields ``vref`` between its ``vss`` plates. In ``ota``
 the pair halves form a common-centroid quad, ABBA over BAAB, with dummy fingers at each end, in a
 guard ring; the mirror load is interdigitated, and the Miller capacitor is a 2 × 2 array of MIM
-units beside its nulling resistor. In ``fbnet`` RF is ten straight strips of res_high_po joined in
+units beside its nulling resistor. In ``fbnet`` RF is six straight strips of res_high_po joined in
 metal 1, with a dummy strip at each edge, and Riso one strip between two dummies; CF is six MIM
 units in one column beside RF, with the bottom plates on ``out``. In ``pdctl`` the devices stand in
 rows by function, with the switches on ``out``, ``line`` and ``fb`` at the edge where those nets
@@ -800,12 +826,18 @@ These limits of what was run apply to every figure above.
   transient, so the jitter is an estimate.
 * No bench covers the supply below 1.62 V (see Brown-out), a short ``pd`` pulse, other ``pd``
   levels, an open ``sense``, or a reference current other than 20 uA.
-* The 25 nV/rtHz noise stretch row is missed at 10 pF at tt and ff_hot. The thermal noise of Riso
-  and RF, under the specification's bound on RF·CF, sits about at that limit at 27 °C.
+* The 25 nV/rtHz noise stretch row, and the project's own row at the same figure, are missed at
+  10 and 100 pF at tt and ff_hot, and 1 pC of kickback at 10 pF does not recover within 2 us at tt
+  and ff_hot. Both stay open in ``signoff/pending``: under the specification's bounds on RF/Riso
+  and RF·CF the thermal noise of Riso and RF alone is about 25 nV/rtHz at 27 °C, and a network that
+  recovers 1 pC within 2 us at ff_hot would pass the 40 nV/rtHz limit there (design review,
+  Margins at every load).
+* Supply rejection near 4 MHz at 10 pF is 21 to 23 dB (see Supply rejection); no row holds it.
 * The far end overshoots on release into 10 pF (see Power-down and release), which no row holds.
 * At the sf_cold crossing the ``itime`` cascode in ``master`` keeps 53 mV of saturation margin,
   the least of any device at any corner (``saturation`` on the schematic).
 * Closest to their limits are the two ratios of ``fbnet``, RF/Riso and RF·CF/(Riso·100 pF), then
-  the noise at 100 kHz and the wake follower's phase margin, both at ff_hot into 10 pF. RF/Riso is
+  the noise at 100 kHz at ff_hot (37.4 nV/rtHz at worst, at 22 pF), the heavy-load kickback at
+  ss_cold (1.87 us at 100 pF) and the wake follower's phase margin at ff_hot into 10 pF. RF/Riso is
   set by the strip count and barely moves over the corners. At the crossings RF·CF/(Riso·100 pF)
   reached 9.49 with high passives, against its limit of 10.
