@@ -1,11 +1,11 @@
 """Model bench: the real-number model against the extracted macro at one corner.
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. The block decks in
-benches/model/ give the model's parameters at this corner (master and pdctl as schematics,
-ota and fbnet extracted, from $SIGNOFF_NETLIST). The parameters go into bias_driver_params.svh,
-Icarus runs model/bias_driver.sv on the kickback and wake-up cases, and ngspice runs the same
-cases on the macro (benches/kickback.sp and benches/wake.sp as they are, kickback with three
-more measures).
+benches/model/ give the model's parameters at this corner, on the blocks of $SIGNOFF_NETLIST.
+The parameters go into bias_driver_params.svh, Icarus runs model/bias_driver.sv on the
+kickback, wake-up and pd-pulse cases, and ngspice runs the same cases on the macro
+(benches/kickback.sp and benches/wake.sp, kickback with three more measures and wake-up also
+at 10 pF, and benches/model/pd_pulse.sp).
 Prints `name = value` lines; exits non-zero when any simulation fails or a figure is missing.
 """
 
@@ -90,21 +90,27 @@ def blocks(run, cload):
                  ["riso_ohm", "rf_ohm", "cf_f", "cout_sub_f", "cfb_sub_f"], "fbnet")
     load_deck = inline(BENCHES / "line_load.spice") + "\n" + inline(BENCHES / "model" / "load.sp")
     load = need(spice("load", load_deck, {"level": level, "cload": cload}, run), ["cl_f", "rline_ohm"], "load")
+    pdctl = need(spice("pdctl", inline(BENCHES / "model" / "pdctl.sp"), {"level": level}, run),
+                 ["t_en_ns", "t_oneshot_us", "rb_wake_ohm", "rshort_wake_ohm", "rshort_half_ohm", "rclamp_ohm", "roff_line_gohm",
+                  "vdd_good_rise_v", "vdd_good_fall_v", "itime_good_ua"], "pdctl")
+    pdctl.update(need(spice("pdctl_open", inline(BENCHES / "model" / "pdctl_open.sp"),
+                            {"level": level, "oneshot": pdctl["t_oneshot_us"] * 1e-6}, run),
+                      ["q_open_out_fc", "q_open_line_fc", "q_open_fb_fc"], "pdctl_open"))
     ota_load = {"cf": fbnet["cf_f"], "riso": fbnet["riso_ohm"], "cl": load["cl_f"]}
     ota = need(spice("ota", inline(BENCHES / "model" / "ota.sp"), ota_load, run),
                ["a0_db", "ugf_hz", "ota_pm_deg", "ro_ohm", "cinn_f"], "ota")
-    ota.update(need(spice("ota_slew", inline(BENCHES / "model" / "ota_slew.sp"), ota_load, run),
-                    ["vos_v", "sr_up_vps", "sr_down_vps", "t_ota_on_ns"], "ota_slew"))
-    pdctl = need(spice("pdctl", inline(BENCHES / "model" / "pdctl.sp"), {"level": level}, run),
-                 ["t_en_ns", "t_oneshot_us", "rb_wake_ohm", "rshort_wake_ohm", "rclamp_ohm", "roff_line_gohm",
-                  "vdd_good_rise_v", "vdd_good_fall_v", "itime_good_ua"], "pdctl")
+    slew_load = dict(ota_load, rb=pdctl["rb_wake_ohm"], ro=ota["ro_ohm"])
+    ota.update(need(spice("ota_slew", inline(BENCHES / "model" / "ota_slew.sp"), slew_load, run),
+                    ["vos_v", "vo_drop_v", "sr_up_vps", "sr_down_vps", "sr_up_wake_vps", "sr_down_wake_vps",
+                     "t_ota_on_ns"], "ota_slew"))
     cells_deck = inline(BENCHES / "line_load.spice") + "\n" + inline(BENCHES / "model" / "cells.sp")
     cells = need(spice("cells", cells_deck, {"level": level, "cload": cload}, run),
                  ["q_rise_fc", "q_fall_fc", "i_far_peak_ua", "i_far_low_ua"], "cells")
     write_kick(run / "kick.txt", run / "kick_period.txt")
     vg_vt = (master["vg_nom_v"] - 2 ** 0.5 * master["vg_half_v"]) / (1 - 2 ** 0.5)
-    # fb's capacitance to ground: OTA input, network's substrate side, wire estimate of the top level
-    cfb = ota["cinn_f"] + fbnet["cfb_sub_f"] + 30e-15
+    # fb's capacitance to ground: OTA input, network's substrate side, and the top level's wiring,
+    # fixed at the 40 fF from fb to vss of the macro's flat extraction (signoff/macro.toml)
+    cfb = ota["cinn_f"] + fbnet["cfb_sub_f"] + 40e-15
     params = {
         "VDD_NOM": vdd,
         "VG_NOM": master["vg_nom_v"],
@@ -118,7 +124,10 @@ def blocks(run, cload):
         "RO": ota["ro_ohm"],
         "SR_UP": ota["sr_up_vps"],
         "SR_DOWN": ota["sr_down_vps"],
+        "SR_UP_WAKE": ota["sr_up_wake_vps"],
+        "SR_DOWN_WAKE": ota["sr_down_wake_vps"],
         "VOS": ota["vos_v"],
+        "VO_DROP": ota["vo_drop_v"],
         "T_OTA_ON": max(ota["t_ota_on_ns"], 0.0) * 1e-9,
         "RISO": fbnet["riso_ohm"],
         "RF": fbnet["rf_ohm"],
@@ -126,12 +135,16 @@ def blocks(run, cload):
         "CFB": cfb,
         "RB": pdctl["rb_wake_ohm"],
         "RSHORT": pdctl["rshort_wake_ohm"],
+        "RSHORT_HALF": pdctl["rshort_half_ohm"],
         "RCLAMP": pdctl["rclamp_ohm"],
         "T_EN": pdctl["t_en_ns"] * 1e-9,
         "T_ONESHOT": pdctl["t_oneshot_us"] * 1e-6,
         "VDD_GOOD_RISE": pdctl["vdd_good_rise_v"],
         "VDD_GOOD_FALL": pdctl["vdd_good_fall_v"],
         "ITIME_GOOD": pdctl["itime_good_ua"] * 1e-6,
+        "Q_OPEN_OUT": pdctl["q_open_out_fc"] * 1e-15,
+        "Q_OPEN_LINE": pdctl["q_open_line_fc"] * 1e-15,
+        "Q_OPEN_FB": pdctl["q_open_fb_fc"] * 1e-15,
     }
     # the load is the bench's, and a testbench may change cload: its gates stay
     loads = {"LOAD_CLOAD": load["cl_f"], "LOAD_RLINE": load["rline_ohm"],
@@ -179,9 +192,10 @@ def write_params(path, params, loads, origin):
     path.write_text("\n".join(lines) + "\n")
 
 
-def icarus(name, run, params_dir, defines=()):
+def icarus(name, run, params_dir, defines=(), label=None):
     """Compiles and runs one model testbench; returns its printed figures."""
-    binary = run / f"{name}.vvp"
+    label = label or name
+    binary = run / f"{label}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(params_dir), "-I", str(MODEL)]
     command += [f"-D{define}" for define in defines]
     command += [str(MODEL / "bias_driver.sv"), str(MODEL / f"{name}.sv")]
@@ -190,19 +204,33 @@ def icarus(name, run, params_dir, defines=()):
         raise BenchError(f"iverilog failed on {name}:\n{compiled.stdout}{compiled.stderr}")
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=run, capture_output=True, text=True, timeout=1200)
     log = result.stdout + result.stderr
-    (run / f"{name}.log").write_text(log)
+    (run / f"{label}.log").write_text(log)
     if result.returncode != 0 or "FAIL" in log:
-        raise BenchError(f"vvp failed on {name}: see {run / (name + '.log')}")
+        raise BenchError(f"vvp failed on {label}: see {run / (label + '.log')}")
     return {m.group(1): float(m.group(2))
             for m in re.finditer(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$", log, re.MULTILINE)}
 
 
+def with_load(deck, cload, where):
+    """A bench's deck with its load set to cload."""
+    deck, count = re.subn(r"^\.param cload=\S+", f".param cload={cload}", deck, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{where} has no '.param cload=' line")
+    return deck
+
+
+def before(deck, marker, where):
+    """A bench's deck up to the line that begins with marker."""
+    head, found, _ = deck.partition("\n" + marker)
+    if not found:
+        raise BenchError(f"{where} has no '{marker}' line")
+    return head
+
+
 def transistors(run, cload):
-    """The kickback and wake-up cases on the macro, as their benches run them."""
+    """The kickback, wake-up and pd-pulse cases on the macro, as their benches run them."""
     # the row's 0.5 pC case, without the bench's second run at 1 pC
-    kick, marker, _ = inline(BENCHES / "kickback.sp").partition("\n* twice the charge")
-    if not marker:
-        raise BenchError("benches/kickback.sp has no '* twice the charge' section")
+    kick = before(inline(BENCHES / "kickback.sp"), "* twice the charge", "benches/kickback.sp")
     # the bench saves the far end only; the error against vg needs vg too
     kick, count = re.subn(r"^save v\(sense\)$", "save v(sense) v(xdut.x1.vg)", kick, count=1,
                           flags=re.MULTILINE)
@@ -211,11 +239,18 @@ def transistors(run, cload):
     kick += ("\nmeas tran vg0 find v(xdut.x1.vg) at=0.99u\nlet error_mv = (v0 - vg0)*1000\n"
              "let undershoot_mv = 1000*(abs(v0 - vlow) + v0 - vlow)/2\nprint error_mv undershoot_mv\n"
              "set filetype=ascii\nwrite kickback.raw v(sense)\n.endc")
-    kick = re.sub(r"^\.param cload=\S+", f".param cload={cload}", kick, count=1, flags=re.MULTILINE)
+    kick = with_load(kick, cload, "benches/kickback.sp")
     kickback = need(spice("kickback_macro", kick, {}, run),
                     ["recovery_us", "disturbance_mv", "undershoot_mv", "error_mv"], "kickback")
     wake = need(spice("wake_macro", inline(BENCHES / "wake.sp"), {}, run), ["settle_us"], "wake")
-    return kickback, wake
+    # the first release alone, into 10 pF
+    light = before(inline(BENCHES / "wake.sp"), "* the same release into the lightest load", "benches/wake.sp")
+    light = with_load(light, "10p", "benches/wake.sp") + "\n.endc"
+    wake.update({f"{name}_10p": value for name, value in
+                 need(spice("wake_10p_macro", light, {}, run), ["settle_us", "overshoot_mv"], "wake at 10 pF").items()})
+    pd_pulse = need(spice("pd_pulse_macro", inline(BENCHES / "model" / "pd_pulse.sp"), {}, run),
+                    ["pd_return_us", "release_step_mv"], "pd pulse")
+    return kickback, wake, pd_pulse
 
 
 def netlist_origin():
@@ -248,7 +283,10 @@ def main():
         model_kick = need(icarus("tb_kickback", run, run),
                           ["recovery_us", "disturbance_mv", "undershoot_mv", "error_mv"], "model kickback")
         model_wake = need(icarus("tb_wake", run, run, ["WAKE_CLOAD=100e-12"]), ["settle_us"], "model wake")
-        kickback, wake = transistors(run, cload)
+        model_wake_10p = need(icarus("tb_wake", run, run, ["WAKE_CLOAD=10e-12"], "tb_wake_10p"),
+                              ["settle_us", "overshoot_mv"], "model wake at 10 pF")
+        model_pd = need(icarus("tb_pd_pulse", run, run), ["pd_return_us", "release_step_mv"], "model pd pulse")
+        kickback, wake, pd_pulse = transistors(run, cload)
     except (BenchError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -262,6 +300,14 @@ def main():
         "undershoot_transistors_mv": kickback["undershoot_mv"],
         "wake_model_us": model_wake["settle_us"],
         "wake_transistors_us": wake["settle_us"],
+        "wake_10p_model_us": model_wake_10p["settle_us"],
+        "wake_10p_transistors_us": wake["settle_us_10p"],
+        "overshoot_10p_model_mv": model_wake_10p["overshoot_mv"],
+        "overshoot_10p_transistors_mv": wake["overshoot_mv_10p"],
+        "pd_return_model_us": model_pd["pd_return_us"],
+        "pd_return_transistors_us": pd_pulse["pd_return_us"],
+        "release_step_model_mv": model_pd["release_step_mv"],
+        "release_step_transistors_mv": pd_pulse["release_step_mv"],
         "error_model_mv": model_kick["error_mv"],
         "error_transistors_mv": kickback["error_mv"],
         "ota_ugf_mhz": params["UGF"] / 1e6,

@@ -16,7 +16,7 @@ module bias_driver #(
     parameter real DT = 0.25e-9,         // time step
     parameter real VDD_NOM = 1.8,        // supply the parameters were taken at
     // master
-    parameter real IREF_NOM = 20e-6,
+    parameter real IREF_NOM = 20e-6,     // the specification's reference current
     parameter real VG_NOM = 0.767,       // gate voltage at IREF_NOM
     parameter real VG_VT = 0.45,         // square-law threshold of vg
     parameter real R_IREF = 13e3,        // iref pin above vg
@@ -29,8 +29,10 @@ module bias_driver #(
     parameter real RO = 1.5e3,           // output resistance above the dominant pole
     parameter real SR_UP = 20e6,         // slew rates, V/s
     parameter real SR_DOWN = 20e6,
+    parameter real SR_UP_WAKE = SR_UP,   // while bypassed and CF shorted
+    parameter real SR_DOWN_WAKE = SR_DOWN,
     parameter real VOS = 0.0,            // DC error as a follower, out minus inp
-    parameter real VO_DROP = 0.2,        // output swing below vdd
+    parameter real VO_DROP = 0.07,       // output swing below vdd
     parameter real T_OTA_ON = 100e-9,    // en to the output's first move
     // fbnet
     parameter real RISO = 20e3,
@@ -39,13 +41,17 @@ module bias_driver #(
     parameter real CFB = 0.7e-12,        // fb to ground
     // pdctl
     parameter real RB = 1.2e3,           // Riso bypass
-    parameter real RSHORT = 5e3,         // CF short
+    parameter real RSHORT = 5e3,         // CF short, at VG_NOM
+    parameter real RSHORT_HALF = RSHORT, // and at half of it
     parameter real RCLAMP = 1e3,         // out clamp
     parameter real T_EN = 1e-9,          // pd fall to en
     parameter real T_ONESHOT = 2.5e-6,
     parameter real VDD_GOOD_RISE = 1.45,
     parameter real VDD_GOOD_FALL = 1.40,
     parameter real ITIME_GOOD = 1e-6,    // itime the hold waits for
+    parameter real Q_OPEN_OUT = 0.0,     // charge into each node as bypass and short open
+    parameter real Q_OPEN_LINE = 0.0,
+    parameter real Q_OPEN_FB = 0.0,
     // line load, in four equal sections
     parameter real CLOAD = 10e-12,
     parameter real RLINE = 500.0
@@ -69,9 +75,9 @@ module bias_driver #(
     localparam int NM = NS + NU;
 
     real vg, vref, vo, q_fb, v_fb, v_out, v_far;
-    real g_ro, g_path, g_clamp, r_path, target, tau, i_path;
+    real g_ro, g_path, g_clamp, g_short, r_path, target, tau, i_path;
     real v_sec [NS], v_next [NS];
-    logic good, ota_on;
+    logic good, ota_on, fast_was;
     real t_en_left, t_shot_left, t_on_left;
 
     function automatic real relax(input real x, input real x_inf, input real tau_x);
@@ -211,19 +217,20 @@ module bias_driver #(
             if (vdd < VDD_GOOD_FALL || iref * ITIME_RATIO < ITIME_GOOD) good = 1'b0;
             else if (vdd > VDD_GOOD_RISE) good = 1'b1;
 
-            // en after T_EN; a new release restarts the one-shot
+            // en after T_EN, the one-shot from the release; a new release restarts both
             if (!good || pd) begin
                 en = 1'b0;
                 t_en_left = T_EN;
                 t_shot_left = T_ONESHOT;
                 t_on_left = T_OTA_ON;
-            end else if (!en) begin
-                t_en_left = t_en_left - DT;
-                if (t_en_left <= 0.0) en = 1'b1;
             end else begin
                 if (t_shot_left > 0.0) t_shot_left = t_shot_left - DT;
-                if (t_on_left > 0.0) t_on_left = t_on_left - DT;
+                if (!en) begin
+                    t_en_left = t_en_left - DT;
+                    if (t_en_left <= 0.0) en = 1'b1;
+                end else if (t_on_left > 0.0) t_on_left = t_on_left - DT;
             end
+            fast_was = fast;
             fast = !en || t_shot_left > 0.0;
             ota_on = en && t_on_left <= 0.0;
 
@@ -240,10 +247,12 @@ module bias_driver #(
             v_out = (g_ro * vo + g_path * v_sec[0]) / (g_ro + g_path + g_clamp);
             v_fb = (q_fb + CF * v_out) / (CF + CFB);
 
-            // OTA: one pole about its follower level, slew-limited, inside its output swing
+            // OTA: one pole about its follower level, slew-limited, inside its output swing;
+            // it slews faster in wake-up, rising from 0 V
             if (ota_on) begin
                 target = relax(vo, vref + VOS + A0 * (vref + VOS - v_fb), 1.0 / WP);
-                target = clip(target, vo - SR_DOWN * DT, vo + SR_UP * DT);
+                if (fast) target = clip(target, vo - SR_DOWN_WAKE * DT, vo + SR_UP_WAKE * DT);
+                else target = clip(target, vo - SR_DOWN * DT, vo + SR_UP * DT);
                 vo = clip(target, 0.0, vdd - VO_DROP);
             end else begin
                 vo = 0.0;
@@ -255,15 +264,25 @@ module bias_driver #(
             for (int k = 0; k < NS; k++) v_sec[k] = v_next[k];
             v_far = v_sec[NS - 1];
 
-            // summing node: RF current charges CF and CFB; CF shorted by RSHORT while fast
+            // summing node: RF current charges CF and CFB; CF shorted while fast, the short's
+            // conductance linear in out through its values at VG_NOM and half of it
             if (fast) begin
-                target = (CF + CFB) * (v_far / RF + v_out / RSHORT) / (1.0 / RF + 1.0 / RSHORT) - CF * v_out;
-                tau = (CF + CFB) / (1.0 / RF + 1.0 / RSHORT);
+                g_short = 1.0 / RSHORT + (1.0 / RSHORT_HALF - 1.0 / RSHORT) * clip(2.0 - 2.0 * v_out / VG_NOM, 0.0, 2.0);
+                target = (CF + CFB) * (v_far / RF + v_out * g_short) / (1.0 / RF + g_short) - CF * v_out;
+                tau = (CF + CFB) / (1.0 / RF + g_short);
             end else begin
                 target = (CF + CFB) * v_far - CF * v_out;
                 tau = (CF + CFB) * RF;
             end
             q_fb = relax(q_fb, target, tau);
+
+            // bypass and short open at the one-shot's end: their charge into fb stays on q_fb;
+            // out holds none, so its charge divides between the OTA's RO and the line's path
+            if (fast_was && !fast) begin
+                q_fb = q_fb + Q_OPEN_FB;
+                v_sec[0] = v_sec[0] + (Q_OPEN_LINE + Q_OPEN_OUT * g_path / (g_ro + g_path + g_clamp)) * NS / CLOAD;
+                v_far = v_sec[NS - 1];
+            end
             v_fb = (q_fb + CF * v_out) / (CF + CFB);
 
             i_path = g_path * (v_out - v_sec[0]);

@@ -45,14 +45,41 @@ def test_inline_follows_nested_includes():
     assert "xload line sense vddl 0 line_load" in text
 
 
+def test_with_load_sets_the_bench_load():
+    deck = ".param cload=100p\nc1 a 0 {cload}\n.param cloadx=1p\n"
+    assert bench.with_load(deck, "10p", "deck") == ".param cload=10p\nc1 a 0 {cload}\n.param cloadx=1p\n"
+
+
+def test_with_load_without_a_load_fails():
+    with pytest.raises(bench.BenchError):
+        bench.with_load("c1 a 0 {cload}\n* .param cload=10p\n", "10p", "deck")
+
+
+def test_before_cuts_at_the_marker():
+    deck = "tran 1n 6u\nprint a\n* twice the charge\ntran 1n 21u\n"
+    assert bench.before(deck, "* twice the charge", "deck") == "tran 1n 6u\nprint a"
+
+
+def test_before_without_the_marker_fails():
+    with pytest.raises(bench.BenchError):
+        bench.before("tran 1n 6u\n* twice the  charge\n", "* twice the charge", "deck")
+
+
 def test_farads():
     assert bench.farads("10p") == pytest.approx(10e-12)
     assert bench.farads("100P") == pytest.approx(100e-12)
     assert bench.farads("3e-12") == pytest.approx(3e-12)
 
 
-def run_model(tmp_path, testbench):
-    (tmp_path / "bias_driver_params.svh").write_text((ROOT / "model" / "params_tt.svh").read_text())
+def run_model(tmp_path, testbench, **changes):
+    """Runs a testbench on the committed parameters, with changes to some of them."""
+    text = (ROOT / "model" / "params_tt.svh").read_text()
+    if changes:
+        params = {name: float(value) for name, value in re.findall(r"\.(\w+)\(([^)]*)\)", text)}
+        loads = {name: float(value) for name, value in re.findall(r"`define (LOAD_\w+) (\S+)", text)}
+        bench.write_params(tmp_path / "bias_driver_params.svh", dict(params, **changes), loads, "a test")
+    else:
+        (tmp_path / "bias_driver_params.svh").write_text(text)
     (tmp_path / "kick_period.txt").write_text((ROOT / "model" / "kick_period_tt.txt").read_text())
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(ROOT / "model"), "-o",
                     str(tmp_path / "tb.vvp"), str(ROOT / "model" / "bias_driver.sv"), str(testbench)],
@@ -75,3 +102,13 @@ def test_model_holds_the_line_at_zero_in_power_down(tmp_path):
     assert found["line_max_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["en_high"] == 0
     assert found["fast_high"] == 1
+
+
+def test_model_steps_the_line_when_the_switches_open(tmp_path):
+    # the charge of 2 mV on the 10 pF case's line, at the one-shot's end only
+    gates = float(re.search(r"`define LOAD_GATES (\S+)", (ROOT / "model" / "params_tt.svh").read_text()).group(1))
+    found = run_model(tmp_path, ROOT / "model" / "tb_pd_pulse.sv", Q_OPEN_OUT=0.0, Q_OPEN_FB=0.0,
+                      Q_OPEN_LINE=-(10e-12 + gates) * 2e-3)
+    assert found["release_step_mv"] == pytest.approx(-2.0, abs=0.1)
+    oneshot = float(re.search(r"\.T_ONESHOT\((\S+?)\)", (ROOT / "model" / "params_tt.svh").read_text()).group(1))
+    assert oneshot * 1e6 < found["pd_return_us"] < oneshot * 1e6 + 0.5

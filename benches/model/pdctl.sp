@@ -1,8 +1,9 @@
 * Model parameters of the power-down controller. itime is sunk by ideal sources here, in
-* place of the master's mirror. Three copies, each with its own supply:
+* place of the master's mirror. Four copies, each with its own supply:
 * a: pd released at 1 us: en delay, one-shot time; switch resistances in power-down and wake
 * b: vdd ramped up over 40 us and down to 1 V over 40 us: supply-good thresholds
 * c: itime ramped up over 10 us: the current that the hold waits for
+* d: as a, at half the line's level: the CF short's resistance there
 
 * a: out, line and fb 10 mV apart at the line's level
 vdda vdda 0 {vdd}
@@ -33,6 +34,17 @@ rc outc 0 1meg
 cenc enc 0 20f
 cfastc fastc 0 30f
 
+* d
+vddd vddd 0 {vdd}
+itd itime_d 0 2u
+vpdd pdd 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+voutd outd 0 {level/2}
+vlined lined 0 {level/2}
+vfbd fbd 0 {level/2 - 10m}
+xd vddd 0 pdd itime_d outd lined fbd end fastd pdctl
+cend end 0 20f
+cfastd fastd 0 30f
+
 .control
 tran 20n 90u
 let half = 0.5*vecmax(v(vdda))
@@ -51,6 +63,8 @@ meas tran iw_fb find i(vfba) at=1.5u
 meas tran in_line find i(vlinea) at=40u
 let rb_wake_ohm = -10m/iw_line
 let rshort_wake_ohm = 10m/iw_fb
+meas tran iw_fb_half find i(vfbd) at=1.5u
+let rshort_half_ohm = 10m/iw_fb_half
 let rclamp_ohm = vlevel/(-(ipd_out + ipd_line + ipd_fb))
 let roff_line_gohm = 10m/abs(in_line)/1e9
 let halfb = v(vddb)/2
@@ -62,7 +76,7 @@ meas tran vdd_good_rise_v find v(vddb) at=ten_b
 meas tran vdd_good_fall_v find v(vddb) at=tdis_b
 meas tran ten_c when v(enc)=half rise=1
 let itime_good_ua = ten_c/10u*2
-print t_en_ns t_oneshot_us rb_wake_ohm rshort_wake_ohm rclamp_ohm roff_line_gohm
+print t_en_ns t_oneshot_us rb_wake_ohm rshort_wake_ohm rshort_half_ohm rclamp_ohm roff_line_gohm
 print vdd_good_fall_v itime_good_ua
 * the last rise is the release only if en is high at the end of the ramp
 if enb_settled > 0.5*vddb_top
