@@ -765,3 +765,89 @@ bench on the schematic. The rows of ramps over 400 us and 1 ms and of the loss t
      - 91.23
      - 97.94
      - 83.47
+
+The 12 kOhm network
+-------------------
+
+Run with Riso = 12 kOhm and RF = 1.26 MOhm, every block extracted: ``signoff sim crossings/bias_driver.toml
+noise stability kickback --corner`` (the ten crossings) ``--samples 0``, while designing, not the whole
+``make crossings``; the other benches were not rerun at the crossings. The worst figure over each
+row's loads:
+
+.. list-table:: The 12 kOhm network: every block extracted
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - ff_lowv_hot
+     - ss_lowv_hot
+     - ss_cold_plow
+     - ff_hot_phigh
+     - sf_cold
+     - fs_cold
+     - sf_hot
+     - fs_hot
+     - sf_lowv_hot
+     - fs_lowv_hot
+   * - phase_margin_all_loads
+     - 76.9
+     - 76.1
+     - 74.7
+     - 82.4
+     - 81.6
+     - 80.7
+     - 77.2
+     - 76.6
+     - 76.9
+     - 76.1
+   * - noise_100k
+     - 33.6
+     - 33.9
+     - 30.6
+     - 31.1
+     - 27
+     - 26.9
+     - 33.6
+     - 33.6
+     - 33.7
+     - 33.7
+   * - kickback_recovery
+     - 0.477
+     - 0.446
+     - 0.357
+     - 0.546
+     - 0.438
+     - 0.435
+     - 0.46
+     - 0.46
+     - 0.462
+     - 0.461
+   * - kickback_recovery_heavy
+     - 1.85
+     - 1.74
+     - 1.37
+     - 2.13
+     - 1.68
+     - 1.68
+     - 1.79
+     - 1.79
+     - 1.79
+     - 1.79
+   * - kickback_recovery_1pc
+     - 2.43
+     - 2.32
+     - 2.64
+     - 0.609
+     - 2.3
+     - 2.28
+     - 2.37
+     - 2.37
+     - 2.37
+     - 2.37
+
+Every row of the specification is met at every crossing. Of the project's own rows,
+``kickback_recovery_heavy`` misses at ff_hot_phigh (fast transistors, 1.98 V, 110 °C, high
+passives): 2.13 us at 100 pF, where Riso is at its highest. It is kept in view in
+``signoff/pending`` as a comment; meeting it there would take Riso to about 11 kOhm and
+about 0.6 nV/rtHz more noise at ff_hot. ``kickback_recovery_1pc`` and ``noise_100k_margin``
+miss as they do at the sign-off corners.

@@ -684,21 +684,31 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
      - ``ota.sp``
      - open-loop gain at 10 Hz and unity-gain frequency, loaded with CF to ground and Riso into
        the line; output impedance at 1 MHz; capacitance at ``inn`` at 1 MHz, plus ``fbnet``'s
-       ``fb`` to substrate and a fixed 30 fF for the top level's wiring (the macro's extraction
-       gives 40 fF from ``fb`` to ``vss`` and 7 fF to ``out``)
-   * - ``VOS``, ``SR_UP``, ``SR_DOWN``, ``T_OTA_ON``
+       ``fb`` to substrate and a fixed 40 fF for the top level's wiring, the capacitance from
+       ``fb`` to ``vss`` on the macro's flat extraction (7 fF more to ``out`` is left out)
+   * - ``VOS``, ``VO_DROP``, ``SR_UP``, ``SR_DOWN``
      - ``ota_slew.sp``
-     - as a follower loaded as above: its DC error, the steepest rise and fall of a 0.3 V step,
-       and the time from ``en`` to 10% of its output, less the slew's part
+     - as a follower loaded as above: its DC error, its output driven high below ``vdd``, the
+       steepest rise and fall of a 0.3 V step
+   * - ``SR_UP_WAKE``, ``SR_DOWN_WAKE``, ``T_OTA_ON``
+     - ``ota_slew.sp``
+     - loaded as in wake-up, CF shorted and the line through ``RB`` in parallel with Riso: the
+       steepest rise from 0 V after ``en``, the steepest fall of a 0.3 V step, and the time from
+       ``en`` to half its level, less the slew's part and ``RO`` times the load
    * - ``RISO``, ``RF``, ``CF``
      - ``fbnet.sp``
      - DC currents with 10 mV across each resistor, and CF from an AC current at 1 MHz
-   * - ``RB``, ``RSHORT``, ``RCLAMP``, ``T_EN``, ``T_ONESHOT``, ``VDD_GOOD_RISE``,
-       ``VDD_GOOD_FALL``, ``ITIME_GOOD``
+   * - ``RB``, ``RSHORT``, ``RSHORT_HALF``, ``RCLAMP``, ``T_EN``, ``T_ONESHOT``,
+       ``VDD_GOOD_RISE``, ``VDD_GOOD_FALL``, ``ITIME_GOOD``
      - ``pdctl.sp``
-     - switch currents with 10 mV across them in power-down and during the one-shot; ``en`` and
-       ``fast`` after a ``pd`` release; ``en`` on a supply ramp up and down over 40 us; ``en`` on
-       an ``itime`` ramp
+     - switch currents with 10 mV across them in power-down and during the one-shot, the CF
+       short at the line's level and at half of it; ``en`` and ``fast`` after a ``pd`` release;
+       ``en`` on a supply ramp up and down over 40 us; ``en`` on an ``itime`` ramp
+   * - ``Q_OPEN_OUT``, ``Q_OPEN_LINE``, ``Q_OPEN_FB``
+     - ``pdctl_open.sp``
+     - the charge into ``out``, ``line`` and ``fb``, each held at the line's level, as the bypass
+       and the CF short open at the end of the one-shot; the model puts it onto the RF-CF state
+       and the line at that moment
    * - ``CLOAD``, ``RLINE``
      - ``load.sp``
      - the bench load's capacitance at 10 kHz, and its DC resistance from near end to far end
@@ -707,7 +717,8 @@ over one period into ``model/kick_period_tt.txt``; both say so in their first li
      - the current into each of the four sections, each held at ``vg`` by a source, from the 16
        cells at 100 MHz, over the fifth period
 
-``make model`` runs the kickback and wake-up cases on the model from the committed parameters.
+``make model`` runs the kickback, wake-up and ``pd`` pulse cases on the model from the committed
+parameters.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
