@@ -261,10 +261,13 @@ at the right edge, where those nets leave, and CS (3 × 3 stacked pairs) lies ov
 `model/bias_driver.sv` is a real-number SystemVerilog model of the macro for mixed-signal
 simulation, in Icarus 13 (`iverilog -g2012`). Its states are the circuit's: the reference filter,
 the OTA as one pole with slew and output resistance, the RF·CF charge at `fb` and the Riso·CL line
-in four sections, with the supply-good hold, the one-shot, the clamp and the switches. The `model` bench
-(`benches/model.py`) measures every parameter on the blocks at the corner it runs, with `ota`
-and `fbnet` extracted, runs the kickback case of the `kickback` bench on the model and on the
-macro, and prints both recovery times; `model_agreement` holds them within 15%. The datasheet's
+in four sections, with the supply-good hold, the one-shot, the clamp and the switches, the charge
+that the wake switches inject as they open, and the OTA's slew into the wake-up load. The `model`
+bench (`benches/model.py`) measures every parameter on the blocks at the corner it runs, every
+block extracted, runs the kickback case of the `kickback` bench on the model and on the macro, and
+prints both recovery times; `model_agreement` holds them within 15%. Beside the transistors' it
+also prints, gating nothing, wake-up at 10 and 100 pF, the release overshoot at 10 pF and the
+return within 1 mV after a 3 us `pd` pulse at 10 pF. The datasheet's
 Real-number model section gives its equations, pins, parameters, agreement and a 1 ms record of
 the far end with the delay line switching, made on the model.
 
@@ -286,20 +289,24 @@ line reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models
 macro's rows on its four extracted blocks. `signoff/master.toml`, `signoff/ota.toml`,
 `signoff/fbnet.toml` and `signoff/pdctl.toml` (kind analog) hold each drawn block alone with its
 DRC, LVS, extraction and own row, and `signoff/macro.toml` (kind analog) the whole macro as one
-cell: DRC, LVS, the LEF check and `kickback_recovery_macro` on its flat extraction. Each includes
-its locked copy of the specification's corners and limits, `signoff/NAME.limits.toml`. Rows not
-met yet, and parts not built yet, would be listed in `signoff/pending` with their reasons; it
-lists none, and keeps the missed stretch row `noise_100k_stretch` in view as a comment. The two
-stretch rows are printed and gate nothing: `phase_margin_300p` is met, and `noise_100k_stretch`
-is missed at 10 pF at tt and ff_hot (see Results).
+cell: DRC, LVS, the LEF check, `kickback_recovery_macro` and the project's `zout_margin` on its
+flat extraction. Each includes its locked copy of the specification's corners and limits,
+`signoff/NAME.limits.toml`. Rows not met yet, and parts not built yet, are listed in
+`signoff/pending` with their reasons, which CI prints: the second output's buffer `cbuf` and its
+locked margin row (not built yet), and the project's own rows `kickback_recovery_1pc` and
+`noise_100k_margin`, which the design review shows out of reach beside the locked noise row and
+whose `out_of_reach` records are under `doc/attempts/`. Those configurations end in SIGNOFF OPEN
+rather than SIGNOFF PASS while any of them stands. The two stretch rows are printed and gate
+nothing: `phase_margin_300p` is met, and `noise_100k_stretch` is missed at tt and ff_hot (see
+Results).
 
 Four planted faults check that the checks can fail. `fault_circuit` swaps the master's `vg` and
 `vref` ports in the hand-written top level, so the OTA follows the unfiltered master gate, and
 `noise_100k` catches it (69 nV/rtHz at tt, on a run made while designing). `fault_circuit_model`
 swaps the first two ports of `fbnet` there, so that CF hangs from the line side of Riso: the macro
 rings after a kickback while the model, built from the unchanged blocks, does not, and
-`model_agreement` catches it. In `signoff/fbnet.toml`, `fault_layout` draws RF one segment short,
-and `rf_over_riso` catches it, as does LVS. In `signoff/macro.toml`, `fault_layout` labels `line`
+`model_agreement` catches it. In `signoff/fbnet.toml`, `fault_layout` draws RF with five of its
+six segments, and `rf_over_riso` catches it, as does LVS. In `signoff/macro.toml`, `fault_layout` labels `line`
 and `sense` on each other's pins in the top script, and the macro's LVS catches it.
 
 ## Use
@@ -314,7 +321,7 @@ On a fresh machine with the tools above:
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs every bench once at the crossings and prints the saturation margins (outside CI) |
 | `make datasheet`, `make layout-plots` | write the datasheet's plots (the first installs matplotlib; the second needs KLayout's Python module in `$PYTHON_EXE`) |
-| `make model` | runs the model's kickback and wake-up cases in Icarus at tt, from the committed parameters |
+| `make model` | runs the model's kickback, wake-up and `pd` pulse cases in Icarus at tt, from the committed parameters |
 | `make model-params` | renews `model/params_tt.svh` and `model/kick_period_tt.txt` from the model bench at tt |
 | `make model-record` | the 1 ms record on the model, its figures and `doc/plots/long_record.png` |
 
