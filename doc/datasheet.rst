@@ -788,13 +788,13 @@ writes each period's mean, least and greatest far end and every step of the last
    * - Lines at 100, 200 and 300 MHz, last 100 us
      - 5.1, 118 and 11.0 uVrms
    * - Mean over the last 100 us, against the level before the clock
-     - +0.05 uV
+     - +0.03 uV
    * - Largest move of the period mean over the record
-     - 119 uV, at about 2 us
+     - 76 uV, at about 2 us
 
 The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt, from 800 us
 in normal mode, and prints 0.89 mV of ripple, peak to peak, in the CI run named above. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
-The mean over each period rises by 119 uV within the first 2 us, with Riso·CL, and returns to the
+The mean over each period rises by 76 uV within the first 2 us, with Riso·CL, and returns to the
 level before the clock within about 100 us, with RF·CF, where it stays to the end of the record.
 
 .. image:: plots/long_record.png
