@@ -94,7 +94,11 @@ def test_committed_model_recovers_from_kickback(tmp_path):
     # the spec's 0.5 pC into the far section first: between Q over the whole line (10.5 pF)
     # and Q over its last quarter
     assert 500 / 10.52 < found["disturbance_mv"] < 4 * 500 / 10.52
-    assert 0.5 < found["recovery_us"] < 1.0
+    # back within 1 mV of about 90 mV through Riso into the line: between 2 and 5 Riso·CL
+    text = (ROOT / "model" / "params_tt.svh").read_text()
+    riso = float(re.search(r"\.RISO\((\S+?)\)", text).group(1))
+    cload = float(re.search(r"`define LOAD_CLOAD (\S+)", text).group(1))
+    assert 2 * riso * cload * 1e6 < found["recovery_us"] < 5 * riso * cload * 1e6
 
 
 def test_model_holds_the_line_at_zero_in_power_down(tmp_path):
