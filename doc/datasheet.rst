@@ -277,7 +277,7 @@ Electrical characteristics
 --------------------------
 
 The table below is generated from the values of the CI run of 2026-12-25 (``.ci/run`` on a
-clean clone of commit 1c1a50d, which runs ``make test``), whose files its title names. Measured min and
+clean clone of commit 3eda365, which runs ``make test``), whose files its title names. Measured min and
 max are taken over the corners and loads of the row, and typ is the tt figure, the worst over the
 row's loads (— where the row is not run at tt). In the far-end error row, min is the lowest mean
 minus 3 sigma over the corners, max the highest mean plus 3 sigma, and typ the mean at tt. The
@@ -723,10 +723,13 @@ parameters.
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``model`` bench of the same CI run, at 10 pF, where every block is extracted. The kickback case
-is that of the ``kickback`` bench, 0.5 pC at the far end; undershoot is the far end's excursion
-below its level after the kick. The wake-up case is that of the ``wake`` bench, into 100 pF. Only
-the recovery time is held by a row (``model_agreement``, within 15%).
+The ``model`` bench of the CI run of commit 3eda365 (``.ci/run`` on a clean clone), at 10 pF,
+where every block is extracted. The kickback case is that of the ``kickback`` bench, 0.5 pC at the
+far end; undershoot is the far end's excursion below its level after the kick. The wake-up cases
+are those of the ``wake`` bench, into 100 and 10 pF; the ``pd`` pulse case holds ``pd`` high for
+3 us with the macro settled, and gives the time from its fall until the far end is back within
+1 mV for good; the release step is the far end's move as the wake switches open. Only the
+recovery time is held by a row (``model_agreement``, within 15%).
 
 .. list-table::
    :header-rows: 1
@@ -736,29 +739,55 @@ the recovery time is held by a row (``model_agreement``, within 15%).
      - ss_cold, model / transistors
      - ff_hot, model / transistors
    * - Kickback recovery to 1 mV (us)
-     - 0.725 / 0.734
-     - 0.793 / 0.805
-     - 0.663 / 0.670
+     - 0.434 / 0.441
+     - 0.475 / 0.485
+     - 0.395 / 0.402
    * - Recovery error of the model (%)
-     - -1.16
-     - -1.50
-     - -1.16
+     - -1.69
+     - -1.95
+     - -1.84
    * - Peak of the kick (mV)
      - 94.5 / 92.5
      - 94.2 / 91.8
      - 94.6 / 92.7
    * - Undershoot after the kick (mV)
-     - 0.545 / 0.546
-     - 0.490 / 0.491
-     - 0.610 / 0.610
+     - 0.555 / 0.554
+     - 0.498 / 0.498
+     - 0.622 / 0.620
    * - Wake-up to 1%, 100 pF (us)
-     - 1.32 / 1.31
-     - 1.61 / 1.58
-     - 1.15 / 1.16
+     - 1.23 / 1.27
+     - 1.44 / 1.51
+     - 1.07 / 1.12
+   * - Wake-up to 1%, 10 pF (us)
+     - 0.560 / 0.520
+     - 0.699 / 0.754
+     - 0.492 / 0.457
+   * - Overshoot on release, 10 pF (mV)
+     - 21.3 / 19.7
+     - 27.0 / 19.4
+     - 27.7 / 32.7
+   * - Release step as the switches open, 10 pF (mV)
+     - -1.81 / -2.20
+     - -1.59 / -1.58
+     - -2.05 / -2.83
+   * - Return within 1 mV after a 3 us ``pd`` pulse, 10 pF (us)
+     - 3.02 / 2.93
+     - 3.19 / 3.01
+     - 2.93 / 2.92
    * - Far end minus ``vg`` before the kick (mV)
      - 0.059 / 0.052
      - -0.079 / -0.099
-     - 0.155 / 0.146
+     - 0.155 / 0.144
+
+The model is good for kickback at every load (within 2%), for wake-up into 100 pF (within 5%),
+into 10 pF (within 8%), and for the return after a ``pd`` pulse (within 7%, the model late, since
+the block decks sink exactly 2 uA of ``itime`` where the macro gives about 2.1 uA, so its one-shot
+runs about 4% long). It is weakest on the release: the overshoot into 10 pF is 39% high at ss_cold
+and 15% low at ff_hot, because its one-pole OTA does not end its slew as the transistors' does,
+and the step as the switches open is 28% small at ff_hot, where it divides the charge into
+``out`` between ``RO`` and the line by their conductances alone. Before the release charge and the
+wake-up slew were added, the return after a ``pd`` pulse was 77 to 81% early and wake-up into
+10 pF 14% slow.
 
 The model's line has the bench line's four sections, so in both the far section takes the charge
 first, and the kick's peaks agree.
@@ -793,7 +822,7 @@ writes each period's mean, least and greatest far end and every step of the last
      - 76 uV, at about 2 us
 
 The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt, from 800 us
-in normal mode, and prints 0.89 mV of ripple, peak to peak, in the CI run named above. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
+in normal mode, and prints 0.90 mV of ripple, peak to peak, in the CI run named above. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
 The mean over each period rises by 76 uV within the first 2 us, with Riso·CL, and returns to the
 level before the clock within about 100 us, with RF·CF, where it stays to the end of the record.
 
@@ -808,7 +837,7 @@ What the model leaves out
   does not.
 * Supply rejection, and any dependence on ``vdd`` beyond the hold and the output swing.
 * The wake follower's small-signal behaviour beyond a first-order path through ``RB``, so the
-  overshoot on release into 10 pF (see Power-down and release) does not show.
+  overshoot on release into 10 pF (see Power-down and release) is 15 to 39% off.
 * The reference filter's slow-reference detector: ``fast`` is not raised while the reference
   current rises.
 * The parameters of one corner at a time; mismatch is not in it.

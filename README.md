@@ -63,7 +63,7 @@ blocks included.
 
 In normal mode the far end sits at `vg` plus the OTA's offset, whatever current leaks through
 Riso, because RF carries the loop below about 9 kHz. Above that, CF closes the loop at `out`, and
-Riso puts the load's pole and zero far below the 12 to 14 MHz crossover, so the phase margin
+Riso puts the load's pole and zero far below the 11 to 13 MHz crossover, so the phase margin
 barely moves with the load. The reference filter cuts the master's flicker noise before it
 reaches the OTA.
 
@@ -93,83 +93,90 @@ at ss_cold over 20 samples.
 
 All figures are from `signoff run` on every configuration in `signoff/`, at the corners tt
 (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C,
-passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 1c1a50d, which
-runs `make` and `make test`, 7 min 19 s on 8 cores); the datasheet's table comes from the same
-run. Every block is
-its Magic extraction (capacitance only); signoff still labels the macro's runs "on the schematic",
-since the hand-written top level and the benches' kit cells are netlists. Each figure is the
-worst over the loads named.
+passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 3eda365, with an
+empty HOME, which runs `make` and `make test`: 12 min 44 s on 8 cores); the datasheet's table
+comes from the same run. Every block is its Magic extraction (capacitance only); signoff still
+labels the macro's runs "on the schematic", since the hand-written top level and the benches' kit
+cells are netlists. Each figure is the worst over the loads named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Loads |
 |---|---|---|---|---|---|
-| Phase margin, double injection (deg) | ≥ 45 | 78.4 | 86.0 | 71.4 | 10 to 100 pF |
-| Phase margin at 300 pF (deg), stretch | ≥ 45 | 78.6 | 86.2 | 71.7 | 300 pF |
-| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.1 | 72.2 | 53.6 | 10 and 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 28.3 | 24.7 | 34.6 | 10 pF, worse than 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz), stretch | ≤ 25 | 28.3 | 24.7 | 34.6 | missed at tt and ff_hot |
-| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 37.3 | 32.8 | 44.4 | 10 pF |
-| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -2.19 to 2.26 | -2.33 to 2.09 | -2.18 to 2.43 | 33 pF |
-| Kickback overshoot (%) | ≤ 20 | 0.59 | 0.53 | 0.66 | 10 pF |
-| Kickback recovery to 1 mV (us) | ≤ 2 | 0.73 | 0.81 | 0.67 | 10 pF |
-| Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.73 | 0.81 | 0.67 | 10 pF |
-| Wake-up to 1% (us) | ≤ 5 | 1.31 | 1.58 | 1.16 | 100 pF |
-| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.60 | | 100 pF, ss_cold only |
+| Phase margin, double injection (deg) | ≥ 45 | 78.9 | 86.4 | 72.0 | 10 to 100 pF |
+| Phase margin at 300 pF (deg), stretch | ≥ 45 | 79.5 | 86.9 | 73.0 | 300 pF |
+| Phase margin at every load (deg), own row | ≥ 60 | 78.9 | 86.4 | 72.0 | 10 to 300 pF |
+| Margin of the far end's pole pair, output impedance (deg), own row | ≥ 45 | 83.3 | 84.0 | 82.5 | 10 and 100 pF, four leaves and flat macro alike |
+| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 60.3 | 71.2 | 52.8 | 10 and 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 29.5 | 24.8 | 37.2 | 10 pF, worse than 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz), stretch and own row | ≤ 25 | 29.5 | 24.8 | 37.2 | 10 and 100 pF; missed at tt and ff_hot, pending |
+| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 39.6 | 34.8 | 47.6 | 10 pF |
+| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -2.19 to 2.26 | -2.32 to 2.09 | -2.18 to 2.43 | 33 pF |
+| Kickback overshoot (%) | ≤ 20 | 0.60 | 0.54 | 0.67 | 10 pF |
+| Kickback recovery to 1 mV (us) | ≤ 2 | 0.44 | 0.48 | 0.40 | 10 pF |
+| Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.44 | 0.49 | 0.40 | 10 pF |
+| Kickback recovery at heavy loads (us), own row | ≤ 2 | 1.71 | 1.87 | 1.56 | 33 and 100 pF |
+| Kickback recovery of 1 pC (us), own row | ≤ 2 | 2.30 | 0.54 | 2.93 | 10 pF; missed at tt and ff_hot, pending |
+| Wake-up to 1% (us) | ≤ 5 | 1.27 | 1.51 | 1.12 | 100 pF |
+| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.53 | | 100 pF, ss_cold only |
 | Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.83 | 2.96 | 2.81 | 100 pF |
 | Master start-up to 1% of `vg` (us) | ≤ 5 | 0.69 | 0.76 | 0.79 | |
 | Supply current, `vdd` pin (uA) | ≤ 350 | 147 | | | 33 pF, tt only |
-| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | 0.08 | -0.08 | 0.19 | 33 pF |
-| Late reference, far end minus `vg` (mV) | ± 6 | 0.11 | -0.06 | 0.25 | 100 pF |
-| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 1.25 | 1.89 | 0.44 | 100 pF |
-| Reference ramped in over 400 us (mV) | ± 6 | 0.32 | 0.24 | 0.36 | 100 pF |
-| Reference ramped in over 1 ms (mV) | ± 6 | -3.41 | -4.02 | -2.80 | 100 pF |
-| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 1.84 | 2.21 | 1.09 | 100 pF |
-| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 1.18 | 1.36 | 1.01 | 100 pF |
+| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | 0.07 | -0.09 | 0.17 | 33 pF |
+| Late reference, far end minus `vg` (mV) | ± 6 | 0.08 | -0.07 | 0.20 | 100 pF |
+| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 0.52 | 0.80 | 0.25 | 100 pF |
+| Reference ramped in over 400 us (mV) | ± 6 | 0.12 | 0.00 | 0.20 | 100 pF |
+| Reference ramped in over 1 ms (mV) | ± 6 | -3.47 | -4.08 | -2.86 | 100 pF |
+| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 0.74 | 0.96 | 0.43 | 100 pF |
+| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 0.32 | 0.31 | 0.32 | 100 pF |
 | `en` edges while the reference is lost | exactly 1 | 1 | 1 | 1 | 100 pF |
-| RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.1 | 105.2 | |
-| RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.46 | 9.46 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | -1.16 | -1.50 | -1.16 | 10 pF |
+| RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.0 | 105.3 | |
+| RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.47 | 9.45 | 7.53 | |
+| Kickback recovery of the model against the macro (%) | ± 15 | -1.69 | -1.95 | -1.84 | 10 pF |
 
 The macro's kickback row is the locked `kickback_recovery_macro` of `signoff/macro.toml`, run on
 one flat extraction of `bias_driver`; beside it the same bench on the four extracted leaves under
-the hand-written top level gives 0.734, 0.805 and 0.670 us, against 0.734, 0.806 and 0.671 us.
+the hand-written top level gives 0.441, 0.485 and 0.402 us, against 0.442, 0.485 and 0.403 us.
 The wake-sequence and start-up rows are the locked rows of `signoff/pdctl.toml` and
-`signoff/master.toml`. The rows of reference current, the loss trip and the mismatch wake-up are
-the project's own. The whole-macro row holds the far end averaged over 2 us of clocking that
-starts at 800 us, after the supply ramp and after `fast` has fallen (306 to 507 us); `main`
-prints `fast` during the clock (at most 0.8 mV) and gives no figure if it is above 0.1 V.
+`signoff/master.toml`. The rows marked "own row", those of reference current, the loss trip and
+the mismatch wake-up are the project's own. The whole-macro row holds the far end averaged over
+2 us of clocking that starts at 800 us, after the supply ramp and after `fast` has fallen (306 to
+507 us); `main` prints `fast` during the clock (at most 0.8 mV) and gives no figure if it is
+above 0.1 V.
 
-`kickback` also prints, at 0.5 pC, the undershoot (0.55, 0.49 and 0.61 mV) and the residual at
-6 us (-0.46, -0.43 and -0.49 mV), and the same case at 1 pC: recovery 3.58, 0.90 and 4.66 us, so
-twice the row's charge at 10 pF does not recover within 2 us at tt and ff_hot. No row holds 1 pC.
+Riso is 12 kOhm, so that 0.5 pC recovers within 2 us up to 100 pF; the design review's section
+Margins at every load works out why 1 pC at 10 pF and 25 nV/rtHz cannot be met beside the
+specification's 40 nV/rtHz under its bounds on RF/Riso and RF·CF, and the records of the four
+networks tried are in `doc/attempts/`. The two margins differ because they measure different
+loops: double injection at `fb` sees the fast loop through CF, which crosses over at 11 to
+13 MHz, while the far end's impedance shows only the outer loop of RF·CF with Riso and the load,
+which Riso and the load isolate from the fast one. `kickback` also prints, at 0.5 pC and 10 pF,
+the undershoot (0.55, 0.50 and 0.62 mV) and the residual at 6 us (-0.38, -0.37 and -0.39 mV).
 
-The same benches with every block a schematic (`signoff sim ... --schematic`, no wire loads),
-against the CI run's extraction:
+The same benches with every block a schematic (`signoff sim ... --schematic`, no wire loads, run
+while designing on the same commit's sources), against the CI run's extraction:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Phase margin, 10 to 100 pF (deg), schematic / extracted | 82.7 / 78.4 | 90.7 / 86.0 | 75.1 / 71.4 |
-| Wake follower's margin (deg), schematic / extracted | 63.9 / 61.1 | 74.9 / 72.2 | 56.1 / 53.6 |
-| Kickback recovery (us), schematic / extracted | 0.73 / 0.73 | 0.80 / 0.81 | 0.67 / 0.67 |
-| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 28.8 / 28.3 | 25.0 / 24.7 | 35.5 / 34.6 |
+| Phase margin, 10 and 100 pF (deg), schematic / extracted | 83.0 / 78.9 | 90.8 / 86.4 | 75.5 / 72.0 |
+| Wake follower's margin (deg), schematic / extracted | 63.0 / 60.3 | 73.9 / 71.2 | 55.3 / 52.8 |
+| Kickback recovery, 10 pF (us), schematic / extracted | 0.44 / 0.44 | 0.48 / 0.48 | 0.40 / 0.40 |
+| Kickback recovery, 100 pF (us), schematic / extracted | 1.70 / 1.71 | 1.86 / 1.87 | 1.55 / 1.56 |
+| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 30.2 / 29.5 | 25.3 / 24.8 | 38.4 / 37.2 |
 
-The noise bench also prints each block's share. At tt and 10 pF, of 28.3 nV/rtHz at 100 kHz,
-`fbnet` (Riso and RF) gives 25.1, `ota` 11.2, `master` with its filter 6.1, and the bench's own
-load and reference source 2.9. The loop crosses over at 13.4 MHz (tt), 14.0 MHz (ss_cold) and
-11.6 MHz (ff_hot) with 17.5, 16.7 and 19.4 dB of gain margin. The wake bench also prints the far
-end's overshoot above its final value on release: 17, 18 and 29 mV at 10 pF, and none at 100 pF.
-The wake follower's margin is measured by double injection at the OTA's input on the `follower`
-bench, with pdctl's own bypass and CF-short devices and the bench line.
+The noise bench also prints each block's share. At tt and 10 pF, of 29.5 nV/rtHz at 100 kHz,
+`fbnet` (Riso and RF) gives 26.4, `ota` 11.2, `master` with its filter 6.1, and the bench's own
+load and reference source 2.9. The loop crosses over at 12.7 MHz (tt), 13.3 MHz (ss_cold) and
+11.0 MHz (ff_hot) with 18.0, 17.2 and 20.0 dB of gain margin (`make datasheet`). The wake bench
+also prints the far end's overshoot above its final value on release: 19.7, 19.4 and 32.7 mV at
+10 pF, and none at 100 pF. The wake follower's margin is measured by double injection at the OTA's
+input on the `follower` bench, with pdctl's own bypass and CF-short devices, the bench line and the
+built `fbnet`, whose smaller Riso took it down by 0.8 to 1.0 degree.
 
-Every bench was also run once at ten crossings of the specification's ranges, before `master`
-and `pdctl` were drawn (`make crossings`, outside CI): every row was met there, and
-`doc/crossings.rst` holds those figures; they have not been rerun on the drawn macro.
-
-The datasheet's plots are written into `doc/plots/` by `doc/datasheet.py` (`make datasheet`),
-with every block extracted. Two of them:
-
-![Loop gain](doc/plots/loop_gain.png)
-
-![Wake-up](doc/plots/wake.png)
+Every bench was run once at ten crossings of the specification's ranges before `master` and
+`pdctl` were drawn, and the `noise`, `stability` and `kickback` benches again with the 12 kOhm
+network (`doc/crossings.rst`, outside CI). Every row of the specification is met there; the own
+row of kickback at 100 pF reads 2.13 us at one crossing (ff, 1.98 V, 110 °C, high passives), which
+`signoff/pending` notes. The other benches have not been rerun at the crossings on the drawn
+macro.
 
 ## Layout
 
