@@ -824,7 +824,7 @@ writes each period's mean, least and greatest far end and every step of the last
 The transistors' ``main`` bench runs the same cells on the same load for 2 us at tt, from 800 us
 in normal mode, and prints 0.90 mV of ripple, peak to peak, in the CI run named above. The line mostly rings at 200 MHz, since the cells switch on both clock edges.
 The mean over each period rises by 76 uV within the first 2 us, with Riso·CL, and returns to the
-level before the clock within about 100 us, with RF·CF, where it stays to the end of the record.
+level before the clock with RF·CF (10 us at tt), where it stays to the end of the record.
 
 .. image:: plots/long_record.png
 
