@@ -6,9 +6,9 @@ LAYOUTS := ota fbnet master pdctl
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIG := signoff/bias_driver.toml
 
-.PHONY: all netlists layout macro layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
+.PHONY: all netlists layout macro place-check layout-plots main test pytest signoff datasheet crossings model model-params model-record clean
 
-all: main
+all: netlists layout macro
 
 netlists: $(NETLISTS)
 
@@ -40,10 +40,20 @@ build/macro/bias_driver.spice: $(NETLISTS) spice/bias_driver.spice
 	@mkdir -p $(dir $@)
 	cat $^ > $@
 
+# the macro's LEF in a small floorplan with the flow's stock sky130hd grid, routed to IO pins;
+# prints only the check's figures, and keeps OpenROAD's log in PLACE_DIR
+PLACE_DIR ?= build/place_check
+place-check:
+	@mkdir -p $(PLACE_DIR)
+	@PLACE_DIR=$(PLACE_DIR) openroad -no_init -exit layout/place_check.tcl > $(PLACE_DIR)/openroad.log 2>&1 \
+	    || { tail -5 $(PLACE_DIR)/openroad.log; exit 1; }
+	@cat $(PLACE_DIR)/figures.txt
+
 # layout pictures for the README; needs KLayout's Python module in $PYTHON_EXE
 layout-plots: layout macro
 	$(PYTHON_EXE) doc/layout_png.py $(LAYOUTS) bias_driver
 
+# the whole circuit at tt alone, a quick look while designing
 main: netlists layout
 	signoff sim $(CONFIG) main --corner tt
 
@@ -61,16 +71,18 @@ signoff: netlists layout macro
 # every bench once at each crossing of the specification's ranges, without mismatch, and the
 # saturation margins of the schematic at those and the sign-off corners; outside CI
 CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_plow,ff_hot_phigh,sf_cold,fs_cold,sf_hot,fs_hot,sf_lowv_hot,fs_lowv_hot
-CROSSING_BENCHES := stability noise kickback wake supply main late_ref ref_ramp ref_return
+CROSSING_BENCHES := stability noise kickback kickback_1pc wake supply main late_ref ref_ramp ref_return ref_break psrr supply_step
 crossings: netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/bias_driver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings/benches > build/crossings/benches.log
 	signoff sim crossings/bias_driver.toml saturation --corner tt,ss_cold,ff_hot,$(CROSSINGS) --schematic \
 	    --out build/crossings/saturation > build/crossings/saturation.log
+	signoff sim crossings/bias_driver.toml ds_wake --corner $(CROSSINGS) --samples 0 --at cload=10p \
+	    --out build/crossings/wake > build/crossings/wake.log
 	signoff sim crossings/ota.toml follower --corner $(CROSSINGS) --out build/crossings/ota > build/crossings/ota.log
 	signoff sim crossings/fbnet.toml network --corner $(CROSSINGS) --out build/crossings/fbnet > build/crossings/fbnet.log
-	python3 crossings/table.py build/crossings/benches build/crossings/saturation Crossings \
+	python3 crossings/table.py build/crossings/benches build/crossings/saturation build/crossings/wake Crossings \
 	    build/crossings/ota build/crossings/fbnet > build/crossings/table.rst
 	@grep -h '^row' build/crossings/benches.log build/crossings/ota.log build/crossings/fbnet.log
 
@@ -86,9 +98,10 @@ datasheet: netlists layout
 	python3 -m pip install -q matplotlib numpy
 	$(DATASHEET_SIM) ds_kickback --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/kickback
 	-$(DATASHEET_SIM) stability zout noise --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/stability
-	-$(DATASHEET_SIM) kickback --at cload=10p --out $(DATASHEET_RUNS)/kick_1pc
+	-$(DATASHEET_SIM) kickback_1pc --at cload=10p --out $(DATASHEET_RUNS)/kick_1pc
 	-$(DATASHEET_SIM) noise ds_noise_wide ds_psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
 	$(DATASHEET_SIM) supply ds_powerdown ds_power_up ds_cell_delay --out $(DATASHEET_RUNS)/supply
+	$(DATASHEET_SIM) ref_ramp ref_return --at tail=700u --out $(DATASHEET_RUNS)/reference
 	signoff sim $(DATASHEET) accuracy --corner tt --samples 50 -j 3 --out $(DATASHEET_RUNS)/accuracy
 	python3 doc/datasheet.py $(DATASHEET_RUNS)
 

@@ -229,8 +229,8 @@ def before(deck, marker, where):
 
 def transistors(run, cload):
     """The kickback, wake-up and pd-pulse cases on the macro, as their benches run them."""
-    # the row's 0.5 pC case, without the bench's second run at 1 pC
-    kick = before(inline(BENCHES / "kickback.sp"), "* twice the charge", "benches/kickback.sp")
+    # the row's 0.5 pC case, its control section left open for the lines below
+    kick = before(inline(BENCHES / "kickback.sp"), ".endc", "benches/kickback.sp")
     # the bench saves the far end only; the error against vg needs vg too
     kick, count = re.subn(r"^save v\(sense\)$", "save v(sense) v(xdut.x1.vg)", kick, count=1,
                           flags=re.MULTILINE)
@@ -243,8 +243,8 @@ def transistors(run, cload):
     kickback = need(spice("kickback_macro", kick, {}, run),
                     ["recovery_us", "disturbance_mv", "undershoot_mv", "error_mv"], "kickback")
     wake = need(spice("wake_macro", inline(BENCHES / "wake.sp"), {}, run), ["settle_us"], "wake")
-    # the first release alone, into 10 pF
-    light = before(inline(BENCHES / "wake.sp"), "* the same release into the lightest load", "benches/wake.sp")
+    # the same release into 10 pF
+    light = before(inline(BENCHES / "wake.sp"), ".endc", "benches/wake.sp")
     light = with_load(light, "10p", "benches/wake.sp") + "\n.endc"
     wake.update({f"{name}_10p": value for name, value in
                  need(spice("wake_10p_macro", light, {}, run), ["settle_us", "overshoot_mv"], "wake at 10 pF").items()})

@@ -1,7 +1,7 @@
 * Slow reference start: supply up and pd low, the reference current ramped in from 20 us
 .include ../spice/bias_driver.spice
 .include harness.spice
-.param cload=100p ramp=10u
+.param cload=100p ramp=10u tail=21u
 
 * macro supply
 vdd vdd 0 {vdd}
@@ -11,8 +11,9 @@ iref vddr iref pwl(0 0 20u 0 {20u + ramp} 20u)
 xdut vdd 0 iref pd line sense bias_driver
 vpd pdin 0 0
 
-* the time the reference is complete, for the control section
+* the time the reference is complete and the window after it, for the control section
 vcomplete complete 0 {20u + ramp}
+vtail tail 0 {tail}
 
 .control
 * held in power-down at the operating point, or ngspice fell back to a transient one
@@ -21,13 +22,14 @@ let op_line_mv = v(line)*1000
 let op_en_v = v(xdut.x1.en)
 print op_line_mv op_en_v
 let complete = v(complete)
-let tstop = complete + 700u
+let tstop = complete + v(tail)
 let from = complete + 19.5u
 let to = complete + 20.5u
 set from_text = "$&from"
 set to_text = "$&to"
 save v(sense) v(xdut.x1.vg) v(xdut.x1.fast) v(xdut.x1.x4.wake) v(xdut.x1.en) v(vdd)
-* long enough to see the filter bypass open
+* The rows read the far end 20 us after the reference is complete. The filter bypass opens
+* some hundreds of us later: make datasheet runs these benches with tail=700u to see it.
 tran 10n $&tstop 0 100n
 let line_minus_vg = v(sense) - v(xdut.x1.vg)
 meas tran line_error avg line_minus_vg from=$from_text to=$to_text

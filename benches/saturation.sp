@@ -21,7 +21,7 @@ rtiming timing xdut.x1.x4.t 1e15
 op
 let worst = 1e9
 
-foreach dev mc mm mcb mb1 mct mt1
+foreach dev mc mm mb1 mct mt1
   let sat = 1000*(abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo sat_mv_master_{$dev} = $&sat
   if sat < worst
@@ -29,7 +29,15 @@ foreach dev mc mm mcb mb1 mct mt1
   end
 end
 
-foreach dev mnb mt1 mt2 mt3 mt4 m7a m7b m7c m7d m7e m7f m7g m7h
+foreach dev mcb
+  let sat = 1000*(abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x1.x1.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo sat_mv_master_{$dev} = $&sat
+  if sat < worst
+    let worst = sat
+  end
+end
+
+foreach dev mnb mt1 mt2 mt3 mt4 mt5 m7a m7b m7c m7d m7e m7f m7g m7h
   let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo sat_mv_ota_{$dev} = $&sat
   if sat < worst
@@ -37,7 +45,7 @@ foreach dev mnb mt1 mt2 mt3 mt4 m7a m7b m7c m7d m7e m7f m7g m7h
   end
 end
 
-foreach dev m1a m2a m2b m1b
+foreach dev m1a m2a m2b m1b m5a m5b
   let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo sat_mv_ota_{$dev} = $&sat
   if sat < worst

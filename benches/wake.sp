@@ -23,7 +23,7 @@ let supply = v(vdd)
 set supply_text = "$&supply"
 print vfinal
 alter @vpd[pulse] = [ $supply_text 0 1u 100p 100p 1 2 ]
-tran 2n 11u
+tran 2n 11u 0 10n
 set filetype=ascii
 write wake.raw v(sense) v(pd)
 let err = abs(v(sense) - $vfinal_text)
@@ -42,16 +42,4 @@ if abs(vline_end - $vfinal_text) < $band_text
 else
   echo "settle_us: none, the far end is still outside 1% at 11 us"
 end
-
-* the same release into the lightest load, for its overshoot
-alterparam cload=10p
-reset
-op
-let vfinal_light = v(sense)
-set light_text = "$&vfinal_light"
-alter @vpd[pulse] = [ $supply_text 0 1u 100p 100p 1 2 ]
-tran 2n 6u
-meas tran vpeak_light max v(sense) from=1u to=6u
-let overshoot_10p_mv = (vpeak_light - $light_text)*1000
-print overshoot_10p_mv
 .endc

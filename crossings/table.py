@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Print the crossings record as an RST table: each row's worst figure over its loads, per corner.
 
-usage: crossings/table.py RUN_FOLDER SATURATION_FOLDER TITLE [BLOCK_FOLDER ...]
+usage: crossings/table.py RUN_FOLDER SATURATION_FOLDER WAKE_FOLDER TITLE [BLOCK_FOLDER ...]
 The folders are the --out folders of the `signoff sim` runs of `make crossings`: the macro's
-benches, its saturation margins, and the drawn blocks' own benches. Rows come from signoff's
+benches, its saturation margins, its release into 10 pF (ds_wake), and the drawn blocks' own
+benches. Rows come from signoff's
 spec/values.csv; the printed extras (the worst saturation margin and the wake overshoot at
 10 pF) from the decks' own run logs.
 """
@@ -43,12 +44,12 @@ def printed(log, name):
 
 
 def main(argv):
-    if len(argv) < 4:
+    if len(argv) < 5:
         raise SystemExit(__doc__)
-    runs, saturation, title = Path(argv[1]), Path(argv[2]), argv[3]
+    runs, saturation, light, title = Path(argv[1]), Path(argv[2]), Path(argv[3]), argv[4]
 
     table, corners, netlists = {}, [], set()
-    for folder in [runs] + [Path(extra) for extra in argv[4:]]:
+    for folder in [runs] + [Path(extra) for extra in argv[5:]]:
         values = folder / "spec" / "values.csv"
         if not values.is_file():
             raise SystemExit(f"table: no {values}")
@@ -66,9 +67,9 @@ def main(argv):
 
     extras = {"wake overshoot at 10 pF (mV)": {}, "worst saturation margin (mV)": {}}
     for corner in corners:
-        wake = sorted((runs / "spec" / "wake").glob(f"{corner}_cload_*/run.log"))
-        if wake:
-            extras["wake overshoot at 10 pF (mV)"][corner] = printed(wake[0], "overshoot_10p_mv")
+        wake = light / "spec" / "ds_wake" / f"{corner}_cload_10p" / "run.log"
+        if wake.is_file():
+            extras["wake overshoot at 10 pF (mV)"][corner] = printed(wake, "overshoot_mv")
         margin = saturation / "spec" / "saturation" / corner / "run.log"
         if margin.is_file():
             extras["worst saturation margin (mV)"][corner] = printed(margin, "sat_mv_worst")

@@ -270,8 +270,20 @@ def psrr(runs):
                 runs.record("psrr", label, runs.printed(folder, name)[0], "dB", corner, load, folder)
             runs.record("psrr", "frequency of the worst PSRR", freq[np.argmin(rejection)] / 1e6, "MHz", corner,
                         load, folder)
+            # supply noise that the noise rows leave room for, on top of the macro's own
+            own_density, own_integral = runs.printed(runs.folder("loads", "noise", corner, load),
+                                                     "vn_100k_nv", "vn_int_uv")
+            gain = np.abs(record["v(sense)"])
+            band = (freq >= SHARE_BAND[0]) & (freq <= SHARE_BAND[1])
+            spot = float(np.interp(np.log(1e5), np.log(freq), gain))
+            runs.record("psrr", "supply noise allowed at 100 kHz", np.sqrt(40**2 - own_density**2) / spot / 1e3,
+                        "uV/rtHz", corner, load, folder)
+            white = np.sqrt(np.trapezoid(gain[band] ** 2, freq[band]))
+            runs.record("psrr", "white supply noise allowed, 1k-10M", np.sqrt(200**2 - own_integral**2) / white,
+                        "uV/rtHz", corner, load, folder)
             axis.semilogx(freq, rejection, color=COLOURS[corner], linestyle=STYLES[load], linewidth=0.9,
                           label=f"{corner}, {pf(load)}")
+    axis.axhline(40, color="grey", linewidth=0.8, label="own row, 1 kHz to 10 MHz")
     axis.set_xlim(1, 1e8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("vdd to far end, rejection (dB)")
@@ -301,7 +313,7 @@ def kickback(runs):
             times.append(settled)
         recovery.semilogx([farads(load) * 1e12 for load in SWEEP_LOADS], times, "o-", color=COLOURS[corner],
                           label=f"{corner}, 0.5 pC", markersize=4)
-        folder = runs.folder("kick_1pc", "kickback", corner, "10p")
+        folder = runs.folder("kick_1pc", "kickback_1pc", corner, "10p")
         found = {"recovery_1pc_us": runs.printed(folder, "recovery_1pc_us")[0]}
         runs.record("kickback", "recovery to 1 mV, 1 pC", found["recovery_1pc_us"], "us", corner, "10p", folder)
         recovery.semilogx([10], [found["recovery_1pc_us"]], "x", color=COLOURS[corner], markersize=7,
@@ -444,11 +456,24 @@ def accuracy(runs, count=50):
     save(figure, "accuracy_histogram.png")
 
 
+def reference_events(runs):
+    """When en rises, the one-shot ends and the filter bypass opens after a slow or returning reference."""
+    cases = (("ref_ramp", ("10u", "400u", "1m"), "start over"), ("ref_return", ("10u", "100u"), "return over"))
+    for corner in CORNERS:
+        for bench, ramps, label in cases:
+            for ramp in ramps:
+                folder = runs.folder("reference", bench, corner, f"100p_ramp_{ramp}")
+                for name, event in (("en_on_us", "en high"), ("wake_off_us", "one-shot ended"),
+                                    ("fast_off_us", "filter bypass open")):
+                    runs.record("reference", f"{event}, {label} {ramp}", runs.printed(folder, name)[0], "us",
+                                corner, "100p", folder)
+
+
 def main(argv):
     runs = Runs(argv[1] if len(argv) > 1 else ROOT / "build" / "datasheet")
     PLOTS.mkdir(parents=True, exist_ok=True)
     for plot in (loop_gain, phase_margin_load, noise, noise_load, jitter, psrr, kickback, wake, power_up, supply_current,
-                 accuracy):
+                 accuracy, reference_events):
         plot(runs)
     runs.write()
     print(f"wrote {len(list(PLOTS.glob('*.png')))} plots in doc/plots and {len(runs.lines)} figures in "

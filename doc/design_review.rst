@@ -167,8 +167,8 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
        left the band late read as an early recovery: 2 pC gave 1.07 us.
      - serious
      - ``kickback`` gives a recovery only if the far end is back within 1 mV at the end of its
-       window, and prints the undershoot and the residual there; a second run at 1 pC, over
-       21 us, prints the same. At 0.5 pC and 10 pF: 0.73, 0.81 and 0.67 us, undershoot 0.55,
+       window, and prints the undershoot and the residual there; ``kickback_1pc`` does the same
+       for 1 pC over 21 us. At 0.5 pC and 10 pF: 0.73, 0.81 and 0.67 us, undershoot 0.55,
        0.49 and 0.61 mV, residual -0.46, -0.43 and -0.49 mV. At 1 pC: 3.58, 0.90 and 4.66 us,
        undershoot 1.09, 0.98 and 1.22 mV, so 1 pC at 10 pF does not recover within 2 us at tt
        and ff_hot. The same guard is on every measure with ``cross=last`` or ``fall=last``
@@ -350,3 +350,129 @@ injection measures at ``fb``, which is set where the fast loop through CF crosse
 load's own. The two figures therefore differ, and both are printed; ``zout_margin`` holds the
 outer one at 45 degrees or more on the macro's flat extraction (``signoff/macro.toml``) and on the
 four extracted blocks (``signoff/bias_driver.toml``).
+
+Review of the whole macro drawn
+-------------------------------
+
+With all four blocks drawn and assembled, the macro was reviewed on a clean clone as a chip team
+receives it: its LEF and GDS placed with the flow's stock sky130hd grid and routed, and runs of
+supply rejection, reference breaks and steps, power-down and kickback at every load (E1 to E6 and
+four lesser notes). "Before" figures are from the review or from the new benches run on the
+blocks as they were; "after" figures are from the CI run named in the README's Results, every
+block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the flow's stock sky130hd grid (``pdn.tcl``, met4 and met5 stripes), ``vdd`` got
+       12 vias and ``vss`` none: the ``vss`` port was a 1.6 um square label on the met5 strap, and
+       the LEF's met4 obstruction covered the band below it, so no via could land.
+     - serious
+     - The macro draws no metal 5 of its own. ``vss`` is a metal 4 ring at the outline's edge,
+       with stripes, and ``vdd`` metal 4 stripes; each pin is labelled over its whole length.
+       The chip's metal 5 crosses them where the blocks' own metal 5 (the stacked MIMs of
+       ``master`` and ``pdctl``) leaves room, left and right of it: XXX vias on ``vdd`` and XXX
+       on ``vss``.
+     - ``place_check`` (``layout/place_check.tcl``): rows ``place_unconnected_supply``,
+       ``place_route_violations`` and ``place_unrouted_pins``, each zero, the project's own;
+       the fault ``fault_vss_pin`` (the ``vss`` label cut back to a square) fails the first.
+   * - E2
+     - ``iref`` away for a short time, 10 ns edges: the check of the reference current tripped the
+       hold with no delay, and the slow copy was parked. On ``ref_break`` (1 us away) with the
+       blocks as they were, two ``en`` edges and the far end 781 mV down at tt and 10 pF (755 mV
+       at 100 pF), a trip 0.22 us after the current fell (0.33 at ss_cold, 0.16 at ff_hot), and
+       ``fast`` on afterwards.
+     - serious
+     - In ``pdctl`` the loss of the current starts a timer (1.44 MOhm into 2.3 pF, read by an
+       inverter near ``vdd`` - \|Vtp\|) and only its end trips the hold and parks the slow copy;
+       a return clears it at once. With that alone the OTA's bias, copied from ``vg``, still
+       collapsed in the break and the far end moved -36 to -43 mV at 10 pF, so the master's bias
+       stack and its cascode now take their gates from ``vref``, which the filter holds.
+     - ``reference_break_en``, ``reference_break_fast`` and ``reference_break_move`` at 10 and
+       100 pF, and ``reference_loss_delay`` (at least 2 us), the project's own rows on
+       ``ref_break``; ``reference_loss_trip`` still holds exactly one edge for a 10 us loss.
+   * - E3
+     - ``vdd`` reached the far end at -22.3, -22.9 and -20.8 dB near 4 MHz at 10 pF (``psrr``,
+       the blocks as they were), and a 50 mV step of ``vdd`` with a 1 ns edge moved it 3.7, 3.4
+       and 4.3 mV (``supply_step``). The Miller capacitor tied the gate of the pfet output stage
+       to ``out``, so above the dominant pole ``out`` followed ``vdd``.
+     - serious
+     - Cascode compensation: Cc runs from ``out`` to the source of an lvt cascode on the pair's
+       drain, a low-impedance node, and a matched cascode sits on the other drain, so the pair's
+       gate-drain capacitance no longer sees a node that moves with ``vdd`` (see Supply
+       rejection below). XXX
+     - ``supply_rejection`` (at least 40 dB from 1 kHz to 10 MHz at 10 and 100 pF) and
+       ``supply_step_move`` (at most 1 mV), the project's own rows.
+   * - E4
+     - The substrate ring was a 0.17 um tap in li1 only, about 1,150 um long, tied to ``vss`` at
+       three points: about 17 kOhm up the left edge and 26 kOhm along the top.
+     - moderate
+     - The tap ring carries a 1.8 um metal 1 strap with a contact every 2 um and a stack to the
+       metal 4 ``vss`` ring about every 10 um: about 80 Ohm round the whole strap and at most about
+       10 Ohm from any point to a grid via (from the kit's sheet and via resistances). An n-well
+       ring on ``vdd`` runs up the right edge, the side that faces the delay line.
+     - DRC and LVS of the macro (``signoff/macro.toml``). No bench injects substrate current.
+   * - E5
+     - A router ran a net across the macro on metal 3, 0.4 um inside its top edge and 2.8 um from
+       ``line``; ``iref``, ``line`` and ``sense`` were USE SIGNAL.
+     - minor
+     - The LEF obstructs li1 to metal 4 over the whole outline, with only the pin stubs cut out;
+       ``iref``, ``line`` and ``sense`` are USE ANALOG. The datasheet's Integration section says
+       where a router may cross.
+     - ``place_macro_crossings`` (zero): the place check routes a net between IO pins on
+       opposite sides of the floorplan, which now goes round the macro.
+   * - E6
+     - ``.ci/run`` took about 29 minutes on a clean clone against the 7 min 19 s that the README
+       stated; most CPU went to ``wake``, ``main``, ``ref_ramp``, ``accuracy`` and ``kickback``.
+     - moderate
+     - Every row measures what it did before. ``kickback`` keeps the 0.5 pC case and
+       ``kickback_1pc`` runs 1 pC at 10 pF only, where its row is; both windows keep their length.
+       ``kickback`` and ``wake`` step at most 10 ns outside the edges that set their own
+       breakpoints (the figures moved by less than 0.2%). ``ref_ramp`` and ``ref_return`` end
+       21 us after the reference is complete, since their rows read the far end at 20 us; the
+       filter's opening some hundreds of us later is printed by ``make datasheet``. The release
+       into 10 pF left ``wake`` for ``ds_wake``, and ``make`` builds without simulating.
+     - The README's time of a clean-clone run: XXX.
+   * - L6
+     - ``vref`` left its shield on a metal 3 track 1.1 um from ``pd`` for 76 um (3.9 fF).
+     - minor
+     - A ``vss`` track runs between them up the left gap: 0.15 fF on the macro's extraction.
+     - Extraction of the macro (``signoff extract signoff/macro.toml bias_driver``).
+   * - L7
+     - ``fb``'s branch to the CF short ran 31 um beside ``line`` and crossed ``line`` and ``out``
+       (0.67 fF to ``line``).
+     - minor
+     - Not moved to fbnet's plate side: the CF top plate is walled off from pdctl by the ``out``
+       bottom-plate strip, and a way out would need metal 5. A ``vss`` track on metal 3 now runs
+       between the branch and ``line`` where they run side by side: 0.10 fF from ``fb`` to
+       ``line``, the crossings included.
+     - Extraction of the macro, as for L6.
+   * - L8
+     - The master diode ``MM`` sits at the end of its row, so the slaves' match rests on how the
+       chip draws them, which the datasheet did not say.
+     - minor
+     - The datasheet gives ``MM``'s geometry, orientation and drain voltage and the ``vss`` return
+       it assumes (Integration).
+     - Datasheet.
+   * - L9
+     - Benches with supply ripple or long clocking need a tight reltol: 30 mV at 20 MHz on
+       ``vdd`` for 40 us gave +13 mV on ``vref`` at the default.
+     - minor
+     - ``supply_step`` runs at reltol 1e-5. ``main`` clocks the cells for 2 us only; at 1e-5 its
+       row moved by 7 uV at tt (0.072 against 0.065 mV, a run while designing that took five
+       times as long), so it keeps the default.
+     - ``supply_step_move``; ``function`` and ``function_typical``.
+   * - L10
+     - 29% of the outline lies outside the blocks, mostly a corner of about 100 × 100 um above
+       ``master``; stacked MIMs and a dense floorplan would reach about 33,000 um².
+     - minor
+     - Not done yet: the second output, ``cbuf``, is still to be placed, and the floorplan is
+       redone once the circuits stop changing.
+     - Not covered.

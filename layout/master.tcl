@@ -87,17 +87,20 @@ foreach name {dl dr} c {0 1} {
     lassign $D($name) x y w nf
     dtie $x $y $w $ML $nf $c
 }
-# gate bar vg over MM, MB, MT
+# gate bars: vg over MM and MT, vref over MB
 set YG [expr {$YT + 0.275}]
-r m1 [expr {[fin 7.07 $ML 1 0] - 0.48}] [expr {$YG - 0.115}] \
-     [expr {[fin 21.305 $ML 10 9] + 0.48}] [expr {$YG + 0.325}]
+foreach {x nf} {7.07 1 11.285 4 21.305 10} {
+    r m1 [expr {[fin $x $ML $nf 0] - 0.48}] [expr {$YG - 0.115}] \
+         [expr {[fin $x $ML $nf [expr {$nf - 1}]] + 0.48}] [expr {$YG + 0.325}]
+}
 set YG [expr {$YG + 0.105}]
 
 # ---------------------------------------------------------------- cascodes, bottoms at 86
 set YC 86.0
 set WCT 1.7
 mos mc sky130_fd_pr__nfet_01v8 7.5 [expr {$YC + 2.5}] 5 0.5 4
-mos mcb sky130_fd_pr__nfet_01v8 13.5 [expr {$YC + 2.5}] 5 0.5 1
+set XCB 15.5
+mos mcb sky130_fd_pr__nfet_01v8_lvt $XCB [expr {$YC + 2.5}] 5 0.5 8
 mos mct sky130_fd_pr__nfet_01v8 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1
 # MC: sources nm, drains vg
 foreach i {0 2 4} { via1 [col 7.5 0.5 4 $i] 86.6 }
@@ -107,13 +110,13 @@ hm2 90.4 6.55 10.7
 set xnm [rcol mm 1]
 via1 $xnm $YDRN
 vm2 $xnm $YDRN 86.6
-# MCB: source nb, drain ibias
+# MCB: sources nb, straight above MB1's drain; drains ibias
 set xnb [rcol mb 4]
 via1 $xnb $YDRN
-via1 [col 13.5 0.5 1 0] 86.5
-vm2 [col 13.5 0.5 1 0] $YDRN 86.5
-hm2 $YDRN [col 13.5 0.5 1 0] $xnb
-via1 [col 13.5 0.5 1 1] 90.4
+vm2 $xnb $YDRN 86.6
+foreach i {0 2 4 6 8} { via1 [col $XCB 0.5 8 $i] 86.6 }
+foreach i {1 3 5 7} { via1 [col $XCB 0.5 8 $i] 90.4 }
+hm2 86.6 [expr {[col $XCB 0.5 8 0] - 0.15}] [expr {[col $XCB 0.5 8 8] + 0.15}]
 # MCT: source nt, drain itime
 set xnt [rcol mt 10]
 set xmct0 [col 27.5 0.35 1 0]
@@ -124,18 +127,24 @@ via1 $xmct0 $ymct
 vm2 $xmct0 $YDRN $ymct
 hm2 $YDRN $xmct0 $xnt
 stack12 $xmct1 $ymct
-# gates: MC on iref, MCB and MCT on vcasc
+# gates: MC on iref, MCT on vcasc, MCB on vref
 set YVC 94.0
 set YIR 97.0
 gbar 7.5 [expr {$YC + 2.5}] 5 0.5 4 0 3
 r m1 7.37 91.16 7.63 [expr {$YIR + 0.2}]
 via1 7.5 $YIR
-gbar 13.5 [expr {$YC + 2.5}] 5 0.5 1 0 0 [expr {$YVC + 0.2}]
 gbar 27.5 [expr {$YC + $WCT / 2.0}] $WCT 0.35 1 0 0 [expr {$YVC + 0.2}]
 # MCT's bottom pad grown to the m1 minimum area
 r m1 27.345 [expr {$YC - 0.6}] 27.655 [expr {$YC - 0.16}]
-via1 13.5 $YVC
 via1 27.5 $YVC
+# MCB's bottom pads joined to the MB bar, its top pads up to a vref track at YCR
+set YCR 92.5
+r m1 [expr {[fin $XCB 0.5 8 0] - 0.23}] [expr {$YC - 0.39}] \
+     [expr {[fin $XCB 0.5 8 7] + 0.23}] [expr {$YC - 0.16}]
+r m1 13.07 [expr {$YG - 0.1}] 13.33 [expr {$YC - 0.16}]
+gbar $XCB [expr {$YC + 2.5}] 5 0.5 8 0 7
+r m1 [expr {$XCB - 0.13}] [expr {$YC + 5.16}] [expr {$XCB + 0.13}] [expr {$YCR + 0.2}]
+via1 $XCB $YCR
 
 # ---------------------------------------------------------------- R0 (iref to vg) and RL (iref to vcasc)
 gen r0 sky130_fd_pr__res_high_po_0p35 4.5 [expr {$YIR + 7.0}] {l 12 nx 1}
@@ -144,7 +153,7 @@ rvia 4.5 $YIR
 rvia 4.5 [expr {$YIR + 14.0}]
 rvia 16.5 $YVC
 rvia 16.5 $YIR
-hm2 $YVC 13.35 27.65
+hm2 $YVC 16.35 27.65
 hm2 $YIR 0.0 16.65
 
 # ---------------------------------------------------------------- MSW: shared drain on vref
@@ -229,26 +238,29 @@ for {set x [expr {$CX0 + 1.0}]} {$x < $CX1 - 0.5} {set x [expr {$x + 3.0}]} {
 }
 
 # ---------------------------------------------------------------- nets between the parts
-# vg: R0 top, MC drains, gate bar, MSW sources, RF1 top
+# vg: R0 top, MC drains, MM and MT gate bars (m3 over the MB bar), MSW sources, RF1 top
 set YVG 116.5
 vm2 4.5 [expr {$YIR + 14.0}] $YVG
 r m2 4.3 [expr {$YVG - 0.2}] [expr {$s0 + 0.15}] [expr {$YVG + 0.2}]
 vm2 $s0 114.45 $YVG
 set YRG [expr {$rtop + 1.0}]
 vm3 10.5 [expr {$YRG - 0.2}] [expr {$YVG + 0.2}]
-stack12 10.5 $YG
+r m3 6.87 [expr {$YG - 0.2}] 16.2 [expr {$YG + 0.2}]
+stack12 7.07 $YG
+stack12 16.0 $YG
 foreach y [list 90.4 $YVG $YRG] { via2 10.5 $y }
 hm2 $YRG [expr {[sx 1] - 0.15}] 10.65
 vm2 [sx 1] $rtop $YRG
-# vref: MSW drain and RF32 top up to the C1 plate
+# vref: MSW drain, MCB and MB gates, RF32 top up to the C1 plate
 hm2 113.4 $SX 35.15
 hm2 $rtop [expr {[sx 32] - 0.15}] 35.15
-foreach y [list 113.4 $rtop] { via2 35.0 $y; m3pad 35.0 $y; via3 35.0 $y }
+hm2 $YCR [expr {$XCB - 0.15}] 35.15
+foreach y [list 113.4 $YCR $rtop] { via2 35.0 $y; m3pad 35.0 $y; via3 35.0 $y }
 set YVR 84.0
 via3 [expr {$W - 0.9}] $YVR
 r m3 [expr {$W - 1.3}] [expr {$YVR - 0.4}] $W [expr {$YVR + 0.4}]
 # ibias: m2 under C1 to the right edge
-hm2 90.4 [col 13.5 0.5 1 1] $W
+hm2 90.4 [expr {[col $XCB 0.5 8 1] - 0.15}] $W
 # itime and fast: down in m3 between the device ring and RF, then m2 under C1
 set YIT 73.6
 set YFA 74.6

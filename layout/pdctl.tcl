@@ -1,13 +1,14 @@
 # pdctl: power-down control, drawn with the kit's device generators; writes pdctl.gds here.
 #
 # Floorplan, bottom to top at the left: pd input, release NOR3, hold and en drivers with the
-# supply-good comparator and itime detector; the wake one-shot, AOI21 and the R, Y inverters;
-# the matched mirror rows (nfet units, pfet units, dummies at both ends). At the right: CT and
-# CX over the bottom rows, the switches on out, line and fb at the right edge, CS (3 x 3 stacked
-# MIM pairs) over the RS strips at the top; metal 5 over CS only.
+# supply-good comparator and itime detector; the wake one-shot, AOI21, the R, Y inverters and
+# the loss timer's devices, with CG over the RG strips to their right; the matched mirror rows
+# (nfet units, pfet units, dummies at both ends). At the right: CT and CX over the bottom rows,
+# the switches on out, line and fb at the right edge, CS (3 x 3 stacked MIM pairs) over the RS
+# strips at the top; metal 5 over CS only.
 # Wiring: each row pair has its source/drain tracks outside and its gate tracks in the channel
 # between the nfet and pfet rows (m2), m1 stubs to the tracks, m3 trunks between track groups,
-# m4 for the rails, the MIM plates and three jumpers.
+# m4 for the rails, the MIM plates and five jumpers.
 
 load pdctl
 source [file join [file dirname [info script]] draw.tcl]
@@ -28,11 +29,17 @@ set SIZE [dict create \
     MPIF {2 0.15} MNIF {1 0.15} \
     MPIR {0.42 1} MNIR {0.42 1} MPIY {0.42 1} MNIY {0.42 1} MNQ {0.42 1} MPQ {0.42 1} \
     MPO {2 0.15} MNO {1 0.15} \
-    MNK {1 0.15} MPK {0.42 0.15} MNB {4 0.15} MPB {2 0.15} MNF {1 0.15} MPF {0.42 0.15}]
+    MNK {1 0.15} MPK {0.42 0.15} MNB {4 0.15} MPB {2 0.15} MNF {1 0.15} MPF {0.42 0.15} \
+    MPG {0.42 0.5} MNG {0.42 0.15} MPIL {2 0.15} MNIL {0.42 4} MPIS {0.42 0.15} MNIS {0.42 0.15}]
 # MNB: 8 devices of W 4 (W 32 nf 8); MPB: 2 of W 2
-# RS: 72 strips of 69.445 (20 x 250 um); RB 1.41 x 7; MIMs in um a side
+# RS: 72 strips of 69.445 (20 x 250 um); RG: 56 strips of 25.72 (1440 um); RB 1.41 x 7;
+# MIMs in um a side, CG 21.5 x 26
 set RS_N 72
 set RS_L 69.445
+set RG_N 56
+set RG_L 25.72
+set CG_W 21.5
+set CG_L 26
 set RB_L 7
 set CS_U 23.33
 set CT_W 17
@@ -146,7 +153,7 @@ set X0 3.0
 # pd input, release NOR3, hold and en drivers, comparator and detector; switches at the right
 set nA {
     {MNIP1 n vss pd pdb} {MNIP2 n vss pdb pdi} {MNR1 n vss pdi rel} {MNR2 n rel xb vss}
-    {MNR3 n vss y rel} {MNIH n vss rel hold} {MNIE n vss hold en} {MNIX n vss x xb}
+    {MNR3 n vss lost rel} {MNIH n vss rel hold} {MNIE n vss hold en} {MNIX n vss x xb}
     {MNY n vss z y}
     {@ 136} {MNK n vss hold out} {@ 139} {MNF nl fb wake out}
     {MNB1 nl ob wake out} {MNB2 nl ob wake out} {MNB3 nl ob wake out} {MNB4 nl ob wake out}
@@ -154,31 +161,33 @@ set nA {
 }
 set pA {
     {MPIP1 p vdd pd pdb} {MPIP2 p vdd pdb pdi} {MPRI p vdd itime r0} {MPR1 p r0 pdi r1}
-    {MPR2 p r1 xb r2} {MPR3 p r2 y rel} {MPIH p vdd rel hold} {MPIE p vdd hold en}
+    {MPR2 p r1 xb r2} {MPR3 p r2 lost rel} {MPIH p vdd rel hold} {MPIE p vdd hold en}
     {MPIX p vdd x xb} {MPS p ch xb x} {MPC1 p vdd vss c1} {MPC2 p c1 vss ch}
     {MPCH p ch vss x} {MPY1 p vdd vss ym} {MPY2 p ym vss y}
     {@ 136} {MPK p vss en out} {@ 139} {MPF p fb db out} {MPB1 p ob db out} {MPB2 p ob db out}
 }
 set topA [pair A 2.4 $X0 $nA $pA \
     {vss pdb pdi rel hold en xb y out ob fb} \
-    {pd pdb pdi xb y rel hold x z wake} {pd pdb pdi itime xb y rel hold x vss en db} \
+    {pd pdb pdi xb lost rel hold x z wake} {pd pdb pdi itime xb lost rel hold x vss en db} \
     {vdd pdb pdi r0 r1 r2 rel hold en xb x ch c1 ym y vss out ob fb}]
 
-# wake one-shot, AOI21 on fast, R and Y inverters, the filter switches MNQ, MPQ
+# wake one-shot, AOI21 on fast, R and Y inverters, the filter switches MNQ, MPQ, the loss
+# timer's switches and inverters (RG and CG at the right of the row)
 set nB {
     {MNT n vss hold t} {MNIT n vss t d} {MNID n vss d db} {MNIF n vss db wake}
     {MNO1 n o1 db fast} {MNO2 n vss riseb o1} {MNO3 n vss y fast}
-    {MNIR n vss rise riseb} {MNIY n vss y yb} {MNQ n ic yb s0}
+    {MNIR n vss rise riseb} {MNIY n vss y yb} {MNQ n ic ltb s0}
+    {MNG n vss yb lt} {MNIL n vss lt ltb} {MNIS n vss ltb lost}
 }
 set pB {
     {MPIT p vdd t d} {MPID p vdd d db} {MPIF p vdd db wake} {MPO3 p vdd y o2}
     {MPO1 p o2 db fast} {MPO2 p fast riseb o2} {MPIR p vdd rise riseb} {MPIY p vdd y yb}
-    {MPQ p vdd yb slow}
+    {MPQ p vdd ltb slow} {MPG p vdd yb lg} {MPIL p vdd lt ltb} {MPIS p vdd ltb lost}
 }
 set topB [pair B [expr {$topA + 1.2}] $X0 $nB $pB \
-    {vss t d db wake fast o1 riseb yb s0 ic} \
-    {hold t d db riseb y rise yb} {t d db riseb y rise yb} \
-    {vdd d db wake o2 fast riseb yb slow}]
+    {vss t d db wake fast o1 riseb yb s0 ic lt ltb lost} \
+    {hold t d db riseb y rise yb lt ltb} {t d db riseb y rise yb lt ltb} \
+    {vdd d db wake o2 fast riseb yb slow lg ltb lost}]
 
 # matched units: nfet sinks and pfet mirrors in one row each, a dummy at each end
 set nU {
@@ -276,6 +285,53 @@ foreach {xx yy} [list $xs0 $ys0 $xsl $ybar] {
     paint m3
 }
 
+# ---------------------------------------------------------------- CG over the RG strips, right of row B
+# RG: strips 1 to 56 in series from lg (bottom of 1) to lt (bottom of 56), dummies 0 and 57,
+# above the s0 and slow jumpers; both ends down to m4 jumpers below the strips
+set RGX 38.0
+set RGY 54.2
+set ylg 51.0
+set ylt 52.6
+box [q $RGX]um [q $RGY]um [q $RGX]um [q $RGY]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rg {*}[dict merge \
+    [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $RG_L nx [expr {$RG_N + 2}]]]
+proc gx {k} { expr {$::RGX + 0.565 + 0.83 * $k} }
+set gbot [expr {$RGY + 1.65}]
+set gtop [expr {$RGY + $RG_L + 3.64}]
+for {set k 1} {$k < $RG_N} {incr k} {
+    set yc [expr {$k % 2 ? $gtop : $gbot}]
+    r m1 [expr {[gx $k] + 0.05}] [expr {$yc - 0.45}] [expr {[gx [expr {$k + 1}]] + 0.3}] [expr {$yc + 0.45}]
+}
+foreach yc [list $gbot $gtop] {
+    r li [expr {$RGX - 0.085}] [expr {$yc - 0.6}] [expr {[gx 0] + 0.35}] [expr {$yc + 0.6}]
+    r li [gx [expr {$RG_N + 1}]] [expr {$yc - 0.6}] [expr {[gx [expr {$RG_N + 1}]] + 1.13}] [expr {$yc + 0.6}]
+}
+set xlg [expr {[gx 1] + 0.175}]
+set xlt [expr {[gx $RG_N] + 0.175}]
+foreach {xx yy} [list $xlg $ylg $xlt $ylt] {
+    via1 $xx [expr {$gbot - 0.6}]
+    r m2 [expr {$xx - 0.15}] [expr {$yy - 0.2}] [expr {$xx + 0.15}] [expr {$gbot - 0.6}]
+    via2 $xx $yy
+    via3 $xx $yy
+    cbox $xx $yy 0.6 0.6
+    paint m3
+}
+
+# CG: two units, top plates (lt) joined on the lt jumper below, bottom plates (vdd) up to the rail
+set CGX $RGX
+set CGY [expr {$ylt + 2.0}]
+set CGP [expr {$CG_W + 3.06}]
+box [q $CGX]um [q $CGY]um [q $CGX]um [q $CGY]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cg {*}[dict merge \
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $CG_W l $CG_L nx 2 ny 1]]
+place cg $CGX $CGY
+for {set c 0} {$c < 2} {incr c} {
+    set xt [expr {$CGX + $CG_W / 2.0 + 0.2 + $c * $CGP}]
+    r m4 [expr {$xt - 0.26}] [expr {$ylt - 0.3}] [expr {$xt + 0.26}] [expr {$CGY + 0.5}]
+    set xb [expr {$CGX + $CG_W + 1.6 + $c * $CGP}]
+    r m4 [expr {$xb - 0.26}] [expr {$CGY + $CG_L - 0.6}] [expr {$xb + 0.26}] $H
+}
+
 # ---------------------------------------------------------------- CT and CX, bottom plates to the vss rail
 proc mim {name w x y} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
@@ -305,7 +361,8 @@ via1 $rbx $rb_line
 via1 $rbx $rb_ob
 
 # ---------------------------------------------------------------- trunks (m3), one x a net
-set TRUNKS {vss vdd en itime fast pd pdb pdi rel hold xb y x z t d wake db riseb rise yb s0 ic slow sd}
+set TRUNKS {vss vdd en itime fast pd pdb pdi rel hold xb y x z t d wake db riseb rise yb s0 ic slow sd \
+    lg lt ltb lost}
 set TX [dict create]
 set k 0
 foreach net $TRUNKS { dict set TX $net [expr {1.2 + 1.0 * $k}]; incr k }
@@ -317,11 +374,12 @@ set EXT [dict create \
     vss [list [list 0.8 1]] vdd [list [list [expr {$H - 0.8}] 1]] \
     pd [list [list 0 0]] en [list [list $H 0]] \
     t [list [list [expr {$CTY + $CT_W + 3.0}] 1]] x [list [list [expr {$CTY + $CT_W + 4.5}] 1]] \
-    slow [list [list $ybar 1]] s0 [list [list $ys0 1]]]
+    slow [list [list $ybar 1]] s0 [list [list $ys0 1]] \
+    lg [list [list $ylg 1]] lt [list [list $ylt 1]]]
 # track ends beyond the pins: left-edge ports, RB
 set TEXT [dict create UH,itime 0 BN,fast 0 AN,out $XR AP,fb $XR]
 
-# m4 jumpers: CT and CX top plates, slow bar, s0
+# m4 jumpers: CT and CX top plates, slow bar, s0, the RG ends lg and lt
 set xct [expr {$CTX + $CT_W / 2.0}]
 set yjt [expr {$CTY + $CT_W + 3.0}]
 r m4 [expr {$xct - 0.3}] [expr {$CTY + $CT_W - 0.5}] [expr {$xct + 0.3}] [expr {$yjt + 0.3}]
@@ -332,6 +390,8 @@ r m4 [expr {$xcx - 0.3}] [expr {$CXY + $CX_W - 0.5}] [expr {$xcx + 0.3}] [expr {
 r m4 [expr {[dict get $TX x] - 0.2}] [expr {$yjx - 0.3}] [expr {$xcx + 0.3}] [expr {$yjx + 0.3}]
 r m4 [expr {[dict get $TX slow] - 0.2}] [expr {$ybar - 0.3}] [expr {$xsl + 0.3}] [expr {$ybar + 0.3}]
 r m4 [expr {[dict get $TX s0] - 0.2}] [expr {$ys0 - 0.3}] [expr {$xs0 + 0.3}] [expr {$ys0 + 0.3}]
+r m4 [expr {[dict get $TX lg] - 0.2}] [expr {$ylg - 0.3}] [expr {$xlg + 0.3}] [expr {$ylg + 0.3}]
+r m4 [expr {[dict get $TX lt] - 0.2}] [expr {$ylt - 0.3}] [expr {$xlt + 0.3}] [expr {$ylt + 0.3}]
 
 # ---------------------------------------------------------------- stubs (m1) and tracks (m2)
 set SPAN [dict create]

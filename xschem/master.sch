@@ -40,7 +40,8 @@ N 0 -160 -100 -160 {lab=vss}
 C {lab_pin.sym} -100 -160 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {master, slave unit 5/1} 60 -145 0 0 0.2 0.2 {}
 N 40 -160 260 -160 {lab=vg}
-N 260 -160 600 -160 {lab=vg}
+N 260 -160 260 160 {lab=vg}
+N 260 160 960 160 {lab=vg}
 N 0 -130 0 640 {lab=vss}
 N -240 640 0 640 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -360 0 0 {name=RL W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
@@ -48,23 +49,28 @@ C {lab_pin.sym} 380 -360 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {vcasc port link, no DC} 485 -380 0 0 0.2 0.2 {}
 N 400 -330 400 -310 {lab=vcasc}
 N 400 -310 580 -310 {lab=vcasc}
-N 580 -310 580 -240 {lab=vcasc}
-N 580 -240 600 -240 {lab=vcasc}
+N 600 -240 600 -200 {lab=vref}
+N 600 -200 600 -160 {lab=vref}
+N 520 -200 600 -200 {lab=vref}
+C {lab_pin.sym} 520 -200 0 0 {name=l11 sig_type=std_logic lab=vref}
 N 580 -310 700 -310 {lab=vcasc}
 N 700 -310 700 -500 {lab=vcasc}
 N 700 -310 940 -310 {lab=vcasc}
 N 940 -310 940 -240 {lab=vcasc}
 N 940 -240 960 -240 {lab=vcasc}
 T {~1.04 V} 780 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -240 0 0 {name=MCB W=5 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cascode, 1/4 of MC} 760 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -240 0 0 {name=MCB W=40 L=0.5 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode on vref: lvt, weak inversion} 760 -255 0 0 0.2 0.2 {}
+T {W 40 lifts net2 clear of MB1's Vdsat} 760 -235 0 0 0.2 0.2 {}
 N 640 -270 640 -500 {lab=ibias}
 T {~0.78 V} 650 -460 0 0 0.2 0.2 {}
 N 640 -210 640 -190 {}
-T {~0.32 V} 650 -207 0 0 0.2 0.2 {}
+T {~0.28 V} 650 -207 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -160 0 0 {name=MB1 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {ibias 5 uA: 4 in series} 760 -135 0 0 0.2 0.2 {}
 T {W 5.6 trims DIBL} 760 -115 0 0 0.2 0.2 {}
+T {gates on vref: the OTA bias rides} 760 -75 0 0 0.2 0.2 {}
+T {a reference break on the filter's charge} 760 -55 0 0 0.2 0.2 {}
 N 640 -130 640 -110 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -80 0 0 {name=MB2 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 640 -50 640 -30 {}
@@ -73,11 +79,9 @@ N 640 30 640 50 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 80 0 0 {name=MB4 W=5.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 640 110 640 130 {lab=vss}
 N 640 130 640 640 {lab=vss}
-N 600 -160 600 -80 {lab=vg}
-N 600 -80 600 0 {lab=vg}
-N 600 0 600 80 {lab=vg}
-N 600 80 600 160 {lab=vg}
-N 600 160 960 160 {lab=vg}
+N 600 -160 600 -80 {lab=vref}
+N 600 -80 600 0 {lab=vref}
+N 600 0 600 80 {lab=vref}
 N 640 -240 740 -240 {lab=vss}
 N 640 -160 740 -160 {lab=vss}
 N 640 -80 740 -80 {lab=vss}
@@ -98,6 +102,7 @@ T {~0.30 V} 1010 -207 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -160 0 0 {name=MT1 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {itime 2 uA: 10 in series} 1120 -135 0 0 0.2 0.2 {}
 T {never gated} 1120 -115 0 0 0.2 0.2 {}
+T {on vg: pdctl sees the reference itself} 1120 -95 0 0 0.2 0.2 {}
 N 1000 -130 1000 -110 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -80 0 0 {name=MT2 W=5.7 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1000 -50 1000 -30 {}

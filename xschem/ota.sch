@@ -11,12 +11,12 @@ C {ipin.sym} 360 -320 0 1 {name=p4 lab=inn}
 C {opin.sym} 2700 -220 0 0 {name=p5 lab=out}
 C {ipin.sym} -1620 -560 0 0 {name=p6 lab=ibias}
 C {ipin.sym} -1560 480 0 0 {name=p7 lab=en}
-T {ota: two-stage Miller OTA, nfet lvt input, degenerated pfet load, en high = on} -1620 -920 0 0 0.4 0.4 {}
+T {ota: two-stage OTA, nfet lvt input, cascoded pair, degenerated pfet load, cascode compensation, en high = on} -1620 -920 0 0 0.4 0.4 {}
 N -1620 -800 2740 -800 {lab=vdd}
 N -1620 100 2740 100 {lab=vss}
 T {bias} -1400 -880 0 0 0.3 0.3 {}
 T {first stage} -600 -880 0 0 0.3 0.3 {}
-T {Miller compensation} 480 -880 0 0 0.3 0.3 {}
+T {compensation} 760 -880 0 0 0.3 0.3 {}
 T {second stage} 1300 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1320 -700 0 1 {name=MPB
 W=40
@@ -140,8 +140,30 @@ N 40 -60 50 -60 {lab=vss}
 N 50 -60 50 -30 {lab=vss}
 N 50 -30 40 -30 {lab=vss}
 N 0 -60 0 30 {lab=nb}
-T {tail 4 units, 38 uA at Vds 0.3 V} 140 -75 0 0 0.2 0.2 {}
-N -660 -200 180 -200 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -60 0 0 {name=MT5
+W=30
+L=1
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 240 -90 240 -200 {lab=tail}
+N 240 -30 240 100 {lab=vss}
+N 240 -60 250 -60 {lab=vss}
+N 250 -60 250 -30 {lab=vss}
+N 250 -30 240 -30 {lab=vss}
+N 200 -60 200 30 {lab=nb}
+T {tail 5 units, 50 uA: pair 40, cascode bias 10} 270 -15 0 0 0.2 0.2 {}
+N -660 -200 460 -200 {lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -150 0 0 {name=CT1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 380 -200 380 -180 {lab=tail}
+N 380 -120 380 100 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -150 0 0 {name=CT2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+N 460 -200 460 -180 {lab=tail}
+N 460 -120 460 100 {lab=vss}
+T {2.2 pF: tail held, no feedforward} 490 -165 0 0 0.2 0.2 {}
+T {through M1 and Cc past crossover} 490 -145 0 0 0.2 0.2 {}
 C {lab_wire.sym} -480 -200 0 0 {name=l3 sig_type=std_logic lab=tail}
 T {~0.30 V} -515 -192 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -320 0 0 {name=M1A
@@ -157,7 +179,7 @@ T {~0.77 V} -800 -345 0 0 0.2 0.2 {layer=8}
 N -660 -290 -660 -200 {lab=tail}
 N -660 -320 -550 -320 {lab=vss}
 C {lab_pin.sym} -550 -320 0 1 {name=l4 sig_type=std_logic lab=vss}
-N -660 -350 -660 -400 {lab=n1}
+N -660 -350 -660 -400 {lab=c1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -440 -320 0 0 {name=M1B
 W=150
 L=0.5
@@ -172,8 +194,8 @@ N -460 -250 -460 -320 {lab=inp}
 N -420 -290 -420 -200 {lab=tail}
 N -420 -320 -310 -320 {lab=vss}
 C {lab_pin.sym} -310 -320 0 1 {name=l5 sig_type=std_logic lab=vss}
-N -420 -350 -420 -400 {lab=n1}
-N -660 -400 -420 -400 {lab=n1}
+N -420 -350 -420 -400 {lab=c1}
+N -660 -400 -420 -400 {lab=c1}
 T {pair halves, 75 um2, gm/Id 25} -390 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 -320 0 1 {name=M2A
 W=150
@@ -186,7 +208,7 @@ spiceprefix=X
 N -60 -290 -60 -200 {lab=tail}
 N -60 -320 -170 -320 {lab=vss}
 C {lab_pin.sym} -170 -320 0 0 {name=l6 sig_type=std_logic lab=vss}
-N -60 -350 -60 -400 {lab=nd}
+N -60 -350 -60 -400 {lab=c2}
 N -20 -320 -20 -250 {lab=inn}
 N -20 -250 240 -250 {lab=inn}
 N 240 -250 240 -320 {lab=inn}
@@ -203,26 +225,58 @@ T {~0.77 V} 250 -345 0 0 0.2 0.2 {layer=8}
 N 180 -290 180 -200 {lab=tail}
 N 180 -320 70 -320 {lab=vss}
 C {lab_pin.sym} 70 -320 0 0 {name=l7 sig_type=std_logic lab=vss}
-N 180 -350 180 -400 {lab=nd}
-N -60 -400 180 -400 {lab=nd}
-C {lab_wire.sym} 120 -400 0 0 {name=l8 sig_type=std_logic lab=nd}
-T {~0.69 V} 125 -416 0 0 0.2 0.2 {layer=8}
+N 180 -350 180 -400 {lab=c2}
+N -60 -400 180 -400 {lab=c2}
+C {lab_wire.sym} 120 -400 0 0 {name=l8 sig_type=std_logic lab=c2}
+T {~0.42 V} 125 -416 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} -480 -400 0 0 {name=l31 sig_type=std_logic lab=c1}
+T {~0.42 V} -515 -392 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -420 0 0 {name=M5B
+W=40
+L=0.5
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N -540 -390 -540 -400 {lab=c1}
+N -540 -420 -520 -420 {lab=vss}
+C {lab_pin.sym} -520 -420 0 1 {name=l32 sig_type=std_logic lab=vss}
+N -580 -420 -620 -420 {lab=vcn}
+C {lab_pin.sym} -620 -420 0 0 {name=l33 sig_type=std_logic lab=vcn}
+T {cascode, 20 uA, weak inversion} -500 -445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -420 0 0 {name=M5A
+W=40
+L=0.5
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 60 -390 60 -400 {lab=c2}
+N 60 -420 80 -420 {lab=vss}
+C {lab_pin.sym} 80 -420 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 20 -420 -20 -420 {lab=vcn}
+C {lab_pin.sym} -20 -420 0 0 {name=l35 sig_type=std_logic lab=vcn}
+T {= M5B, keeps the pair's drains equal} 100 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -520 -560 0 1 {name=M4
-W=100
-L=1
-nf=8
+W=300
+L=0.35
+nf=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N -540 -530 -540 -400 {lab=n1}
+N -540 -530 -540 -450 {lab=n1}
 N -540 -590 -540 -670 {lab=s4}
 C {lab_pin.sym} -540 -640 0 1 {name=l25 sig_type=std_logic lab=s4}
 T {~1.75 V} -505 -646 0 0 0.2 0.2 {layer=8}
 N -540 -560 -650 -560 {lab=vdd}
 N -650 -560 -650 -800 {lab=vdd}
 N -500 -560 20 -560 {lab=nd}
-T {load 100 um2, low Vsg, n1 headroom} -460 -600 0 0 0.2 0.2 {}
+C {lab_wire.sym} -300 -560 0 0 {name=l42 sig_type=std_logic lab=nd}
+T {~0.89 V} -295 -576 0 0 0.2 0.2 {layer=8}
+T {load 105 um2, L 0.35: low Vsg for the cascode} -460 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -540 -700 0 0 {name=RD4
 W=1.41
 L=10
@@ -234,14 +288,14 @@ N -560 -700 -580 -700 {lab=vdd}
 N -580 -700 -580 -800 {lab=vdd}
 T {2.6 kOhm, Gm = 0.3 x gm1} -400 -715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -560 0 0 {name=M3
-W=100
-L=1
-nf=8
+W=300
+L=0.35
+nf=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 60 -530 60 -400 {lab=nd}
+N 60 -530 60 -450 {lab=nd}
 N 0 -560 0 -490 {lab=nd}
 N 0 -490 60 -490 {lab=nd}
 N 60 -590 60 -670 {lab=s3}
@@ -260,39 +314,98 @@ N 40 -700 20 -700 {lab=vdd}
 N 20 -700 20 -800 {lab=vdd}
 N -540 -460 2240 -460 {lab=n1}
 C {lab_wire.sym} 400 -460 0 0 {name=l9 sig_type=std_logic lab=n1}
-T {~0.69 V} 405 -476 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 480 -400 0 0 {name=RZ
-W=1.41
-L=10
+T {~0.87 V} 405 -476 0 0 0.2 0.2 {layer=8}
+T {cascode bias} 400 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -700 0 0 {name=MPC
+W=80
+L=1
+nf=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 440 -730 440 -800 {lab=vdd}
+N 440 -700 470 -700 {lab=vdd}
+N 470 -700 470 -800 {lab=vdd}
+N 400 -700 380 -700 {lab=pb}
+C {lab_pin.sym} 380 -700 0 0 {name=l36 sig_type=std_logic lab=pb}
+T {2 x MPB, 10 uA} 480 -735 0 0 0.2 0.2 {}
+N 440 -670 440 -640 {lab=vcn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -610 0 0 {name=M5D
+W=5
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 400 -610 400 -650 {lab=vcn}
+N 400 -650 440 -650 {lab=vcn}
+N 440 -610 460 -610 {lab=vss}
+C {lab_pin.sym} 460 -610 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {4 x cascode density: Vgs 47 mV up, PTAT} 480 -640 0 0 0.2 0.2 {}
+T {~0.99 V} 300 -665 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} 360 -650 0 0 {name=l38 sig_type=std_logic lab=vcn}
+N 360 -650 400 -650 {lab=vcn}
+N 440 -580 440 -560 {lab=xb}
+C {lab_wire.sym} 440 -570 0 1 {name=l43 sig_type=std_logic lab=xb}
+C {sky130_fd_pr/res_high_po.sym} 440 -530 0 0 {name=RB
+W=0.35
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {2.5 kOhm > 1/Gm6 1.6 kOhm, LHP zero} 590 -410 0 0 0.2 0.2 {}
-N 480 -460 480 -430 {lab=n1}
-N 480 -370 480 -330 {lab=cz}
-N 460 -400 440 -400 {lab=vss}
-C {lab_pin.sym} 440 -400 0 0 {name=l10 sig_type=std_logic lab=vss}
-N 480 -330 1200 -330 {lab=cz}
-C {lab_wire.sym} 540 -330 0 0 {name=l11 sig_type=std_logic lab=cz}
-T {~0.69 V} 545 -346 0 0 0.2 0.2 {layer=8}
+N 420 -530 400 -530 {lab=vss}
+C {lab_pin.sym} 400 -530 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {4.6 kOhm: c1 sits 0.12 V over tail} 460 -545 0 0 0.2 0.2 {}
+N 440 -500 440 -200 {lab=tail}
+N 440 -660 520 -660 {lab=vcn}
+C {sky130_fd_pr/res_high_po.sym} 520 -620 0 0 {name=RVC
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 520 -660 520 -650 {lab=vcn}
+N 500 -620 490 -620 {lab=vss}
+C {lab_pin.sym} 490 -620 0 0 {name=l40 sig_type=std_logic lab=vss}
+N 520 -590 520 -560 {lab=vcx}
+N 520 -560 540 -560 {lab=vcx}
+C {lab_wire.sym} 530 -560 0 0 {name=l44 sig_type=std_logic lab=vcx}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -560 0 0 {name=MCV
+W=20
+L=6
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 580 -590 580 -510 {lab=vss}
+C {lab_pin.sym} 580 -510 0 1 {name=l41 sig_type=std_logic lab=vss}
+T {1 pF through 18 kOhm: vcn waits for the sinks on wake-up} 600 -600 0 0 0.2 0.2 {}
+T {and the cascode gates still float past crossover.} 600 -580 0 0 0.2 0.2 {}
+N 600 -330 1200 -330 {lab=c1}
+C {lab_wire.sym} 660 -330 0 0 {name=l11 sig_type=std_logic lab=c1}
+T {~0.42 V} 665 -346 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -280 0 0 {name=CC1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-N 600 -330 600 -310 {lab=cz}
+N 600 -330 600 -310 {lab=c1}
 N 600 -250 600 -220 {lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -280 0 0 {name=CC2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-N 800 -330 800 -310 {lab=cz}
+N 800 -330 800 -310 {lab=c1}
 N 800 -250 800 -220 {lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -280 0 0 {name=CC3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-N 1000 -330 1000 -310 {lab=cz}
+N 1000 -330 1000 -310 {lab=c1}
 N 1000 -250 1000 -220 {lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -280 0 0 {name=CC4 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-N 1200 -330 1200 -310 {lab=cz}
+N 1200 -330 1200 -310 {lab=c1}
 N 1200 -250 1200 -220 {lab=out}
-T {4 units: Cc 4.4 pF, 13 MHz crossover} 600 -205 0 0 0.2 0.2 {}
+T {4 units: Cc 4.4 pF from out into the cascode source c1, 15 MHz crossover} 600 -205 0 0 0.2 0.2 {}
+T {n1 keeps no capacitor to out, so it stays with vdd through Cgs6 and out does not.} 600 -185 0 0 0.2 0.2 {}
 N 600 -220 2700 -220 {lab=out}
 T {~0.77 V} 2580 -245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 1320 -700 0 0 {name=RD6A
 W=1.41
-L=10
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -303,9 +416,9 @@ N 1320 -670 1320 -590 {lab=s6a}
 C {lab_pin.sym} 1320 -640 0 1 {name=l27 sig_type=std_logic lab=s6a}
 T {~1.74 V} 1365 -646 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M6A
-W=75
-L=0.75
-nf=6
+W=150
+L=0.35
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -316,7 +429,7 @@ N 1320 -530 1320 -220 {lab=out}
 N 1280 -560 1280 -460 {lab=n1}
 C {sky130_fd_pr/res_high_po.sym} 1640 -700 0 0 {name=RD6B
 W=1.41
-L=10
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -326,9 +439,9 @@ N 1590 -700 1590 -800 {lab=vdd}
 N 1640 -670 1640 -590 {lab=s6b}
 C {lab_pin.sym} 1640 -640 0 1 {name=l28 sig_type=std_logic lab=s6b}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -560 0 0 {name=M6B
-W=75
-L=0.75
-nf=6
+W=150
+L=0.35
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -339,7 +452,7 @@ N 1640 -530 1640 -220 {lab=out}
 N 1600 -560 1600 -460 {lab=n1}
 C {sky130_fd_pr/res_high_po.sym} 1960 -700 0 0 {name=RD6C
 W=1.41
-L=10
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -349,9 +462,9 @@ N 1910 -700 1910 -800 {lab=vdd}
 N 1960 -670 1960 -590 {lab=s6c}
 C {lab_pin.sym} 1960 -640 0 1 {name=l29 sig_type=std_logic lab=s6c}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 -560 0 0 {name=M6C
-W=75
-L=0.75
-nf=6
+W=150
+L=0.35
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -362,7 +475,7 @@ N 1960 -530 1960 -220 {lab=out}
 N 1920 -560 1920 -460 {lab=n1}
 C {sky130_fd_pr/res_high_po.sym} 2280 -700 0 0 {name=RD6D
 W=1.41
-L=10
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -372,9 +485,9 @@ N 2230 -700 2230 -800 {lab=vdd}
 N 2280 -670 2280 -590 {lab=s6d}
 C {lab_pin.sym} 2280 -640 0 1 {name=l30 sig_type=std_logic lab=s6d}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 -560 0 0 {name=M6D
-W=75
-L=0.75
-nf=6
+W=150
+L=0.35
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -383,8 +496,8 @@ N 2280 -560 2390 -560 {lab=vdd}
 N 2390 -560 2390 -800 {lab=vdd}
 N 2280 -530 2280 -220 {lab=out}
 N 2240 -560 2240 -460 {lab=n1}
-T {= load RD, matched unit} 2420 -715 0 0 0.2 0.2 {}
-T {unit = load W/L, 20 uA, L 0.75 nulls offset} 2420 -575 0 0 0.2 0.2 {}
+T {1.3 kOhm: n1 near nd, gm6 up} 2420 -715 0 0 0.2 0.2 {}
+T {unit 20 uA, L 0.35 as the load} 2420 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=M7A
 W=30
 L=1

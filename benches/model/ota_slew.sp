@@ -46,7 +46,7 @@ op
 let vos_v = v(out) - v(inq)
 let vo_drop_v = v(vdd) - v(out4)
 print vos_v vo_drop_v
-tran 1n 6.5u
+tran 1n 6.5u 0 5n
 let dout = deriv(v(out))
 meas tran sr_up_vps max dout from=1u to=2.5u
 meas tran sr_dn min dout from=3u to=4.5u

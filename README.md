@@ -6,8 +6,8 @@ design is ruled by the noise at the far end of the line, and it must stay stable
 from 10 to 100 pF.
 
 A cascoded diode master turns the 20 uA reference into the master gate voltage `vg`, and an RC
-filter cleans it into `vref`. A two-stage Miller OTA copies `vref` onto the line through an
-isolation resistor Riso. Two feedback paths meet at the OTA's inverting input `fb`: RF senses the
+filter cleans it into `vref`. A two-stage OTA with cascode compensation copies `vref` onto the line
+through an isolation resistor Riso. Two feedback paths meet at the OTA's inverting input `fb`: RF senses the
 far end of the line (`sense`) and sets the DC level, and CF closes the fast loop at the OTA output.
 A power-down block holds the line at 0 V while `pd` is high or the supply is low, and wakes the
 macro up in a timed sequence that bypasses Riso and shorts CF.
@@ -26,14 +26,18 @@ macro up in a timed sequence that bypasses Riso and shorts CF.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| `vdd` | supply | 1.62 to 1.98 V |
-| `vss` | supply | ground |
-| `iref` | input | reference current, 20 uA into the macro |
-| `pd` | input | power-down, 1.8 V CMOS, high = power-down |
-| `line` | output | near end of the bias line |
-| `sense` | input | Kelvin sense from the far end of the line |
+| Pin | Direction | LEF layer and use | Function |
+|---|---|---|---|
+| `vdd` | supply | met4 stripes, POWER | 1.62 to 1.98 V |
+| `vss` | supply | met4 ring sides and stripes, GROUND | ground, substrate ring |
+| `iref` | input | met3, left edge, ANALOG | reference current, 20 uA into the macro |
+| `pd` | input | met2, bottom edge, SIGNAL | power-down, 1.8 V CMOS, high = power-down |
+| `line` | output | met3, top right, ANALOG | near end of the bias line |
+| `sense` | input | met3, right edge, ANALOG | Kelvin sense from the far end of the line |
+
+The supply pins are labelled over their whole length, and the macro draws no metal 5 of its own
+outside its blocks' stacked capacitors, so a chip's stock met4/met5 grid lands vias on them
+(datasheet, Integration).
 
 ## Blocks
 
@@ -48,16 +52,16 @@ blocks included.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
-| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF Miller capacitor with a nulling resistor, power-down switches |
+| `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA copied from `vref` so that it rides a reference break, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
+| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side with lvt cascodes on both drains, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF compensation capacitor from `out` to the cascode's source, power-down switches |
 | `fbnet` | `out line sense fb vss` | Riso 12 kOhm and RF 1.26 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
-| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current with a 100 us slow copy, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
+| `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current behind a loss timer of about 4 us, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current with a 100 us slow copy, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
 
 ## Operation
 
 | Mode | `en` | Clamp | Bypass, CF short | `fast` | Loop |
 |---|---|---|---|---|---|
-| Power-down (`pd` high, supply not good, or no reference current) | 0 | on | on | on | none, line at 0 V |
+| Power-down (`pd` high, supply not good, or no reference current for longer than the loss timer) | 0 | on | on | on | none, line at 0 V |
 | Wake (one-shot running, 2.8 to 3.0 us from the `pd` edge) | 1 | off | on | on | OTA as a follower through the bypass |
 | Normal | 1 | off | off | off, or on while the reference current still rises | RF at DC, CF at high frequency, Riso isolates the load |
 
@@ -84,10 +88,17 @@ reference still rises. `vref` then equals `vg` until the master has settled, and
 On a 400 us ramp it opens 106 to 220 us after the ramp ends; on a 1 ms ramp it opens 190 to
 240 us before the end, and the far end stands 2.8 to 4.0 mV below `vg` 20 us after the ramp. Over
 nine ramps from 400 us to 2.5 ms at the three corners, run while designing, the worst was that
-4.0 mV. If the reference is lost, `fast` stays off while
-no `itime` flows, so the hold trips once. At rest and after a `pd` wake-up the detector is off. On
-a block bench run while designing and not kept, its trip point held 7.7 sigma of mismatch margin
-at ss_cold over 20 samples.
+4.0 mV. At rest and after a `pd` wake-up the detector is off. On a block bench run while
+designing and not kept, its trip point held 7.7 sigma of mismatch margin at ss_cold over 20
+samples.
+
+A reference that switches can break for a short time. `vg` collapses within about 100 ns, but
+`vref` behind the filter droops only about 3 mV per microsecond, so the line rides a short break.
+The loss of `itime` starts a timer in `pdctl` (1.44 MOhm into 2.3 pF, read by an inverter whose
+threshold sits near `vdd` less a pfet threshold), and only its end trips the hold and parks the
+detector's slow copy; a return clears the timer at once. The OTA's bias current is copied from
+`vref`, not from `vg`, so it too is held through the break. A longer loss trips the hold once,
+and `fast` stays off while no `itime` flows, so the return is a clean wake-up.
 
 ## Results
 
@@ -291,9 +302,10 @@ electrical characteristics over the corners (`doc/datasheet_table.rst`, written 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice,
-xschem, Magic, Netgen, KLayout, Icarus and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
+xschem, Magic, Netgen, KLayout, Icarus, OpenROAD with the flow's sky130hd platform under
+`$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
 line reads `SIGNOFF PASS` is signed off. `signoff/bias_driver.toml` (kind models) holds the
-macro's rows on its four extracted blocks. `signoff/master.toml`, `signoff/ota.toml`,
+macro's rows on its four extracted blocks, and the place check of its LEF. `signoff/master.toml`, `signoff/ota.toml`,
 `signoff/fbnet.toml` and `signoff/pdctl.toml` (kind analog) hold each drawn block alone with its
 DRC, LVS, extraction and own row, and `signoff/macro.toml` (kind analog) the whole macro as one
 cell: DRC, LVS, the LEF check, `kickback_recovery_macro` and the project's `zout_margin` on its
@@ -307,14 +319,16 @@ rather than SIGNOFF PASS while any of them stands. The two stretch rows are prin
 nothing: `phase_margin_300p` is met, and `noise_100k_stretch` is missed at tt and ff_hot (see
 Results).
 
-Four planted faults check that the checks can fail. `fault_circuit` swaps the master's `vg` and
+Five planted faults check that the checks can fail. `fault_circuit` swaps the master's `vg` and
 `vref` ports in the hand-written top level, so the OTA follows the unfiltered master gate, and
 `noise_100k` catches it (69 nV/rtHz at tt, on a run made while designing). `fault_circuit_model`
 swaps the first two ports of `fbnet` there, so that CF hangs from the line side of Riso: the macro
 rings after a kickback while the model, built from the unchanged blocks, does not, and
 `model_agreement` catches it. In `signoff/fbnet.toml`, `fault_layout` draws RF with five of its
 six segments, and `rf_over_riso` catches it, as does LVS. In `signoff/macro.toml`, `fault_layout` labels `line`
-and `sense` on each other's pins in the top script, and the macro's LVS catches it.
+and `sense` on each other's pins in the top script, and the macro's LVS catches it. In `signoff/bias_driver.toml`, `fault_vss_pin` labels only a
+1.6 um square of the `vss` ring in the top script, so the LEF's `vss` pin is a piece of the bottom
+edge that no metal 5 stripe crosses, and `place_unconnected_supply` catches it.
 
 ## Use
 
@@ -322,7 +336,9 @@ On a fresh machine with the tools above:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the layouts and runs the whole-macro `main` bench at tt |
+| `make` | builds the netlists, the blocks' layouts and the macro |
+| `make main` | runs the whole-macro `main` bench at tt |
+| `make place-check` | places the macro's LEF in a 600 um floorplan with the flow's stock sky130hd grid and routes it (`layout/place_check.tcl`) |
 | `make layout` | draws the four blocks into `build/layout/` |
 | `make macro` | places and wires them into `build/layout/bias_driver.gds` and writes `bias_driver.lef` and the macro's LVS netlist |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
