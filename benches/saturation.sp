@@ -37,7 +37,7 @@ foreach dev mcb
   end
 end
 
-foreach dev mnb mt1 mt2 mt3 mt4 mt5 m7a m7b m7c m7d m7e m7f m7g m7h
+foreach dev mnb mt1 mt2 mt3 mt4 mt5 m7a m7b m7c m7d m7e m7f
   let sat = 1000*(abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.x2.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo sat_mv_ota_{$dev} = $&sat
   if sat < worst

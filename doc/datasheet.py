@@ -462,7 +462,7 @@ def reference_events(runs):
     for corner in CORNERS:
         for bench, ramps, label in cases:
             for ramp in ramps:
-                folder = runs.folder("reference", bench, corner, f"100p_ramp_{ramp}")
+                folder = runs.folder("reference", bench, corner, f"100p_ramp_{ramp}_tail_700u")
                 for name, event in (("en_on_us", "en high"), ("wake_off_us", "one-shot ended"),
                                     ("fast_off_us", "filter bypass open")):
                     runs.record("reference", f"{event}, {label} {ramp}", runs.printed(folder, name)[0], "us",

@@ -7,8 +7,8 @@ macro is built for low noise at the far end of the line, and it stays stable int
 10 to 100 pF. It runs from one 1.8 V supply on 1.8 V devices and takes a 20 uA reference current.
 
 A cascoded diode master turns the reference current into the master gate voltage ``vg``, and a
-2 MOhm, 26 pF filter cleans it into ``vref``. A two-stage Miller OTA copies ``vref`` onto the line
-through an isolation resistor Riso. Two feedback paths meet at the OTA's inverting input ``fb``.
+2 MOhm, 26 pF filter cleans it into ``vref``. A two-stage OTA with cascode compensation copies
+``vref`` onto the line through an isolation resistor Riso. Two feedback paths meet at the OTA's inverting input ``fb``.
 RF senses the far end of the line through the ``sense`` pin and sets the DC level, so the far end
 sits at ``vg`` plus the OTA's offset whatever current the line draws. CF closes the fast loop at
 the OTA output ``out``, and Riso keeps the load's pole and zero well below the crossover, so the
@@ -32,7 +32,7 @@ sequence.
 
 The four blocks are leaf schematics (``master``, ``ota``, ``fbnet``, ``pdctl``) under a
 hand-written SPICE top level. All four are drawn, and every figure of the macro below simulates
-their Magic extractions (capacitance only); the macro itself is drawn as one cell, 337.4 × 234.9 um,
+their Magic extractions (capacitance only); the macro itself is drawn as one cell, 340.4 × 234.9 um,
 whose flat extraction, the wiring between the blocks included, holds the kickback row of its own
 configuration (see Layout).
 
@@ -139,7 +139,8 @@ Operation
      - off
      - off, or on while the reference current still rises
      - RF at DC, CF at high frequency, Riso isolates the load
-   * - Power-down (``pd`` high, supply not good, or no reference current)
+   * - Power-down (``pd`` high, supply not good, or no reference current for longer than the
+       loss timer)
      - 0
      - on
      - on
@@ -192,7 +193,7 @@ The supply-good hold keeps the macro in power-down until ``vdd`` is high enough 
 The ``function_typical`` and ``function`` rows come from this case: every supply ramps from 0 V
 over 30 us with ``pd`` tied low, and the 16 delay cells are clocked at 100 MHz for 2 us from
 800 us, in normal mode: the reference detector keeps ``fast`` on after the ramp, and it fell at
-401 us at tt, 507 us at ss_cold and 306 us at ff_hot (``main`` in the CI run). The figure is the
+402 us at tt, 508 us at ss_cold and 307 us at ff_hot (``main`` in the CI run). The figure is the
 far end minus ``vg`` averaged over the clocking, and ``main`` gives none if ``fast`` is above
 0.1 V during the clock.
 
@@ -230,8 +231,9 @@ filter's 53 us. Over nine ramps from 400 us to 2.5 ms at the three corners (``si
 ref_ramp`` while designing, every block extracted) the far end stood at most 4.0 mV below ``vg``
 20 us after the ramp, at 1 ms and ss_cold; longer ramps leave less, since ``vg`` moves more slowly.
 
-When the reference is lost while the macro runs, ``fast`` stays off while no ``itime`` flows, so
-``vref``'s charge is not shared back onto ``vg``, and the hold trips once.
+When the reference is lost while the macro runs, the hold trips once the loss timer below has run
+out, and ``fast`` stays off while no ``itime`` flows, so ``vref``'s charge is not shared back onto
+``vg``.
 
 Seven rows hold the far end against ``vg`` at 100 pF in these cases, and one counts the trips:
 
@@ -260,6 +262,47 @@ Seven rows hold the far end against ``vg`` at 100 pF in these cases, and one cou
        ends.
    * - ``reference_loss_trip``
      - Lost for 10 us while running: exactly one ``en`` edge while it is away.
+
+Reference breaks
+~~~~~~~~~~~~~~~~
+
+A reference that switches, for a trim step or a change of source, can break for a short time.
+``vg`` collapses within about 100 ns, but ``vref`` behind the filter droops only a few millivolts
+per microsecond, and the OTA's bias current is copied from ``vref``, so the line rides a short
+break. When ``itime`` stops, ``pdctl`` starts a loss timer, 1.44 MOhm charging 2.3 pF towards an
+inverter whose threshold sits near ``vdd`` less a pfet threshold, and only the timer's end trips
+the hold and parks the detector's slow copy. A return clears the timer at once, so a break trips
+the hold exactly when it outlasts the timer.
+
+.. list-table:: A break of 1 us with 10 ns edges, the macro awake and settled (``ref_break``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Shortest break that trips the hold (us), ``reference_loss_delay``, at least 2
+     - 3.66
+     - 3.49
+     - 4.34
+   * - ``en`` edges, 10 and 100 pF, ``reference_break_en``
+     - 0
+     - 0
+     - 0
+   * - ``fast`` rising, 10 and 100 pF, ``reference_break_fast``
+     - no
+     - no
+     - no
+   * - Far end's largest move, 10 and 100 pF (mV), ``reference_break_move``, within ±6
+     - -3.11
+     - -2.44
+     - -4.21
+
+The move is the filter's droop and nothing else, the same at both loads; the window runs 9 us
+past the return. At the ten crossings (run while designing, 10 pF) the shortest tripping break was
+2.24 us at ss_cold_plow and 7.3 us at ff_hot_phigh, the move at most 4.1 mV. A longer break trips
+the hold once, the line goes to 0 V, and the return is a fresh wake-up as under Late or slow
+reference current.
 
 Brown-out
 ~~~~~~~~~
@@ -518,58 +561,102 @@ characteristics).
      - 167.0 × 128.8
      - 21,504
    * - ``bias_driver``
-     - 337.4 × 234.9
-     - 79,241
+     - 340.4 × 234.9
+     - 79,945
 
 .. image:: bias_driver_layout.png
 
-.. list-table:: LEF pins, lower-left corner at (0, 0)
-   :header-rows: 1
-
-   * - Pin
-     - Layer
-     - Edge
-     - Position (um)
-   * - ``vdd``
-     - met5
-     - top
-     - strap across the width, y 229.9 to 234.9
-   * - ``vss``
-     - met5
-     - bottom
-     - strap across the width, y 0 to 5.0; LEF port x 155.1 to 292.8
-   * - ``iref``
-     - met2
-     - left
-     - y 100.0
-   * - ``pd``
-     - met3
-     - bottom
-     - x 104.5
-   * - ``line``
-     - met2
-     - right
-     - y 231.4
-   * - ``sense``
-     - met2
-     - right
-     - y 13.9
-
-A chip places the macro as a CLASS BLOCK from its LEF and feeds ``vdd`` and ``vss`` on metal 5.
 The capacitors take the most area, about a quarter of the outline: C1 and the detector's CS are
-stacked MIM pairs (cap_mim_m3_2 over cap_mim_m3_1), CF and the Miller capacitor single MIM units.
+stacked MIM pairs (cap_mim_m3_2 over cap_mim_m3_1), CF and the OTA's capacitors single MIM units.
 The blocks fill 71% of the outline, and the corner above ``master``, about 100 × 100 um, is free.
 
 In ``master`` the diode and every device that copies it stand in one row with dummies, the filter
 resistor is 32 strips with dummies, and C1 shields ``vref`` between its ``vss`` plates. In ``ota``
 the pair halves form a common-centroid quad, ABBA over BAAB, with dummy fingers at each end, in a
-guard ring; the mirror load is interdigitated, and the Miller capacitor is a 2 × 2 array of MIM
-units beside its nulling resistor. In ``fbnet`` RF is six straight strips of res_high_po joined in
+guard ring; the two cascodes stand side by side beside it, A B B A between dummies, the mirror
+load and the second stage are interdigitated rows, and the compensation capacitor is a 2 × 2 array
+of MIM units with the tail's two MIM units in a column beside it. In ``fbnet`` RF is six straight strips of res_high_po joined in
 metal 1, with a dummy strip at each edge, and Riso one strip between two dummies; CF is six MIM
 units in one column beside RF, with the bottom plates on ``out``. In ``pdctl`` the devices stand in
 rows by function, with the switches on ``out``, ``line`` and ``fb`` at the edge where those nets
 leave. In the macro ``fb`` runs on its own track from the OTA to the CF plate along the bottom
-edge.
+edge, and its branch up to the CF short in ``pdctl`` has a ``vss`` track between it and ``line``.
+A ``vss`` track also runs between ``vref`` and ``pd`` up the gap beside ``master``.
+
+Integration
+-----------
+
+A chip places ``bias_driver`` as a CLASS BLOCK from its LEF, 340.36 × 234.885 um with its origin
+at the lower-left corner, and connects it with its own power grid and router. The place check of
+``signoff/bias_driver.toml`` (``layout/place_check.tcl``, ``make place-check``) does that with the
+flow's stock sky130hd setup: the macro at (130, 180) in a 600 um floorplan, the stock grid of
+``pdn.tcl`` (met4 and met5 stripes of 1.6 um at about 27.2 um pitch, and the macro grid with its
+2 um halo), the signal pins routed to IO pins, and one extra net between IO pins on opposite sides
+of the floorplan. Both supplies connect, with 14 vias on ``vdd`` and 43 on ``vss``, and the route
+has no violation, no unrouted pin and no wire inside the outline (rows ``place_*``, zero each).
+
+.. list-table:: LEF pins, lower-left corner at (0, 0)
+   :header-rows: 1
+   :widths: 10 10 12 68
+
+   * - Pin
+     - Layer
+     - Use
+     - Shapes (x1 y1 x2 y2, um)
+   * - ``vdd``
+     - met4
+     - POWER
+     - 8.2 131.0 9.8 232.285; 26.2 131.0 27.8 232.285; 334.96 3.0 336.56 232.285
+   * - ``vss``
+     - met4
+     - GROUND
+     - the ring's sides, 0 0 1.8 234.885 and 338.56 0 340.36 234.885; 17.2 126.6 18.8 229.885;
+       35.2 126.6 36.8 229.885; 283.4 10.7 285.4 229.885; 326.66 0 328.66 229.885
+   * - ``iref``
+     - met3
+     - ANALOG
+     - 0 99.8 2.65 100.2 (left edge)
+   * - ``pd``
+     - met2
+     - SIGNAL
+     - 104.3 0 104.7 3.2 (bottom edge)
+   * - ``line``
+     - met3
+     - ANALOG
+     - 284.8 229.385 340.36 229.785 (right edge, top)
+   * - ``sense``
+     - met3
+     - ANALOG
+     - 335.0 13.66 340.36 14.06 (right edge, bottom)
+
+Supplies. Every supply pin is a metal 4 stripe labelled over its whole length, and the macro
+draws no metal 5 of its own outside its blocks, so the metal 5 stripes of a grid that cross the
+pins land met4-to-met5 vias on them. The blocks' own metal 5 (the stacked MIMs of ``master`` and
+``pdctl``) lies in x 40.3 to 278.0, y 3.2 to 216.3, which the LEF obstructs on metal 5, so the
+pins stand left and right of it. A chip's grid must cross the pins with metal 5 of both nets.
+
+Routing. li1 to metal 4 are obstructed over the whole outline, with only the pin stubs cut out, so
+no signal crosses the macro below metal 5. Metal 5 is free outside x 40.3 to 278.0, y 3.2 to
+216.3, where the stock grid puts its stripes. ``iref``, ``line`` and ``sense`` are USE ANALOG:
+route ``line`` from the near end and ``sense`` as a Kelvin connection from the far end of the bias
+line, both away from clocks, and ``iref`` from its source with no other load.
+
+Substrate. The macro's edge carries a p-tap ring under a 1.8 um metal 1 strap with a contact every
+2 um, tied to the metal 4 ``vss`` ring by a stack about every 10 um: about 80 Ohm round the whole
+strap, and at most about 10 Ohm from any point to a grid via, from the kit's sheet and via
+resistances. No bench injects substrate current. An n-tap ring in n-well on ``vdd`` runs up the
+right edge, where ``line`` and ``sense`` leave, which is the side to face the delay line.
+
+The master device. The slaves in the delay cells copy ``MM``, so they should be drawn like it:
+nfet_01v8, W = 5 um, L = 1 um, one finger, its gate running in the macro's y direction (R0), its
+source on the macro's ``vss``. Its drain sits at about 0.32 V at tt (the operating point noted on ``xschem/master.sch``), held by the cascode ``MC`` at
+the level that the cells' own cascodes give their slaves, and its gate ``vg`` at 0.767 V at tt.
+``MM`` stands in ``master``'s mirror row with a dummy on its left and the bias stack on its right,
+not in the middle of the row. The far end is regulated to ``vg`` against the macro's ``vss``
+pin, so a DC difference between that pin and the slaves' sources appears one for one in the
+slaves' gate voltage. The specification's ±6 mV leaves about 2.5 mV for it beside the macro's own
+3.5 mV budget, so return the delay line's sources to the macro's ``vss`` with no more than about
+1 mV dropped between them by the 16 cells' current (about 0.3 mA).
 
 Real-number model
 -----------------
@@ -723,7 +810,7 @@ parameters.
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``model`` bench of the CI run of commit 3eda365 (``.ci/run`` on a clean clone), at 10 pF,
+The ``model`` bench of the CI run named under Electrical characteristics, at 10 pF,
 where every block is extracted. The kickback case is that of the ``kickback`` bench, 0.5 pC at the
 far end; undershoot is the far end's excursion below its level after the kick. The wake-up cases
 are those of the ``wake`` bench, into 100 and 10 pF; the ``pd`` pulse case holds ``pd`` high for
@@ -739,52 +826,53 @@ recovery time is held by a row (``model_agreement``, within 15%).
      - ss_cold, model / transistors
      - ff_hot, model / transistors
    * - Kickback recovery to 1 mV (us)
-     - 0.434 / 0.441
-     - 0.475 / 0.485
-     - 0.395 / 0.402
+     - 0.440 / 0.443
+     - 0.482 / 0.485
+     - 0.403 / 0.405
    * - Recovery error of the model (%)
-     - -1.69
-     - -1.95
-     - -1.84
+     - -0.51
+     - -0.78
+     - -0.42
    * - Peak of the kick (mV)
      - 94.5 / 92.5
      - 94.2 / 91.8
      - 94.6 / 92.7
    * - Undershoot after the kick (mV)
-     - 0.555 / 0.554
-     - 0.498 / 0.498
-     - 0.622 / 0.620
+     - 0.553 / 0.564
+     - 0.497 / 0.505
+     - 0.619 / 0.634
    * - Wake-up to 1%, 100 pF (us)
-     - 1.23 / 1.27
-     - 1.44 / 1.51
-     - 1.07 / 1.12
+     - 1.24 / 1.22
+     - 1.41 / 1.34
+     - 0.976 / 0.957
    * - Wake-up to 1%, 10 pF (us)
-     - 0.560 / 0.520
-     - 0.699 / 0.754
-     - 0.492 / 0.457
+     - 0.444 / 0.449
+     - 0.621 / 0.650
+     - 0.250 / 0.261
    * - Overshoot on release, 10 pF (mV)
-     - 21.3 / 19.7
-     - 27.0 / 19.4
-     - 27.7 / 32.7
+     - 0.08 / 0.01
+     - 11.1 / 12.3
+     - 0.11 / 4.30
    * - Release step as the switches open, 10 pF (mV)
-     - -1.81 / -2.20
-     - -1.59 / -1.58
-     - -2.05 / -2.83
+     - -1.48 / -2.10
+     - -1.39 / -1.45
+     - -1.54 / -2.78
    * - Return within 1 mV after a 3 us ``pd`` pulse, 10 pF (us)
-     - 3.02 / 2.93
-     - 3.19 / 3.01
-     - 2.93 / 2.92
+     - 3.00 / 2.93
+     - 3.18 / 3.01
+     - 2.90 / 2.93
    * - Far end minus ``vg`` before the kick (mV)
-     - 0.059 / 0.052
-     - -0.079 / -0.099
-     - 0.155 / 0.144
+     - -0.109 / -0.103
+     - -0.090 / -0.084
+     - -0.157 / -0.162
 
-The model is good for kickback at every load (within 2%), for wake-up into 100 pF (within 5%),
-into 10 pF (within 8%), and for the return after a ``pd`` pulse (within 7%, the model late, since
+The model is good for kickback at every load (within 1%), for wake-up into 100 pF (within 5%),
+into 10 pF (within 5%), and for the return after a ``pd`` pulse (within 6%, the model late, since
 the block decks sink exactly 2 uA of ``itime`` where the macro gives about 2.1 uA, so its one-shot
-runs about 4% long). It is weakest on the release: the overshoot into 10 pF is 39% high at ss_cold
-and 15% low at ff_hot, because its one-pole OTA does not end its slew as the transistors' does,
-and the step as the switches open is 28% small at ff_hot, where it divides the charge into
+runs about 4% long). It is weakest on the release. With the cascode-compensated OTA the
+transistors barely overshoot into 10 pF (0.01, 12.3 and 4.3 mV), and the model gives 0.08, 11.1
+and 0.11 mV, since its one-pole OTA does not end its slew as the transistors' does; the step as the
+switches open is 30% small at tt and 45% small at ff_hot, where the model divides the charge into
 ``out`` between ``RO`` and the line by their conductances alone. Before the release charge and the
 wake-up slew were added, the return after a ``pd`` pulse was 77 to 81% early and wake-up into
 10 pF 14% slow.
@@ -817,7 +905,7 @@ writes each period's mean, least and greatest far end and every step of the last
    * - Lines at 100, 200 and 300 MHz, last 100 us
      - 5.1, 118 and 11.0 uVrms
    * - Mean over the last 100 us, against the level before the clock
-     - +0.03 uV
+     - +0.01 uV
    * - Largest move of the period mean over the record
      - 76 uV, at about 2 us
 

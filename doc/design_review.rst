@@ -210,8 +210,9 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
      - Mid-band supply rejection is 25 dB near 3 MHz at ff_hot, and nothing states what the
        supply may carry.
      - moderate
-     - Not done yet.
-     - ``ds_psrr`` (``make datasheet``) prints the rejection; no row holds it.
+     - Cascode compensation, under E3 below.
+     - ``supply_rejection`` and ``supply_step_move``; ``ds_psrr`` (``make datasheet``) plots the
+       rejection to 100 MHz and states the supply noise that the noise rows allow.
    * - L1
      - ``follower.sp`` typed the sizes of ``fbnet`` and pdctl's switches.
      - minor
@@ -378,8 +379,8 @@ block extracted.
      - The macro draws no metal 5 of its own. ``vss`` is a metal 4 ring at the outline's edge,
        with stripes, and ``vdd`` metal 4 stripes; each pin is labelled over its whole length.
        The chip's metal 5 crosses them where the blocks' own metal 5 (the stacked MIMs of
-       ``master`` and ``pdctl``) leaves room, left and right of it: XXX vias on ``vdd`` and XXX
-       on ``vss``.
+       ``master`` and ``pdctl``) leaves room, left and right of it: 14 vias on ``vdd`` and 43 on
+       ``vss`` in the place check, against 12 and none before.
      - ``place_check`` (``layout/place_check.tcl``): rows ``place_unconnected_supply``,
        ``place_route_violations`` and ``place_unrouted_pins``, each zero, the project's own;
        the fault ``fault_vss_pin`` (the ``vss`` label cut back to a square) fails the first.
@@ -407,7 +408,9 @@ block extracted.
      - Cascode compensation: Cc runs from ``out`` to the source of an lvt cascode on the pair's
        drain, a low-impedance node, and a matched cascode sits on the other drain, so the pair's
        gate-drain capacitance no longer sees a node that moves with ``vdd`` (see Supply
-       rejection below). XXX
+       rejection below). 43.0 to 44.2 dB at 10 pF, worst at 10 MHz, and 63.0 to 64.2 dB at
+       100 pF; the step moves the far end 0.45 to 0.49 mV. The gain margin fell to 4.8 to
+       5.3 dB.
      - ``supply_rejection`` (at least 40 dB from 1 kHz to 10 MHz at 10 and 100 pF) and
        ``supply_step_move`` (at most 1 mV), the project's own rows.
    * - E4
@@ -476,3 +479,44 @@ block extracted.
      - Not done yet: the second output, ``cbuf``, is still to be placed, and the floorplan is
        redone once the circuits stop changing.
      - Not covered.
+
+Supply rejection
+----------------
+
+In the Miller OTA the compensation capacitor joined the gate of the pfet output stage to ``out``.
+Above the dominant pole it shorts the two, the output device becomes a diode to ``vdd``, and
+``out`` follows ``vdd``: -0.9 dB at 1 MHz and -1.3 dB at 3 MHz, open loop, with the network and
+the 10 pF load on ``out`` and ``inn`` held for AC (a deck run on the schematic at tt while
+designing, not kept). Only the loop gain, 12.8 dB near 3 MHz, and the Riso·CL pole (about -10 dB
+at 4 MHz with 10 pF) then stand between the supply and the far end, which gives the -22 dB that
+``psrr`` read. A second path ran from ``vdd`` into ``vref``: the mirror node and the output
+stage's gate move with ``vdd``, and the pair's gate-drain capacitance couples them onto ``vref``,
+whose only hold at high frequency is the 26 pF of the filter: -48 to -50 dB from 30 kHz to
+3 MHz with the loop closed, -43.6 dB at worst.
+
+The new OTA keeps the output device's gate free. Lvt cascodes (W/L 40/0.5) sit on both of the
+pair's drains, and the compensation capacitor runs from ``out`` to the source of the one on the
+output side, a node of about 1/gm of the cascode, so the capacitor's current still integrates on
+the first stage's output while that output is no longer tied to ``out``. The mirror load and the
+output stage both sit on ``vdd`` through equal source resistors, so the output device's gate
+follows ``vdd`` and its current stays still. Open loop, ``out`` moves -30.6 dB at 1 MHz and
+-29.6 dB at 3 MHz against ``vdd``, and with a loop gain of 14.5 dB there the far end sees -44 dB
+or less up to 10 MHz at 10 pF (``supply_rejection``). The cascodes hold the pair's drains still,
+so the gate-drain capacitance no longer sees ``vdd``: ``vref`` moves -82 to -86 dB from 30 kHz to
+3 MHz, -69.6 dB at worst. The same design-time decks gave these figures on the schematic.
+
+The cascodes need headroom at 1.62 V and -20 °C. The old load (W/L 100/1, a source-gate voltage
+of 1.14 V at ss_cold) left them 31 to 69 mV, so the load and the output stage are now L = 0.35 um
+(W 300 and 4 × 150 um) with source resistors of 1.3 kOhm on the output stage, and the cascode's
+gate ``vcn`` sits a lvt diode and 4.6 kOhm above the tail, which tracks the pair's own
+gate-source voltage over temperature. The ``saturation`` bench (schematic) gives the pair 76 to
+84 mV of margin, the cascodes 86 mV or more (sf_cold), and the tail 208 mV or more.
+
+The cost is the gain margin. A signal at ``inn`` moves the tail, the other half of the pair
+turns it into a current in its cascode's source, and the compensation capacitor carries that
+straight to ``out``: the loop gain stays near -4 dB from 20 to 60 MHz and its phase passes -180
+degrees near 65 MHz. 2.2 pF of MIM from the tail to ``vss`` holds the tail still enough to give
+5.6 to 6.5 dB on the schematic and 4.8 to 5.3 dB extracted; a resistor in series with the
+capacitor instead made the loop unstable. The phase margin is 74 to 76 degrees at every load, the
+wake follower's 59.3 degrees or more, the noise is unchanged, and the supply current rose by
+10 uA to 157 uA.

@@ -4,7 +4,8 @@
 # Floorplan, bottom to top: nfet bias and sink array, input-pair quad in its guard ring with the
 # cascode pair beside it, pfet row (bias mirror and cascode bias, load mirror), second-stage row
 # with the degeneration resistors. Switches at the left, the MIMs at the right: tail capacitors
-# in one column over the cascode bias network, the 2 x 2 Miller array beside them.
+# in one column over the cascode bias network, the 2 x 2 Miller array beside them over the tail
+# MOS cap and the cascode sink resistors.
 # Wiring: m1 on the device columns, m2 tracks across each block, m3 trunks between blocks,
 # m4 for the rails, the MIM plates and the long nets (tail, vcn, n1).
 
@@ -104,14 +105,14 @@ set X(vssr) 6.0
 set X(nb) -28.0
 set X(out) 28.0
 
-# ---------------------------------------------------------------- nfet array: MNB, MT1-5, M7A-H
-# 14 units of 4 fingers, W 7.5 L 1, one dummy finger at each end; sources and dummies on vss
+# ---------------------------------------------------------------- nfet array: MNB, MT1-5, M7A-F
+# 12 units of 4 fingers, W 7.5 L 1, a dummy unit and finger at each end; sources and dummies on vss
 set NW 7.5
 set NL 1
 set NF 58
 set NY 0.0
 mos nsink sky130_fd_pr__nfet_01v8 0 $NY $NW $NL $NF
-set order {out out out out tail tail nb tail tail tail out out out out}
+set order {vss out out out tail tail nb tail tail tail out out out vss}
 set nets [list vss]
 foreach unit $order { lappend nets vss $unit vss $unit }
 lappend nets vss vss
@@ -120,9 +121,9 @@ sdvias 0 $NL $NF $nets $ntr
 set x1 [col 0 $NL $NF 0]
 set x2 [col 0 $NL $NF $NF]
 dict for {net y} $ntr { m2track $y [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] }
-set nbbar [gbar 0 $NY $NW $NL $NF 1 [expr {$NF - 2}] 1]
-dtie 0 $NY $NW $NL $NF 0 0 0 1
-dtie 0 $NY $NW $NL $NF [expr {$NF - 1}] [expr {$NF - 1}] $NF 1
+set nbbar [gbar 0 $NY $NW $NL $NF 5 [expr {$NF - 6}] 1]
+dtie 0 $NY $NW $NL $NF 0 4 0 1
+dtie 0 $NY $NW $NL $NF [expr {$NF - 5}] [expr {$NF - 1}] $NF 1
 ptapring -38.8 [expr {$NY - 5.2}] 38.8 [expr {$NY + 5.2}]
 
 # ---------------------------------------------------------------- input pair, common centroid
@@ -181,10 +182,10 @@ m2track [expr {$P2 - 2.0}] $px2 21.1
 m2track $P2 $px2 38.3
 
 # ---------------------------------------------------------------- cascode pair beside the quad
-# dummy | A B B A | dummy, units of 2 fingers W 10 L 0.5; A = M5A (nd, c2), B = M5B (n1, c1);
+# dummy | A B B A | dummy, units of 2 fingers W 15 L 0.5; A = M5A (nd, c2), B = M5B (n1, c1);
 # dummies on vss, tied at the bottom so that the vcn bar stays clear of them
 set CY 16.4
-set CW 10
+set CW 15
 set CL 0.5
 set ctr [dict create c2 [expr {$CY - 4.0}] c1 [expr {$CY - 2.0}] vss $CY nd [expr {$CY + 2.0}] n1 [expr {$CY + 4.0}]]
 set k 0
@@ -243,18 +244,47 @@ set RVY 11.5
 res rvc $RVX $RVY {w 0.35 l 20} sky130_fd_pr__res_high_po_0p35
 headvia $RVX [expr {$RVY + 11.0}]
 headvia $RVX [expr {$RVY - 11.0}]
-r m2 [expr {$RVX - 0.13}] [expr {$vtop - 0.25}] [expr {$RVX + 0.13}] [expr {$RVY + 11.2}]
+r m2 [expr {$RVX - 0.13}] [expr {$RVY + 10.8}] [expr {$RVX + 0.13}] [expr {$vtop + 0.25}]
 # MCV: gate capacitor on vcx, its columns on the array's vss track
 set MCX 51.2
 set MCY 0.3
 mos mcv sky130_fd_pr__nfet_01v8 $MCX $MCY 10 6 2
 set vcxbar [gbar $MCX $MCY 10 6 2 0 1 1]
 sdvias $MCX 6 2 {vss vss vss} [dict create vss [expr {$NY - 2.4}]]
-m2track [expr {$NY - 2.4}] 37.0 [expr {[col $MCX 6 2 2] + 0.3}]
+m2track [expr {$NY - 2.4}] 37.0 113.2
 via1 46.0 $vcxbar
 r m2 [expr {$RVX - 0.15}] [expr {$RVY - 11.15}] 46.15 [expr {$RVY - 10.85}]
 r m2 45.85 [expr {$RVY - 11.15}] 46.15 $vcxbar
 ptapring 44.0 -5.8 58.4 6.5
+
+# ---------------------------------------------------------------- tail MOS cap MCT, sinks RKA, RKB
+# under the Miller array, wired in m1 and m2 only
+# MCT: 8 fingers W 25 L 5, gate (tail) bar below, every column on a vss track, down in m1 to the array's
+set MTX 84.0
+set MTY 29.5
+mos mct sky130_fd_pr__nfet_01v8_lvt $MTX $MTY 25 5 8
+set tailbar [gbar $MTX $MTY 25 5 8 0 7 -1]
+set mtr [dict create vss 40.0]
+sdvias $MTX 5 8 [rep 9 vss] $mtr
+m2track 40.0 [expr {[col $MTX 5 8 0] - 0.3}] 107.3
+via1 107.0 40.0
+via1 107.0 [expr {$NY - 2.4}]
+r m1 106.85 [expr {$NY - 2.55}] 107.15 40.15
+ptapring 60.8 15.4 107.2 43.6
+# tail: RB's track on to the gate bar, the last step in m1 under c1 and c2
+set xg [expr {[fin $MTX 5 8 0] - 1.5}]
+m2track $P2 38.3 [expr {$xg + 0.2}]
+via1 $xg $P2
+r m1 [expr {$xg - 0.15}] [expr {$P2 - 0.15}] [expr {$xg + 0.15}] [expr {$tailbar + 0.1}]
+# RKA (c1) and RKB (c2): vss heads on the array's vss track, tops to the cascode tracks
+foreach name {rka rkb} x {109.2 112.0} net {c1 c2} {
+    res $name $x 21.1 {w 0.35 l 45} sky130_fd_pr__res_high_po_0p35
+    headvia $x -2.4
+    headvia $x 44.6
+    set ty [dict get $ctr $net]
+    m2track $ty 35.0 [expr {$x + 0.15}]
+    r m2 [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] 44.85
+}
 
 # ---------------------------------------------------------------- pfet row, one n-well
 set YM 36.0

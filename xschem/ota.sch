@@ -82,7 +82,7 @@ N -920 -60 -600 -60 {lab=nb}
 N -900 -60 -900 -150 {lab=nb}
 N -900 -150 -960 -150 {lab=nb}
 N -900 -60 -900 30 {lab=nb}
-N -900 30 2400 30 {lab=nb}
+N -900 30 2080 30 {lab=nb}
 C {lab_wire.sym} -680 30 0 0 {name=l2 sig_type=std_logic lab=nb}
 T {~0.60 V} -675 14 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -60 0 0 {name=MT1
@@ -162,8 +162,44 @@ N 380 -120 380 100 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -150 0 0 {name=CT2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 N 460 -200 460 -180 {lab=tail}
 N 460 -120 460 100 {lab=vss}
-T {2.2 pF: tail held, no feedforward} 490 -165 0 0 0.2 0.2 {}
-T {through M1 and Cc past crossover} 490 -145 0 0 0.2 0.2 {}
+T {2.2 pF} 490 -165 0 0 0.2 0.2 {}
+N 460 -200 740 -200 {lab=tail}
+N 740 -200 740 -120 {lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -120 0 0 {name=MCT
+W=200
+L=5
+nf=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 780 -150 780 -120 {lab=vss}
+N 780 -120 780 -90 {lab=vss}
+N 780 -90 780 100 {lab=vss}
+T {1000 um2 gate cap, lvt: inverted at 0.27 V,} 800 -135 0 0 0.2 0.2 {}
+T {keeps inn's signal out of M1 and Cc past crossover} 800 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 -20 0 0 {name=RKA
+W=0.35
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1020 -50 0 0 {name=l45 sig_type=std_logic lab=c1}
+N 1020 10 1020 100 {lab=vss}
+N 1000 -20 980 -20 {lab=vss}
+N 980 -20 980 100 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 -20 0 0 {name=RKB
+W=0.35
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -50 0 0 {name=l46 sig_type=std_logic lab=c2}
+N 1160 10 1160 100 {lab=vss}
+N 1140 -20 1120 -20 {lab=vss}
+N 1120 -20 1120 100 {lab=vss}
+T {42 kOhm, 9 uA more in each cascode:} 1040 40 0 0 0.2 0.2 {}
+T {gm5 up, no flicker, current from the sink} 1040 60 0 0 0.2 0.2 {}
 C {lab_wire.sym} -480 -200 0 0 {name=l3 sig_type=std_logic lab=tail}
 T {~0.30 V} -515 -192 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -320 0 0 {name=M1A
@@ -232,7 +268,7 @@ T {~0.42 V} 125 -416 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} -480 -400 0 0 {name=l31 sig_type=std_logic lab=c1}
 T {~0.42 V} -515 -392 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -420 0 0 {name=M5B
-W=40
+W=60
 L=0.5
 nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
@@ -244,9 +280,9 @@ N -540 -420 -520 -420 {lab=vss}
 C {lab_pin.sym} -520 -420 0 1 {name=l32 sig_type=std_logic lab=vss}
 N -580 -420 -620 -420 {lab=vcn}
 C {lab_pin.sym} -620 -420 0 0 {name=l33 sig_type=std_logic lab=vcn}
-T {cascode, 20 uA, weak inversion} -500 -445 0 0 0.2 0.2 {}
+T {cascode, 29 uA: gm5/Cc zero sets the gain margin} -500 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -420 0 0 {name=M5A
-W=40
+W=60
 L=0.5
 nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
@@ -270,12 +306,12 @@ spiceprefix=X
 N -540 -530 -540 -450 {lab=n1}
 N -540 -590 -540 -670 {lab=s4}
 C {lab_pin.sym} -540 -640 0 1 {name=l25 sig_type=std_logic lab=s4}
-T {~1.75 V} -505 -646 0 0 0.2 0.2 {layer=8}
+T {~1.72 V} -505 -646 0 0 0.2 0.2 {layer=8}
 N -540 -560 -650 -560 {lab=vdd}
 N -650 -560 -650 -800 {lab=vdd}
 N -500 -560 20 -560 {lab=nd}
 C {lab_wire.sym} -300 -560 0 0 {name=l42 sig_type=std_logic lab=nd}
-T {~0.89 V} -295 -576 0 0 0.2 0.2 {layer=8}
+T {~0.83 V} -295 -576 0 0 0.2 0.2 {layer=8}
 T {load 105 um2, L 0.35: low Vsg for the cascode} -460 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -540 -700 0 0 {name=RD4
 W=1.41
@@ -300,7 +336,7 @@ N 0 -560 0 -490 {lab=nd}
 N 0 -490 60 -490 {lab=nd}
 N 60 -590 60 -670 {lab=s3}
 C {lab_pin.sym} 60 -640 0 1 {name=l26 sig_type=std_logic lab=s3}
-T {~1.75 V} 95 -646 0 0 0.2 0.2 {layer=8}
+T {~1.72 V} 95 -646 0 0 0.2 0.2 {layer=8}
 N 60 -560 180 -560 {lab=vdd}
 N 180 -560 180 -800 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 60 -700 0 0 {name=RD3
@@ -314,7 +350,7 @@ N 40 -700 20 -700 {lab=vdd}
 N 20 -700 20 -800 {lab=vdd}
 N -540 -460 2240 -460 {lab=n1}
 C {lab_wire.sym} 400 -460 0 0 {name=l9 sig_type=std_logic lab=n1}
-T {~0.87 V} 405 -476 0 0 0.2 0.2 {layer=8}
+T {~0.90 V} 405 -476 0 0 0.2 0.2 {layer=8}
 T {cascode bias} 400 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -700 0 0 {name=MPC
 W=80
@@ -357,7 +393,7 @@ spiceprefix=X
 mult=1}
 N 420 -530 400 -530 {lab=vss}
 C {lab_pin.sym} 400 -530 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {4.6 kOhm: c1 sits 0.12 V over tail} 460 -545 0 0 0.2 0.2 {}
+T {4.6 kOhm: c1 sits 0.14 V over tail} 460 -545 0 0 0.2 0.2 {}
 N 440 -500 440 -200 {lab=tail}
 N 440 -660 520 -660 {lab=vcn}
 C {sky130_fd_pr/res_high_po.sym} 520 -620 0 0 {name=RVC
@@ -414,7 +450,7 @@ N 1300 -700 1270 -700 {lab=vdd}
 N 1270 -700 1270 -800 {lab=vdd}
 N 1320 -670 1320 -590 {lab=s6a}
 C {lab_pin.sym} 1320 -640 0 1 {name=l27 sig_type=std_logic lab=s6a}
-T {~1.74 V} 1365 -646 0 0 0.2 0.2 {layer=8}
+T {~1.78 V} 1365 -646 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M6A
 W=150
 L=0.35
@@ -497,7 +533,7 @@ N 2390 -560 2390 -800 {lab=vdd}
 N 2280 -530 2280 -220 {lab=out}
 N 2240 -560 2240 -460 {lab=n1}
 T {1.3 kOhm: n1 near nd, gm6 up} 2420 -715 0 0 0.2 0.2 {}
-T {unit 20 uA, L 0.35 as the load} 2420 -575 0 0 0.2 0.2 {}
+T {unit 15 uA, L 0.35 as the load} 2420 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=M7A
 W=30
 L=1
@@ -582,35 +618,7 @@ N 2120 -60 2130 -60 {lab=vss}
 N 2130 -60 2130 -30 {lab=vss}
 N 2130 -30 2120 -30 {lab=vss}
 N 2080 -60 2080 30 {lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -60 0 0 {name=M7G
-W=30
-L=1
-nf=4
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 2280 -90 2280 -220 {lab=out}
-N 2280 -30 2280 100 {lab=vss}
-N 2280 -60 2290 -60 {lab=vss}
-N 2290 -60 2290 -30 {lab=vss}
-N 2290 -30 2280 -30 {lab=vss}
-N 2240 -60 2240 30 {lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 -60 0 0 {name=M7H
-W=30
-L=1
-nf=4
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 2440 -90 2440 -220 {lab=out}
-N 2440 -30 2440 100 {lab=vss}
-N 2440 -60 2450 -60 {lab=vss}
-N 2450 -60 2450 -30 {lab=vss}
-N 2450 -30 2440 -30 {lab=vss}
-N 2400 -60 2400 30 {lab=nb}
-T {sink 8 units, 80 uA} 2540 -75 0 0 0.2 0.2 {}
+T {sink 6 units, 60 uA} 2220 -75 0 0 0.2 0.2 {}
 B 4 -1660 140 -100 760 {dash=8 fill=false}
 T {power-down, en low = off} -1560 165 0 0 0.3 0.3 {}
 N -1560 260 -600 260 {lab=vdd}

@@ -104,90 +104,112 @@ and `fast` stays off while no `itime` flows, so the return is a clean wake-up.
 
 All figures are from `signoff run` on every configuration in `signoff/`, at the corners tt
 (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C,
-passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 3eda365, with an
-empty HOME, which runs `make` and `make test`: 12 min 44 s on 8 cores); the datasheet's table
-comes from the same run. Every block is its Magic extraction (capacitance only); signoff still
-labels the macro's runs "on the schematic", since the hand-written top level and the benches' kit
-cells are netlists. Each figure is the worst over the loads named.
+passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit CICOMMIT, with an
+empty HOME, which runs `make` and `make test`: CITIME on the 8 cores of this machine); the
+datasheet's table comes from the same run. Every block is its Magic extraction (capacitance
+only); signoff still labels the macro's runs "on the schematic", since the hand-written top level
+and the benches' kit cells are netlists. Each figure is the worst over the loads named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Loads |
 |---|---|---|---|---|---|
-| Phase margin, double injection (deg) | ≥ 45 | 78.9 | 86.4 | 72.0 | 10 to 100 pF |
-| Phase margin at 300 pF (deg), stretch | ≥ 45 | 79.5 | 86.9 | 73.0 | 300 pF |
-| Phase margin at every load (deg), own row | ≥ 60 | 78.9 | 86.4 | 72.0 | 10 to 300 pF |
+| Phase margin, double injection (deg) | ≥ 45 | 74.2 | 75.6 | 74.5 | 10 to 100 pF |
+| Phase margin at 300 pF (deg), stretch | ≥ 45 | 74.3 | 75.7 | 74.7 | 300 pF |
+| Phase margin at every load (deg), own row | ≥ 60 | 74.2 | 75.6 | 74.5 | 10 to 300 pF |
 | Margin of the far end's pole pair, output impedance (deg), own row | ≥ 45 | 83.3 | 84.0 | 82.5 | 10 and 100 pF, four leaves and flat macro alike |
-| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 60.3 | 71.2 | 52.8 | 10 and 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 29.5 | 24.8 | 37.2 | 10 pF, worse than 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz), stretch and own row | ≤ 25 | 29.5 | 24.8 | 37.2 | 10 and 100 pF; missed at tt and ff_hot, pending |
-| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 39.6 | 34.8 | 47.6 | 10 pF |
-| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -2.19 to 2.26 | -2.32 to 2.09 | -2.18 to 2.43 | 33 pF |
-| Kickback overshoot (%) | ≤ 20 | 0.60 | 0.54 | 0.67 | 10 pF |
-| Kickback recovery to 1 mV (us) | ≤ 2 | 0.44 | 0.48 | 0.40 | 10 pF |
-| Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.44 | 0.49 | 0.40 | 10 pF |
-| Kickback recovery at heavy loads (us), own row | ≤ 2 | 1.71 | 1.87 | 1.56 | 33 and 100 pF |
-| Kickback recovery of 1 pC (us), own row | ≤ 2 | 2.30 | 0.54 | 2.93 | 10 pF; missed at tt and ff_hot, pending |
-| Wake-up to 1% (us) | ≤ 5 | 1.27 | 1.51 | 1.12 | 100 pF |
-| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.53 | | 100 pF, ss_cold only |
-| Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.83 | 2.96 | 2.81 | 100 pF |
-| Master start-up to 1% of `vg` (us) | ≤ 5 | 0.69 | 0.76 | 0.79 | |
-| Supply current, `vdd` pin (uA) | ≤ 350 | 147 | | | 33 pF, tt only |
-| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | 0.07 | -0.09 | 0.17 | 33 pF |
-| Late reference, far end minus `vg` (mV) | ± 6 | 0.08 | -0.07 | 0.20 | 100 pF |
-| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 0.52 | 0.80 | 0.25 | 100 pF |
-| Reference ramped in over 400 us (mV) | ± 6 | 0.12 | 0.00 | 0.20 | 100 pF |
-| Reference ramped in over 1 ms (mV) | ± 6 | -3.47 | -4.08 | -2.86 | 100 pF |
-| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 0.74 | 0.96 | 0.43 | 100 pF |
-| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 0.32 | 0.31 | 0.32 | 100 pF |
+| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.3 | 66.7 | 59.3 | 10 and 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 29.4 | 24.7 | 37.1 | 10 pF, worse than 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz), stretch and own row | ≤ 25 | 29.4 | 24.7 | 37.1 | 10 and 100 pF; missed at tt and ff_hot, pending |
+| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 38.2 | 33.4 | 45.9 | 10 pF |
+| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -1.96 to 1.90 | -1.91 to 1.88 | -2.11 to 1.96 | 33 pF |
+| Kickback overshoot (%) | ≤ 20 | 0.61 | 0.55 | 0.68 | 10 pF |
+| Kickback recovery to 1 mV (us) | ≤ 2 | 0.44 | 0.49 | 0.40 | 10 pF |
+| Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.44 | 0.49 | 0.41 | 10 pF |
+| Kickback recovery at heavy loads (us), own row | ≤ 2 | 1.71 | 1.86 | 1.56 | 33 and 100 pF |
+| Kickback recovery of 1 pC (us), own row | ≤ 2 | 2.35 | 0.54 | 2.99 | 10 pF; missed at tt and ff_hot, pending |
+| Wake-up to 1% (us) | ≤ 5 | 1.22 | 1.34 | 0.96 | 100 pF |
+| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.39 | | 100 pF, ss_cold only |
+| Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.83 | 2.96 | 2.80 | 100 pF |
+| Master start-up to 1% of `vg` (us) | ≤ 5 | 0.65 | 0.67 | 0.71 | |
+| Supply current, `vdd` pin (uA) | ≤ 350 | 157 | | | 33 pF, tt only |
+| Supply rejection, `vdd` pin to the far end, 1 kHz to 10 MHz (dB), own row | ≥ 40 | 44.2 | 43.8 | 43.0 | 10 and 100 pF, worst at 10 MHz and 10 pF |
+| Far end's move for a 50 mV `vdd` step with 1 ns edges (mV), own row | ≤ 1 | 0.45 | 0.45 | 0.49 | 10 pF |
+| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | -0.08 | -0.07 | -0.14 | 33 pF |
+| Late reference, far end minus `vg` (mV) | ± 6 | -0.07 | -0.06 | -0.12 | 100 pF |
+| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 0.29 | 0.63 | -0.06 | 100 pF |
+| Reference ramped in over 400 us (mV) | ± 6 | -0.05 | -0.00 | -0.11 | 100 pF |
+| Reference ramped in over 1 ms (mV) | ± 6 | -3.63 | -4.07 | -3.18 | 100 pF |
+| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 0.48 | 0.76 | 0.13 | 100 pF |
+| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 0.13 | 0.25 | -0.01 | 100 pF |
 | `en` edges while the reference is lost | exactly 1 | 1 | 1 | 1 | 100 pF |
+| Reference away for 1 us: `en` edges, and `fast` rising (0 or 1), own rows | 0 | 0, 0 | 0, 0 | 0, 0 | 10 and 100 pF |
+| Reference away for 1 us: far end's largest move (mV), own row | ± 6 | -3.11 | -2.44 | -4.21 | 10 and 100 pF |
+| Shortest reference break that trips the hold (us), own row | ≥ 2 | 3.66 | 3.49 | 4.34 | 10 pF |
+| Place check: unconnected supply shapes, route violations, unrouted pins, wires over the macro, own rows | 0 | 0 | 0 | 0 | LEF, no corner |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.0 | 105.3 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.47 | 9.45 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | -1.69 | -1.95 | -1.84 | 10 pF |
+| Kickback recovery of the model against the macro (%) | ± 15 | -0.51 | -0.78 | -0.42 | 10 pF |
 
 The macro's kickback row is the locked `kickback_recovery_macro` of `signoff/macro.toml`, run on
 one flat extraction of `bias_driver`; beside it the same bench on the four extracted leaves under
-the hand-written top level gives 0.441, 0.485 and 0.402 us, against 0.442, 0.485 and 0.403 us.
+the hand-written top level gives 0.443, 0.485 and 0.405 us, against 0.444, 0.486 and 0.405 us.
 The wake-sequence and start-up rows are the locked rows of `signoff/pdctl.toml` and
 `signoff/master.toml`. The rows marked "own row", those of reference current, the loss trip and
 the mismatch wake-up are the project's own. The whole-macro row holds the far end averaged over
-2 us of clocking that starts at 800 us, after the supply ramp and after `fast` has fallen (306 to
-507 us); `main` prints `fast` during the clock (at most 0.8 mV) and gives no figure if it is
+2 us of clocking that starts at 800 us, after the supply ramp and after `fast` has fallen (307 to
+508 us); `main` prints `fast` during the clock (at most 0.8 mV) and gives no figure if it is
 above 0.1 V.
 
 Riso is 12 kOhm, so that 0.5 pC recovers within 2 us up to 100 pF; the design review's section
 Margins at every load works out why 1 pC at 10 pF and 25 nV/rtHz cannot be met beside the
 specification's 40 nV/rtHz under its bounds on RF/Riso and RF·CF, and the records of the four
 networks tried are in `doc/attempts/`. The two margins differ because they measure different
-loops: double injection at `fb` sees the fast loop through CF, which crosses over at 11 to
-13 MHz, while the far end's impedance shows only the outer loop of RF·CF with Riso and the load,
+loops: double injection at `fb` sees the fast loop through CF, which crosses over at 13.6 to
+15.1 MHz, while the far end's impedance shows only the outer loop of RF·CF with Riso and the load,
 which Riso and the load isolate from the fast one. `kickback` also prints, at 0.5 pC and 10 pF,
-the undershoot (0.55, 0.50 and 0.62 mV) and the residual at 6 us (-0.38, -0.37 and -0.39 mV).
+the undershoot (0.56, 0.51 and 0.63 mV) and the residual at 6 us (-0.39, -0.38 and -0.40 mV).
+
+The OTA's compensation capacitor runs from `out` to the source of a cascode on the pair's drain,
+not to the output device's gate, so `out` no longer follows `vdd` above the dominant pole: the
+supply reaches the far end at -43 to -44 dB at 10 MHz and 10 pF and at -63 to -64 dB at 100 pF,
+against -21 to -23 dB near 4 MHz before. The change cost the loop its gain margin, 4.8 to 5.3 dB
+against 17 to 20 dB before (`stability` prints it): a feedforward from `inn` across the tail into
+the other half of the pair reaches `out` through the capacitor and holds the loop gain near
+-5 dB from about 20 to 60 MHz, where the phase passes -180 degrees. The phase margin stays 74 to
+76 degrees at every load, and the far end's own pole pair 82.5 degrees or more. The supply
+current rose from 147 to 157 uA, and the noise did not move (37.1 against 37.2 nV/rtHz at ff_hot
+and 10 pF). The design review works the change out.
 
 The same benches with every block a schematic (`signoff sim ... --schematic`, no wire loads, run
 while designing on the same commit's sources), against the CI run's extraction:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Phase margin, 10 and 100 pF (deg), schematic / extracted | 83.0 / 78.9 | 90.8 / 86.4 | 75.5 / 72.0 |
-| Wake follower's margin (deg), schematic / extracted | 63.0 / 60.3 | 73.9 / 71.2 | 55.3 / 52.8 |
-| Kickback recovery, 10 pF (us), schematic / extracted | 0.44 / 0.44 | 0.48 / 0.48 | 0.40 / 0.40 |
-| Kickback recovery, 100 pF (us), schematic / extracted | 1.70 / 1.71 | 1.86 / 1.87 | 1.55 / 1.56 |
-| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 30.2 / 29.5 | 25.3 / 24.8 | 38.4 / 37.2 |
+| Phase margin, 10 and 100 pF (deg), schematic / extracted | 76.1 / 74.2 | 77.5 / 75.6 | 76.4 / 74.5 |
+| Gain margin, 10 and 100 pF (dB), schematic / extracted | 5.87 / 4.85 | 6.54 / 5.28 | 5.64 / 4.81 |
+| Wake follower's margin (deg), schematic / extracted | 63.5 / 61.3 | 68.6 / 66.7 | 61.4 / 59.3 |
+| Kickback recovery, 10 pF (us), schematic / extracted | 0.44 / 0.44 | 0.48 / 0.49 | 0.40 / 0.40 |
+| Kickback recovery, 100 pF (us), schematic / extracted | 1.70 / 1.71 | 1.85 / 1.86 | 1.55 / 1.56 |
+| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 30.2 / 29.4 | 25.2 / 24.7 | 38.3 / 37.1 |
 
-The noise bench also prints each block's share. At tt and 10 pF, of 29.5 nV/rtHz at 100 kHz,
-`fbnet` (Riso and RF) gives 26.4, `ota` 11.2, `master` with its filter 6.1, and the bench's own
-load and reference source 2.9. The loop crosses over at 12.7 MHz (tt), 13.3 MHz (ss_cold) and
-11.0 MHz (ff_hot) with 18.0, 17.2 and 20.0 dB of gain margin (`make datasheet`). The wake bench
-also prints the far end's overshoot above its final value on release: 19.7, 19.4 and 32.7 mV at
-10 pF, and none at 100 pF. The wake follower's margin is measured by double injection at the OTA's
-input on the `follower` bench, with pdctl's own bypass and CF-short devices, the bench line and the
-built `fbnet`, whose smaller Riso took it down by 0.8 to 1.0 degree.
+The noise bench also prints each block's share. At tt and 10 pF, of 29.4 nV/rtHz at 100 kHz,
+`fbnet` (Riso and RF) gives 26.4, `ota` 11.1, `master` with its filter 5.8, and the bench's own
+load and reference source 2.9. The loop crosses over at 15.1 MHz (tt), 15.1 MHz (ss_cold) and
+13.6 MHz (ff_hot) at 10 pF. The wake follower's margin is measured by double injection at the
+OTA's input on the `follower` bench, with pdctl's own bypass and CF-short devices, the bench line
+and the built `fbnet`. A reference break of 1 us leaves no `en` edge and `fast` low at every
+corner and load, and the far end moves by the filter's droop alone; the loss timer trips the hold
+3.5 to 4.3 us after the current stops. `make datasheet` records the release overshoot into 10 pF
+and the opening of the filter after a slow reference (datasheet).
 
 Every bench was run once at ten crossings of the specification's ranges before `master` and
 `pdctl` were drawn, and the `noise`, `stability` and `kickback` benches again with the 12 kOhm
 network (`doc/crossings.rst`, outside CI). Every row of the specification is met there; the own
 row of kickback at 100 pF reads 2.13 us at one crossing (ff, 1.98 V, 110 °C, high passives), which
-`signoff/pending` notes. The other benches have not been rerun at the crossings on the drawn
-macro.
+`signoff/pending` notes. On this design only `ref_break` was run at the ten crossings, at 10 pF
+(`signoff sim crossings/bias_driver.toml ref_break`, while designing on the committed sources):
+the shortest tripping break is 2.24 us at ss_cold_plow (slow and cold with low passives) and up to
+7.3 us at ff_hot_phigh, with no `en` edge, `fast` low and the far end within 4.2 mV at every one.
+The other benches have not been rerun at the crossings on this design.
 
 ## Layout
 
@@ -204,7 +226,7 @@ their metal, the rest obstruction). `make layout-plots` writes the pictures belo
 | `ota` | 166.9 × 69.6 | 11,606 | `signoff/ota.toml` |
 | `fbnet` | 48.9 × 216.4 | 10,573 | `signoff/fbnet.toml` |
 | `pdctl` | 167.0 × 128.8 | 21,504 | `signoff/pdctl.toml` |
-| `bias_driver` | 337.4 × 234.9 | 79,241 | `signoff/macro.toml` |
+| `bias_driver` | 340.4 × 234.9 | 79,945 | `signoff/macro.toml` |
 
 Each configuration runs DRC (KLayout and Magic), LVS and the extraction of its cell, and the
 macro's also checks its LEF against its layout; all pass in the run named under Results.
@@ -226,27 +248,30 @@ The macro's LEF pins, all at its edge, with the lower-left corner at (0, 0):
 `fbnet` at the right, mirrored so that its `line` pin faces pdctl's switches. The OTA's inputs and
 output and fbnet's CF plates all face a channel along the bottom edge. There `fb` runs on its own
 metal 2 track from the OTA's inverting input to the CF top plate, about 150 um, with `out` on metal
-4 3.5 um beside it for 80 um; its 130 um branch to pdctl's CF short rises in the right-hand gap, 4
-um from `line` over 31 um. On the macro's extraction (`signoff extract signoff/macro.toml`) the
-top-level wiring adds 40 fF from `fb` to `vss`, 7 fF to `out` (beside CF's 8 pF) and 0.7 fF to
-`line`, against `fbnet` extracted alone. Metal 3 tracks in the left-hand gap carry `vref`, `ibias`,
-`itime`, `fast`, `en` and `pd` from the master and pdctl. Supplies are metal 5 straps, `vss` along
-the bottom and `vdd` along the top, each with one riser to the blocks' metal 4 rails, inside a
-substrate tap ring.
+4 3.5 um beside it for 80 um; its 130 um branch to pdctl's CF short rises in the right-hand gap
+with a `vss` track between it and `line`. On the macro's flat extraction (`signoff extract
+signoff/macro.toml bias_driver`, made while designing on this commit's layout) `fb` couples
+0.10 fF to `line` in all (0.69 fF before the shield), and `vref` 0.15 fF to `pd` (3.9 fF before
+the `vss` track between them). Metal 3 tracks in the
+left-hand gap carry `vref`, `ibias`, `itime`, `fast`, `en` and `pd` from the master and pdctl.
+Supplies are metal 4 only: a `vss` ring at the outline's edge with stripes off it, and `vdd`
+stripes off a rail inside the top edge, with stubs into the blocks' rails, above a substrate tap
+ring strapped in metal 1 and an n-well ring on `vdd` up the right edge (datasheet, Integration).
 
 The capacitors take the most area: the MIM footprints of C1 (26 pF, 6,800 um²), the detector's
-CS (19.6 pF, 5,800 um²), CF (8 pF, 4,400 um²) and the Miller capacitor (2,400 um²) are about a
+CS (19.6 pF, 5,800 um²), CF (8 pF, 4,400 um²) and the OTA's compensation capacitor (2,400 um²) are about a
 quarter of the macro. C1 and CS are stacked pairs, cap_mim_m3_2 over cap_mim_m3_1 on a shared
 metal 4 plate, which halves their footprint. The blocks fill 71% of the outline; the largest free
 part is the corner above `master`, about 100 × 100 um, left because `fbnet` and the middle column
 set the height.
 
 In `ota` the four pair halves form a common-centroid quad, ABBA over BAAB, of 44 fingers a row
-with two dummy fingers at each end, all in one orientation, in a guard ring. The mirror load is
-interdigitated with dummies under its degeneration resistors, the bias, tail and sink devices
-share one array, and the Miller capacitor is a 2 × 2 array of 23.5 um MIM units beside its
-nulling resistor. The kit's MIM generator stops at a 30 um side, so the schematic's Miller
-capacitor is four units too.
+with two dummy fingers at each end, all in one orientation, in a guard ring. The two cascodes on
+the pair's drains stand beside the quad, A B B A between dummies. The mirror load is
+interdigitated with dummies under its degeneration resistors, the second stage is a row of its
+own above it, the bias, tail and sink devices share one array, and the compensation capacitor is
+a 2 × 2 array of 23.5 um MIM units, with the tail's two units in a column beside it. The kit's MIM
+generator stops at a 30 um side, so the schematic's capacitors are units too.
 
 In `fbnet`, RF is six straight 210 um strips of res_high_po joined in metal 1, with a dummy strip
 at each edge, and Riso one strip between two dummies. CF is six 25.2 um MIM units in one column
