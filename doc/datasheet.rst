@@ -173,13 +173,14 @@ one-shot ends the switches open with the far end, ``out`` and ``fb`` already at 
 RF·CF tail is left. The ``wake_up`` row gives the time from the ``pd`` edge to within 1% of the
 final far-end voltage at 100 pF, and ``wake_up_mismatch`` the same over 20 mismatch samples at
 ss_cold. The ``wake_sequence`` row of ``signoff/pdctl.toml``, on the drawn ``pdctl``, gives the
-time from the ``pd`` edge to the end of the sequence at 100 pF: 2.83 us at tt, 2.96 us at ss_cold
-and 2.81 us at ff_hot. On the ``pdctl`` block bench, run on the schematic while designing and not
+time from the ``pd`` edge to the end of the sequence at 100 pF: 2.82 us at tt, 2.94 us at ss_cold
+and 2.79 us at ff_hot. On the ``pdctl`` block bench, run on the schematic while designing and not
 kept, the one-shot lasted 2.25 to 2.78 us (mean and 3 sigma of mismatch) at every corner; the
 extraction adds about 0.4 us at tt (``T_ONESHOT`` of the model bench, 2.94 us against 2.58 us).
 
-Into 10 pF the far end overshoots its final value on release, by 19.7 mV at tt, 19.4 mV at ss_cold
-and 32.7 mV at ff_hot (``ds_wake`` bench of ``make datasheet``, every block extracted). Into 100 pF there is
+Into 10 pF the far end overshoots its final value on release, by 7.0 mV at tt, 20.7 mV at ss_cold
+and 61.6 mV at ff_hot (``ds_wake`` bench of ``make datasheet``, every block extracted), and is back
+within 1% 0.23, 0.59 and 0.29 us after the ``pd`` edge. Into 100 pF there is
 no overshoot. The overshoot is printed, and no row holds it.
 
 A new ``pd`` pulse discharges the timing capacitor and restarts the sequence. No kept bench
@@ -220,16 +221,18 @@ one-shot ends, by as much as the master moved within the filter's time constant.
 compares a copy of ``itime`` with 1.5 times a copy taken from a 100 us low-passed version of its
 gate voltage, and keeps ``fast`` on while the present current is the larger. ``vref`` then equals
 ``vg`` until the master has settled. After a step of the reference, or a return over 10 or 100 us,
-the filter opened 290 to 480 us after the reference current was complete (``fast_off_us`` of
-``ref_ramp`` and ``ref_return`` at the three corners, in the CI run, every block extracted). Until
+the filter opened 250 to 480 us after the reference current was complete (``ref_ramp`` and
+``ref_return`` run to 700 us past it by ``make datasheet``, every block extracted). Until
 then the master's noise reaches the line unfiltered, so the noise rows do not hold in that window.
 At rest and after a ``pd`` release the detector stays off.
 
 A ramp of the reference can outlast the detector: on a ramp over 1 ms the filter opened 190 to
 240 us before the ramp ended, and the far end then lags ``vg`` by the rate of ``vg`` times the
 filter's 53 us. Over nine ramps from 400 us to 2.5 ms at the three corners (``signoff sim ...
-ref_ramp`` while designing, every block extracted) the far end stood at most 4.0 mV below ``vg``
-20 us after the ramp, at 1 ms and ss_cold; longer ramps leave less, since ``vg`` moves more slowly.
+ref_ramp`` while designing on an earlier commit with the Miller OTA, every block extracted) the
+far end stood at most 4.0 mV below ``vg`` 20 us after the ramp, at 1 ms and ss_cold; longer ramps
+leave less, since ``vg`` moves more slowly. On this design the 1 ms row reads -3.06, -3.62 and
+-2.27 mV.
 
 When the reference is lost while the macro runs, the hold trips once the loss timer below has run
 out, and ``fast`` stays off while no ``itime`` flows, so ``vref``'s charge is not shared back onto
@@ -294,9 +297,9 @@ the hold exactly when it outlasts the timer.
      - no
      - no
    * - Far end's largest move, 10 and 100 pF (mV), ``reference_break_move``, within ±6
-     - -3.11
+     - -3.10
      - -2.44
-     - -4.21
+     - -4.19
 
 The move is the filter's droop and nothing else, the same at both loads; the window runs 9 us
 past the return. At the ten crossings (run while designing, 10 pF) the shortest tripping break was
@@ -320,7 +323,7 @@ Electrical characteristics
 --------------------------
 
 The table below is generated from the values of the CI run of 2026-12-25 (``.ci/run`` on a
-clean clone of commit 3eda365, which runs ``make test``), whose files its title names. Measured min and
+clean clone of commit d39fd83, which runs ``make test``), whose files its title names. Measured min and
 max are taken over the corners and loads of the row, and typ is the tt figure, the worst over the
 row's loads (— where the row is not run at tt). In the far-end error row, min is the lowest mean
 minus 3 sigma over the corners, max the highest mean plus 3 sigma, and typ the mean at tt. The
@@ -346,8 +349,10 @@ The loop gain by Middlebrook's double injection between ``fb`` and the OTA input
 phase against frequency (``stability`` bench). The crossover sits well above the pole and zero of
 Riso with the load, so the phase margin barely moves between the lightest and the heaviest load.
 
-The crossover lies at 12.7 MHz at tt, 13.3 MHz at ss_cold and 11.0 MHz at ff_hot, with a gain
-margin of 18.0, 17.2 and 20.0 dB, the same to 0.1 dB at 10, 100 and 300 pF.
+The crossover lies at 13.3 MHz at tt, 13.4 MHz at ss_cold and 11.9 MHz at ff_hot, with a gain
+margin of 10.7, 11.1 and 10.9 dB, the same to 0.1 dB at 10, 100 and 300 pF. The gain margin is set
+above 20 MHz, where the cascode's 1/gm in series with the compensation capacitor flattens the loop
+gain (design review, Supply rejection).
 
 Phase margin against load
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -356,8 +361,8 @@ Phase margin against load
 
 The phase margin at each corner against the load capacitance, from 10 pF to the 300 pF of the
 stretch row, with the specification's 45 degrees and the project's own 60 degrees from 10 to
-300 pF (``stability`` bench). It moves by less than 1 degree over that range: from 78.9 to 79.5
-degrees at tt, 86.4 to 86.9 at ss_cold and 72.0 to 73.0 at ff_hot.
+300 pF (``stability`` bench). It moves by less than 1 degree over that range: from 72.6 to 72.7
+degrees at tt, 72.9 to 73.0 at ss_cold and 73.8 to 74.0 at ff_hot.
 
 The dotted curves are the margin read from the far end's output impedance and its group delay
 (``zout`` bench), the method that needs no break in the loop and that the macro's flat extraction
@@ -378,8 +383,8 @@ at the lowest frequencies, and the reference filter cuts it above its corner of 
 Riso and RF dominate at 100 kHz.
 
 At 100 kHz into 10 pF at tt, of 29.5 nV/rtHz in all, ``fbnet`` (Riso and RF) gives 26.4, ``ota``
-11.2, ``master`` with its filter 6.1 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
-the total is 25.2 nV/rtHz, since the line's pole Riso·CL now lies just above 100 kHz.
+11.6, ``master`` with its filter 5.7 and the bench's load and reference 2.9 nV/rtHz. Into 100 pF
+the total is 25.3 nV/rtHz, since the line's pole Riso·CL now lies just above 100 kHz.
 
 Noise against load
 ~~~~~~~~~~~~~~~~~~
@@ -389,7 +394,7 @@ Noise against load
 The far-end density at 100 kHz against the load at each corner (``noise`` bench), with the
 specification's 40 nV/rtHz and the 25 nV/rtHz of the stretch row and the project's own row. It is
 flat up to about 47 pF, where Riso and RF set it, and falls above, as the load filters Riso's noise
-and the OTA's. The worst is 37.4 nV/rtHz at ff_hot and 22 pF. The 25 nV/rtHz row is met only at ss_cold
+and the OTA's. The worst is 37.7 nV/rtHz at ff_hot and 22 pF. The 25 nV/rtHz row is met only at ss_cold
 (24.8 nV/rtHz at 10 pF and 20.4 at 100 pF); the design review (Margins at every load) shows that Riso
 and RF alone come to about 25 nV/rtHz at 27 °C under the locked ratios, so it stays open.
 
@@ -416,20 +421,20 @@ with the cells at rest.
    * - tt
      - 1.35
      - 0.48
-     - 19.0
-     - 20.6
+     - 18.4
+     - 19.9
    * - ss_cold
      - 1.86
      - 0.70
-     - 24.5
-     - 26.7
+     - 23.6
+     - 25.6
    * - ff_hot
      - 2.04
      - 0.99
-     - 47.1
-     - 51.0
+     - 45.8
+     - 49.3
 
-Into 100 pF the sigma per cell is lower: 14.4, 18.4 and 35.2 fs from 1 kHz to 10 MHz.
+Into 100 pF the sigma per cell is lower: 14.4, 18.5 and 35.2 fs from 1 kHz to 10 MHz.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -437,8 +442,14 @@ Supply rejection
 .. image:: plots/psrr.png
 
 The far-end response to a small signal on the ``vdd`` pin alone, against frequency, at each
-corner (``ds_psrr`` bench). The load, the reference source and the ``pd`` buffer keep their quiet
-supplies.
+corner and at 10 and 100 pF (``ds_psrr`` bench of ``make datasheet``, every block extracted). The
+load, the reference source and the ``pd`` buffer keep their quiet supplies. The project's row
+``supply_rejection`` holds at least 40 dB from 1 kHz to 10 MHz; beyond its band the rejection
+at 10 pF dips to 39.9 to 40.5 dB near 16 to 20 MHz, where the loop gain is gone and only Riso·CL
+filters ``out``. The last two columns give the supply noise that the noise rows leave room for
+beside the macro's own: at 100 kHz, the density on ``vdd`` that would bring the far end to
+40 nV/rtHz, and over 1 kHz to 10 MHz, the white density on ``vdd`` that would bring the far end
+to 200 uVrms.
 
 .. list-table::
    :header-rows: 1
@@ -448,29 +459,56 @@ supplies.
      - 100 kHz (dB)
      - 1 MHz (dB)
      - Worst to 100 MHz (dB)
+     - Supply noise at 100 kHz (uV/rtHz)
+     - White supply noise, 1 kHz to 10 MHz (uV/rtHz)
    * - tt, 10 pF
-     - 65.3
-     - 40.1
-     - 25.6
-     - 22.3 at 4.0 MHz
+     - 73.9
+     - 68.1
+     - 54.0
+     - 40.5 at 20 MHz
+     - 68
+     - 12.2
    * - ss_cold, 10 pF
-     - 57.4
-     - 40.0
-     - 25.6
-     - 22.9 at 3.5 MHz
+     - 67.0
+     - 65.8
+     - 52.6
+     - 40.0 at 20 MHz
+     - 61
+     - 11.5
    * - ff_hot, 10 pF
-     - 66.3
-     - 39.5
-     - 24.6
-     - 20.8 at 4.5 MHz
+     - 72.8
+     - 65.7
+     - 53.2
+     - 39.9 at 16 MHz
+     - 27
+     - 10.5
    * - tt, 100 pF
-     - 65.3
-     - 41.5
-     - 41.3
-     - 41.3
+     - 73.9
+     - 69.4
+     - 69.6
+     - 61.3 at 16 MHz
+     - 91
+     - 115
+   * - ss_cold, 100 pF
+     - 67.0
+     - 67.5
+     - 68.6
+     - 60.9 at 16 MHz
+     - 81
+     - 107
+   * - ff_hot, 100 pF
+     - 72.8
+     - 66.7
+     - 68.5
+     - 60.5 at 14 MHz
+     - 47
+     - 99
 
-The 12 kOhm Riso filters ``out`` less than the 20 kOhm before it, so the rejection near 4 MHz at
-10 pF fell by about 4 dB (26.4, 26.9 and 25.0 dB before).
+So the macro takes about 10 uV/rtHz of white noise on ``vdd`` (about 30 mVrms over 1 kHz to
+10 MHz) at 10 pF, or 27 uV/rtHz at 100 kHz, before the noise rows fail. A tone on ``vdd`` reaches
+the far end divided by the rejection at its frequency: 10 mV at 4 MHz gives about 50 uV at 10 pF
+and ff_hot (46.3 dB there).
+With the Miller OTA the rejection was 20.8 to 22.9 dB near 4 MHz at 10 pF.
 
 Kickback
 ~~~~~~~~
@@ -481,10 +519,10 @@ The far end after 0.5 pC injected there in 1 ns at 10 pF, the charge that the sl
 capacitance couples when the cells switch, and the recovery time to 1 mV against the load
 (``ds_kickback`` bench). The disturbance decays through Riso into the OTA output, and only a small
 tail passes through RF. At 10 pF it recovers in 0.44 us at tt, 0.48 us at ss_cold and 0.40 us at
-ff_hot. The recovery grows with the load, as Riso·CL does: at 100 pF 1.71, 1.87 and 1.56 us, up to
-1.97 us at 220 pF at tt (2.11 us at ss_cold already at 150 pF), and falls again at 300 pF, where
+ff_hot. The recovery grows with the load, as Riso·CL does: at 100 pF 1.71, 1.86 and 1.56 us, up to
+1.97 us at 220 pF at tt (2.10 us at ss_cold already at 150 pF), and falls again at 300 pF, where
 the 0.5 pC gives only 6.3 mV. The specification holds the recovery at 10 pF, and the project's own
-row at 33 and 100 pF. The crosses are 1 pC at 10 pF (``kickback`` bench): 2.30, 0.54 and 2.93 us,
+row at 33 and 100 pF. The crosses are 1 pC at 10 pF (``kickback_1pc`` bench): 2.32, 0.54 and 2.95 us,
 since the tail of 1 pC, 1 pC/(RF·CF/Riso), is 1.1 to 1.2 mV at tt and ff_hot and returns with
 RF·CF. That row stays open (design review, Margins at every load).
 
@@ -495,8 +533,8 @@ Wake-up
 
 The far end after ``pd`` falls at 1 us, from 0 V to its final value at each corner into 10 and
 100 pF, with the one-shot's bypass charging the line (``ds_wake`` bench). Into 10 pF the far end
-overshoots before it settles. Within 1% of the final level after 0.52 us at 10 pF and 1.27 us at
-100 pF at tt, 0.75 and 1.51 us at ss_cold, 0.46 and 1.12 us at ff_hot.
+overshoots before it settles. Within 1% of the final level after 0.23 us at 10 pF and 1.04 us at
+100 pF at tt, 0.59 and 1.16 us at ss_cold, 0.29 and 0.93 us at ff_hot.
 
 Power-up
 ~~~~~~~~
@@ -508,9 +546,9 @@ not clocked). Above, ``vdd``, ``en``, ``fast`` and the one-shot at tt. Below, th
 corner, which rises once the hold releases, and ``vg`` at tt.
 
 ``en`` rose at 1.48 V at tt (24.6 us), 1.53 V at ss_cold and 1.39 V at ff_hot. At 40 us, 10 us
-after the ramp, the far end stood -0.70 mV from ``vg`` at tt, -0.06 mV at ss_cold and -1.24 mV at
-ff_hot, the RF·CF tail of the ramp, with ``fast`` still on; it falls 306 to 507 us after the start
-of the ramp (``main``).
+after the ramp, the far end stood 0.48 mV from ``vg`` at tt, 0.40 mV at ss_cold and 0.75 mV at
+ff_hot, about the OTA's systematic offset, with ``fast`` still on; it falls 307 to 508 us after the
+start of the ramp (``main``).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -529,7 +567,9 @@ Accuracy
 
 The far end minus ``vg`` over the 50 mismatch samples of the ``accuracy`` bench at tt and 33 pF,
 with their mean and 3 sigma either side, against the specification's limits. The mean is
-0.03 mV and sigma 0.74 mV, so mean minus and plus 3 sigma are -2.19 and 2.26 mV.
+0.37 mV and sigma 0.82 mV, so mean minus and plus 3 sigma are -2.10 and 2.84 mV. The mean is
+mostly the OTA's systematic offset, since the output stage's 60 uA no longer matches the load's
+ratio exactly.
 
 Layout
 ------

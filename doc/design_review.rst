@@ -408,9 +408,8 @@ block extracted.
      - Cascode compensation: Cc runs from ``out`` to the source of an lvt cascode on the pair's
        drain, a low-impedance node, and a matched cascode sits on the other drain, so the pair's
        gate-drain capacitance no longer sees a node that moves with ``vdd`` (see Supply
-       rejection below). 43.0 to 44.2 dB at 10 pF, worst at 10 MHz, and 63.0 to 64.2 dB at
-       100 pF; the step moves the far end 0.45 to 0.49 mV. The gain margin fell to 4.8 to
-       5.3 dB.
+       rejection below). 41.1 to 42.5 dB at 10 pF, worst at 10 MHz, and 61.1 to 62.5 dB at
+       100 pF; the step moves the far end 0.42 to 0.45 mV. The gain margin is 10.7 to 11.1 dB.
      - ``supply_rejection`` (at least 40 dB from 1 kHz to 10 MHz at 10 and 100 pF) and
        ``supply_step_move`` (at most 1 mV), the project's own rows.
    * - E4
@@ -442,7 +441,8 @@ block extracted.
        21 us after the reference is complete, since their rows read the far end at 20 us; the
        filter's opening some hundreds of us later is printed by ``make datasheet``. The release
        into 10 pF left ``wake`` for ``ds_wake``, and ``make`` builds without simulating.
-     - The README's time of a clean-clone run: XXX.
+     - The README's time of a clean-clone run: 10 min 55 s on 8 cores for commit d39fd83, with an
+       empty HOME.
    * - L6
      - ``vref`` left its shield on a metal 3 track 1.1 um from ``pd`` for 76 um (3.9 fF).
      - minor
@@ -509,14 +509,28 @@ The cascodes need headroom at 1.62 V and -20 °C. The old load (W/L 100/1, a sou
 of 1.14 V at ss_cold) left them 31 to 69 mV, so the load and the output stage are now L = 0.35 um
 (W 300 and 4 × 150 um) with source resistors of 1.3 kOhm on the output stage, and the cascode's
 gate ``vcn`` sits a lvt diode and 4.6 kOhm above the tail, which tracks the pair's own
-gate-source voltage over temperature. The ``saturation`` bench (schematic) gives the pair 76 to
-84 mV of margin, the cascodes 86 mV or more (sf_cold), and the tail 208 mV or more.
+gate-source voltage over temperature. Over the sign-off corners and the ten crossings the
+``saturation`` bench (schematic, run while designing on the committed sources) gives the pair
+67.6 mV or more (ss_cold_plow), the cascodes 57.0 mV or more (sf_cold) and the tail 208 mV or
+more; the worst device of the macro stays the master's ``MCT``, 53.3 mV at sf_cold.
 
-The cost is the gain margin. A signal at ``inn`` moves the tail, the other half of the pair
-turns it into a current in its cascode's source, and the compensation capacitor carries that
-straight to ``out``: the loop gain stays near -4 dB from 20 to 60 MHz and its phase passes -180
-degrees near 65 MHz. 2.2 pF of MIM from the tail to ``vss`` holds the tail still enough to give
-5.6 to 6.5 dB on the schematic and 4.8 to 5.3 dB extracted; a resistor in series with the
-capacitor instead made the loop unstable. The phase margin is 74 to 76 degrees at every load, the
-wake follower's 59.3 degrees or more, the noise is unchanged, and the supply current rose by
-10 uA to 157 uA.
+The first cut cost the gain margin. Above about 20 MHz the loop gain flattened near
+gm(pair)/gm(cascode), since the cascode's 1/gm at its source sits in series with the capacitor,
+and a signal at ``inn`` moved the tail, which the other half of the pair passed on to the
+capacitor: the loop gain stayed near -4 dB from 20 to 60 MHz with its phase through -180 degrees
+near 65 MHz, and 2.2 pF of MIM on the tail left 4.8 to 5.3 dB extracted. A resistor in series
+with the capacitor made the loop unstable. Each cascode now carries 9 uA more than its half of
+the pair, sunk by 42 kOhm of res_high_po (a transistor sink of the same current added flicker
+noise: 20 against 14.5 nV/rtHz from the OTA at 100 kHz), the cascodes are W = 60 um, and an lvt
+MOS capacitor of 1000 um² holds the tail. Extracted, the gain margin is 10.7 to 11.1 dB and the
+phase margin 72.6 to 74.0 degrees at every load (``stability``, 10 to 300 pF). Two units of the
+second stage's sink were removed to pay for the current, so it runs at 60 uA and the OTA draws
+about 149 uA (schematic operating point at tt, with ``ibias``); the macro takes 154 uA at tt. The
+output stage's current no longer matches the load's ratio exactly, so the far end now sits 0.4 to
+0.8 mV above ``vg`` (``function``), and mean plus 3 sigma reaches 3.3 mV at ff_hot, within the
+3.5 mV budget. The wake follower keeps 61.2 degrees or more, and the noise at ff_hot and 10 pF is
+37.4 nV/rtHz against 37.2 before. The release into 10 pF overshoots more than before (see the
+README's Results). The stronger cascodes cost 2 dB of rejection: 41.1 dB at ff_hot and 10 pF, and
+40.2 dB at the worst crossing (ss_lowv_hot). Over the ten crossings the gain margin is 9.8 dB at
+its lowest (ss_cold_plow) and the phase margin 68.8 degrees (``psrr`` and ``stability`` at 10 pF,
+run while designing on the committed sources).

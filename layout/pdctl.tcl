@@ -253,37 +253,51 @@ for {set x [expr {$CSX + 1.5}]} {$x < $CSX + $CSW - 2.0} {set x [expr {$x + 4.0}
     sky130::via4_draw
 }
 
+# strip k of a res_high_po_0p35 array whose cell is placed at x
+proc strip {x k} { expr {$x + 0.565 + 0.83 * $k} }
+# strips 1 to n in series from the bottom of 1, joined alternately at the top and the bottom in
+# metal 1, with dummies 0 and n + 1 tied to the ring; returns the heights of the bottom and top
+# contacts
+proc serpentine {name x y l n} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}[dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $l nx [expr {$n + 2}]]]
+    set bot [expr {$y + 1.65}]
+    set top [expr {$y + $l + 3.64}]
+    for {set k 1} {$k < $n} {incr k} {
+        set yc [expr {$k % 2 ? $top : $bot}]
+        r m1 [expr {[strip $x $k] + 0.05}] [expr {$yc - 0.45}] [expr {[strip $x [expr {$k + 1}]] + 0.3}] \
+            [expr {$yc + 0.45}]
+    }
+    set last [strip $x [expr {$n + 1}]]
+    foreach yc [list $bot $top] {
+        r li [expr {$x - 0.085}] [expr {$yc - 0.6}] [expr {[strip $x 0] + 0.35}] [expr {$yc + 0.6}]
+        r li $last [expr {$yc - 0.6}] [expr {$last + 1.13}] [expr {$yc + 0.6}]
+    }
+    return [list $bot $top]
+}
+# the bottom contacts of strips 1 and n down to m4 landings at heights y1 and yn; returns their x
+proc ends {x bot n y1 yn} {
+    set x1 [expr {[strip $x 1] + 0.175}]
+    set xn [expr {[strip $x $n] + 0.175}]
+    foreach {xx yy} [list $x1 $y1 $xn $yn] {
+        via1 $xx [expr {$bot - 0.6}]
+        r m2 [expr {$xx - 0.15}] [expr {$yy - 0.2}] [expr {$xx + 0.15}] [expr {$bot - 0.6}]
+        via2 $xx $yy
+        via3 $xx $yy
+        cbox $xx $yy 0.6 0.6
+        paint m3
+    }
+    return [list $x1 $xn]
+}
+
 # RS: strips 1 to 72 in series from s0 (bottom of 1) to slow (bottom of 72), dummies 0 and 73
 set RSX [expr {$CSX + 8.0}]
 set RSY $CSY
-set nx [expr {$RS_N + 2}]
-box [q $RSX]um [q $RSY]um [q $RSX]um [q $RSY]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rs {*}[dict merge \
-    [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $RS_L nx $nx]]
-proc sx {k} { expr {$::RSX + 0.565 + 0.83 * $k} }
-set rbot [expr {$RSY + 1.65}]
-set rtop [expr {$RSY + $RS_L + 3.64}]
-for {set k 1} {$k < $RS_N} {incr k} {
-    set yc [expr {$k % 2 ? $rtop : $rbot}]
-    r m1 [expr {[sx $k] + 0.05}] [expr {$yc - 0.45}] [expr {[sx [expr {$k + 1}]] + 0.3}] [expr {$yc + 0.45}]
-}
-# dummies tied to the ring
-foreach yc [list $rbot $rtop] {
-    r li [expr {$RSX - 0.085}] [expr {$yc - 0.6}] [expr {[sx 0] + 0.35}] [expr {$yc + 0.6}]
-    r li [sx [expr {$RS_N + 1}]] [expr {$yc - 0.6}] [expr {[sx [expr {$RS_N + 1}]] + 1.13}] [expr {$yc + 0.6}]
-}
+lassign [serpentine rs $RSX $RSY $RS_L $RS_N] rbot
 # s0 and slow out below the array, up to m4
 set ys0 [expr {$ybar - 1.6}]
-set xs0 [expr {[sx 1] + 0.175}]
-set xsl [expr {[sx $RS_N] + 0.175}]
-foreach {xx yy} [list $xs0 $ys0 $xsl $ybar] {
-    via1 $xx [expr {$rbot - 0.6}]
-    r m2 [expr {$xx - 0.15}] [expr {$yy - 0.2}] [expr {$xx + 0.15}] [expr {$rbot - 0.6}]
-    via2 $xx $yy
-    via3 $xx $yy
-    cbox $xx $yy 0.6 0.6
-    paint m3
-}
+lassign [ends $RSX $rbot $RS_N $ys0 $ybar] xs0 xsl
 
 # ---------------------------------------------------------------- CG over the RG strips, right of row B
 # RG: strips 1 to 56 in series from lg (bottom of 1) to lt (bottom of 56), dummies 0 and 57,
@@ -292,30 +306,8 @@ set RGX 38.0
 set RGY 54.2
 set ylg 51.0
 set ylt 52.6
-box [q $RGX]um [q $RGY]um [q $RGX]um [q $RGY]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rg {*}[dict merge \
-    [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $RG_L nx [expr {$RG_N + 2}]]]
-proc gx {k} { expr {$::RGX + 0.565 + 0.83 * $k} }
-set gbot [expr {$RGY + 1.65}]
-set gtop [expr {$RGY + $RG_L + 3.64}]
-for {set k 1} {$k < $RG_N} {incr k} {
-    set yc [expr {$k % 2 ? $gtop : $gbot}]
-    r m1 [expr {[gx $k] + 0.05}] [expr {$yc - 0.45}] [expr {[gx [expr {$k + 1}]] + 0.3}] [expr {$yc + 0.45}]
-}
-foreach yc [list $gbot $gtop] {
-    r li [expr {$RGX - 0.085}] [expr {$yc - 0.6}] [expr {[gx 0] + 0.35}] [expr {$yc + 0.6}]
-    r li [gx [expr {$RG_N + 1}]] [expr {$yc - 0.6}] [expr {[gx [expr {$RG_N + 1}]] + 1.13}] [expr {$yc + 0.6}]
-}
-set xlg [expr {[gx 1] + 0.175}]
-set xlt [expr {[gx $RG_N] + 0.175}]
-foreach {xx yy} [list $xlg $ylg $xlt $ylt] {
-    via1 $xx [expr {$gbot - 0.6}]
-    r m2 [expr {$xx - 0.15}] [expr {$yy - 0.2}] [expr {$xx + 0.15}] [expr {$gbot - 0.6}]
-    via2 $xx $yy
-    via3 $xx $yy
-    cbox $xx $yy 0.6 0.6
-    paint m3
-}
+lassign [serpentine rg $RGX $RGY $RG_L $RG_N] gbot
+lassign [ends $RGX $gbot $RG_N $ylg $ylt] xlg xlt
 
 # CG: two units, top plates (lt) joined on the lt jumper below, bottom plates (vdd) up to the rail
 set CGX $RGX

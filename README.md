@@ -53,7 +53,7 @@ blocks included.
 | Cell | Ports | Contents |
 |---|---|---|
 | `master` | `iref vg vref vcasc ibias itime fast vss` | Wide-swing cascoded diode at the slave size, 5 uA bias sink for the OTA copied from `vref` so that it rides a reference break, always-on 2 uA sink `itime` for `pdctl`, 2 MOhm and 26 pF reference filter with its `fast` bypass |
-| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side with lvt cascodes on both drains, source-degenerated pfet mirror load, 40 uA tail, 80 uA pfet second stage, 4.4 pF compensation capacitor from `out` to the cascode's source, power-down switches |
+| `ota` | `vdd vss inp inn out ibias en` | nfet_01v8_lvt pair of 150 um² a side with lvt cascodes on both drains, each cascode carrying 9 uA more into a 42 kOhm sink, source-degenerated pfet mirror load, 40 uA tail held by a MOS capacitor, 60 uA pfet second stage, 4.4 pF compensation capacitor from `out` to the cascode's source, power-down switches |
 | `fbnet` | `out line sense fb vss` | Riso 12 kOhm and RF 1.26 MOhm in res_high_po, CF in cap_mim_m3_1 with its bottom plate on `out` (7.7 pF drawn, 8.0 pF extracted at tt) |
 | `pdctl` | `vdd vss pd itime out line fb en fast` | `pd` inverters, supply-good hold with a check of the `itime` current behind a loss timer of about 4 us, one-shot timed by `itime` on a MIM capacitor, detector of a still-rising reference current with a 100 us slow copy, clamp of `out`, Riso bypass (2.1 kOhm of poly and a switch), CF short |
 
@@ -83,12 +83,13 @@ one-shot ends, by as much as the master moved during the 53 us of the filter. So
 a copy of `itime` with 1.5 times a copy taken from a 100 us low-passed version of its gate
 voltage, and keeps `fast` on while the present current is the larger, which is while the
 reference still rises. `vref` then equals `vg` until the master has settled, and the filter opens
-290 to 480 us after a step of the reference current or the end of a supply ramp (`fast_off_us` of
-`ref_return`, `ref_ramp` and `main`). Until then the master's noise reaches the line unfiltered.
+250 to 480 us after a step or a return of the reference current (`ref_ramp` and `ref_return` run
+700 us past the reference by `make datasheet`) and 307 to 508 us into a supply ramp with `pd` low
+(`main`). Until then the master's noise reaches the line unfiltered.
 On a 400 us ramp it opens 106 to 220 us after the ramp ends; on a 1 ms ramp it opens 190 to
-240 us before the end, and the far end stands 2.8 to 4.0 mV below `vg` 20 us after the ramp. Over
-nine ramps from 400 us to 2.5 ms at the three corners, run while designing, the worst was that
-4.0 mV. At rest and after a `pd` wake-up the detector is off. On a block bench run while
+240 us before the end, and the far end stands 2.3 to 3.6 mV below `vg` 20 us after the ramp. Over
+nine ramps from 400 us to 2.5 ms at the three corners, run while designing on an earlier commit
+with the Miller OTA, the worst was 4.0 mV, at 1 ms. At rest and after a `pd` wake-up the detector is off. On a block bench run while
 designing and not kept, its trip point held 7.7 sigma of mismatch margin at ss_cold over 20
 samples.
 
@@ -104,54 +105,54 @@ and `fast` stays off while no `itime` flows, so the return is a clean wake-up.
 
 All figures are from `signoff run` on every configuration in `signoff/`, at the corners tt
 (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -20 °C, passives high) and ff_hot (ff, 1.98 V, 110 °C,
-passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit CICOMMIT, with an
-empty HOME, which runs `make` and `make test`: CITIME on the 8 cores of this machine); the
+passives low), in the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit d39fd83, with an
+empty HOME, which runs `make` and `make test`: 10 min 55 s on the 8 cores of this machine); the
 datasheet's table comes from the same run. Every block is its Magic extraction (capacitance
 only); signoff still labels the macro's runs "on the schematic", since the hand-written top level
 and the benches' kit cells are netlists. Each figure is the worst over the loads named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Loads |
 |---|---|---|---|---|---|
-| Phase margin, double injection (deg) | ≥ 45 | 74.2 | 75.6 | 74.5 | 10 to 100 pF |
-| Phase margin at 300 pF (deg), stretch | ≥ 45 | 74.3 | 75.7 | 74.7 | 300 pF |
-| Phase margin at every load (deg), own row | ≥ 60 | 74.2 | 75.6 | 74.5 | 10 to 300 pF |
+| Phase margin, double injection (deg) | ≥ 45 | 72.6 | 72.9 | 73.8 | 10 to 100 pF |
+| Phase margin at 300 pF (deg), stretch | ≥ 45 | 72.7 | 73.0 | 74.0 | 300 pF |
+| Phase margin at every load (deg), own row | ≥ 60 | 72.6 | 72.9 | 73.8 | 10 to 300 pF |
 | Margin of the far end's pole pair, output impedance (deg), own row | ≥ 45 | 83.3 | 84.0 | 82.5 | 10 and 100 pF, four leaves and flat macro alike |
-| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.3 | 66.7 | 59.3 | 10 and 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 29.4 | 24.7 | 37.1 | 10 pF, worse than 100 pF |
-| Far-end noise at 100 kHz (nV/rtHz), stretch and own row | ≤ 25 | 29.4 | 24.7 | 37.1 | 10 and 100 pF; missed at tt and ff_hot, pending |
-| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 38.2 | 33.4 | 45.9 | 10 pF |
-| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -1.96 to 1.90 | -1.91 to 1.88 | -2.11 to 1.96 | 33 pF |
-| Kickback overshoot (%) | ≤ 20 | 0.61 | 0.55 | 0.68 | 10 pF |
+| Wake follower's phase margin, OTA alone (deg) | ≥ 45 | 61.2 | 64.8 | 61.3 | 10 and 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz) | ≤ 40 | 29.5 | 24.8 | 37.4 | 10 pF, worse than 100 pF |
+| Far-end noise at 100 kHz (nV/rtHz), stretch and own row | ≤ 25 | 29.5 | 24.8 | 37.4 | 10 and 100 pF; missed at tt and ff_hot, pending |
+| Far-end noise, 1 kHz to 10 MHz (uVrms) | ≤ 200 | 38.4 | 33.5 | 46.3 | 10 pF |
+| Far-end error, mean ± 3 sigma of 50 samples (mV) | ± 6 | -2.10 to 2.84 | -2.11 to 2.68 | -2.07 to 3.29 | 33 pF |
+| Kickback overshoot (%) | ≤ 20 | 0.60 | 0.55 | 0.67 | 10 pF |
 | Kickback recovery to 1 mV (us) | ≤ 2 | 0.44 | 0.49 | 0.40 | 10 pF |
 | Kickback recovery, whole macro extracted as one cell (us) | ≤ 2 | 0.44 | 0.49 | 0.41 | 10 pF |
 | Kickback recovery at heavy loads (us), own row | ≤ 2 | 1.71 | 1.86 | 1.56 | 33 and 100 pF |
-| Kickback recovery of 1 pC (us), own row | ≤ 2 | 2.35 | 0.54 | 2.99 | 10 pF; missed at tt and ff_hot, pending |
-| Wake-up to 1% (us) | ≤ 5 | 1.22 | 1.34 | 0.96 | 100 pF |
-| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.39 | | 100 pF, ss_cold only |
-| Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.83 | 2.96 | 2.80 | 100 pF |
-| Master start-up to 1% of `vg` (us) | ≤ 5 | 0.65 | 0.67 | 0.71 | |
-| Supply current, `vdd` pin (uA) | ≤ 350 | 157 | | | 33 pF, tt only |
-| Supply rejection, `vdd` pin to the far end, 1 kHz to 10 MHz (dB), own row | ≥ 40 | 44.2 | 43.8 | 43.0 | 10 and 100 pF, worst at 10 MHz and 10 pF |
-| Far end's move for a 50 mV `vdd` step with 1 ns edges (mV), own row | ≤ 1 | 0.45 | 0.45 | 0.49 | 10 pF |
-| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | -0.08 | -0.07 | -0.14 | 33 pF |
-| Late reference, far end minus `vg` (mV) | ± 6 | -0.07 | -0.06 | -0.12 | 100 pF |
-| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 0.29 | 0.63 | -0.06 | 100 pF |
-| Reference ramped in over 400 us (mV) | ± 6 | -0.05 | -0.00 | -0.11 | 100 pF |
-| Reference ramped in over 1 ms (mV) | ± 6 | -3.63 | -4.07 | -3.18 | 100 pF |
-| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 0.48 | 0.76 | 0.13 | 100 pF |
-| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 0.13 | 0.25 | -0.01 | 100 pF |
+| Kickback recovery of 1 pC (us), own row | ≤ 2 | 2.32 | 0.54 | 2.95 | 10 pF; missed at tt and ff_hot, pending |
+| Wake-up to 1% (us) | ≤ 5 | 1.04 | 1.15 | 0.93 | 100 pF |
+| Wake-up to 1%, every one of 20 mismatch samples (us) | ≤ 5 | | 1.20 | | 100 pF, ss_cold only |
+| Wake sequence, `pd` falling to its end, `pdctl` (us) | ≤ 5 | 2.82 | 2.94 | 2.79 | 100 pF |
+| Master start-up to 1% of `vg` (us) | ≤ 5 | 0.59 | 0.58 | 0.69 | |
+| Supply current, `vdd` pin (uA) | ≤ 350 | 154 | | | 33 pF, tt only |
+| Supply rejection, `vdd` pin to the far end, 1 kHz to 10 MHz (dB), own row | ≥ 40 | 42.5 | 42.2 | 41.1 | 10 and 100 pF, worst at 10 MHz and 10 pF |
+| Far end's move for a 50 mV `vdd` step with 1 ns edges (mV), own row | ≤ 1 | 0.42 | 0.44 | 0.45 | 10 pF |
+| Whole macro, far end minus `vg` with the delay line clocked (mV) | ± 6 | 0.48 | 0.37 | 0.75 | 33 pF |
+| Late reference, far end minus `vg` (mV) | ± 6 | 0.49 | 0.39 | 0.77 | 100 pF |
+| Reference starting 20 us after the supply, over 10 us (mV) | ± 6 | 0.85 | 1.07 | 0.83 | 100 pF |
+| Reference ramped in over 400 us (mV) | ± 6 | 0.51 | 0.44 | 0.77 | 100 pF |
+| Reference ramped in over 1 ms (mV) | ± 6 | -3.06 | -3.62 | -2.27 | 100 pF |
+| Reference lost for 10 us, back over 10 us (mV) | ± 6 | 1.04 | 1.21 | 1.00 | 100 pF |
+| Reference lost for 10 us, back over 100 us (mV) | ± 6 | 0.68 | 0.70 | 0.88 | 100 pF |
 | `en` edges while the reference is lost | exactly 1 | 1 | 1 | 1 | 100 pF |
 | Reference away for 1 us: `en` edges, and `fast` rising (0 or 1), own rows | 0 | 0, 0 | 0, 0 | 0, 0 | 10 and 100 pF |
-| Reference away for 1 us: far end's largest move (mV), own row | ± 6 | -3.11 | -2.44 | -4.21 | 10 and 100 pF |
+| Reference away for 1 us: far end's largest move (mV), own row | ± 6 | -3.10 | -2.44 | -4.19 | 10 and 100 pF |
 | Shortest reference break that trips the hold (us), own row | ≥ 2 | 3.66 | 3.49 | 4.34 | 10 pF |
 | Place check: unconnected supply shapes, route violations, unrouted pins, wires over the macro, own rows | 0 | 0 | 0 | 0 | LEF, no corner |
 | RF / Riso, `fbnet` extracted | ≥ 100 | 105.1 | 105.0 | 105.3 | |
 | RF·CF / (Riso · 100 pF), `fbnet` extracted | 6 to 10 | 8.47 | 9.45 | 7.53 | |
-| Kickback recovery of the model against the macro (%) | ± 15 | -0.51 | -0.78 | -0.42 | 10 pF |
+| Kickback recovery of the model against the macro (%) | ± 15 | -0.68 | -0.92 | -0.66 | 10 pF |
 
 The macro's kickback row is the locked `kickback_recovery_macro` of `signoff/macro.toml`, run on
 one flat extraction of `bias_driver`; beside it the same bench on the four extracted leaves under
-the hand-written top level gives 0.443, 0.485 and 0.405 us, against 0.444, 0.486 and 0.405 us.
+the hand-written top level gives 0.443, 0.486 and 0.405 us, against 0.444, 0.487 and 0.406 us.
 The wake-sequence and start-up rows are the locked rows of `signoff/pdctl.toml` and
 `signoff/master.toml`. The rows marked "own row", those of reference current, the loss trip and
 the mismatch wake-up are the project's own. The whole-macro row holds the far end averaged over
@@ -163,38 +164,41 @@ Riso is 12 kOhm, so that 0.5 pC recovers within 2 us up to 100 pF; the design re
 Margins at every load works out why 1 pC at 10 pF and 25 nV/rtHz cannot be met beside the
 specification's 40 nV/rtHz under its bounds on RF/Riso and RF·CF, and the records of the four
 networks tried are in `doc/attempts/`. The two margins differ because they measure different
-loops: double injection at `fb` sees the fast loop through CF, which crosses over at 13.6 to
-15.1 MHz, while the far end's impedance shows only the outer loop of RF·CF with Riso and the load,
+loops: double injection at `fb` sees the fast loop through CF, which crosses over at 11.9 to
+13.4 MHz, while the far end's impedance shows only the outer loop of RF·CF with Riso and the load,
 which Riso and the load isolate from the fast one. `kickback` also prints, at 0.5 pC and 10 pF,
-the undershoot (0.56, 0.51 and 0.63 mV) and the residual at 6 us (-0.39, -0.38 and -0.40 mV).
+the undershoot (0.56, 0.50 and 0.62 mV) and the residual at 6 us (-0.39, -0.37 and -0.39 mV).
 
 The OTA's compensation capacitor runs from `out` to the source of a cascode on the pair's drain,
 not to the output device's gate, so `out` no longer follows `vdd` above the dominant pole: the
-supply reaches the far end at -43 to -44 dB at 10 MHz and 10 pF and at -63 to -64 dB at 100 pF,
-against -21 to -23 dB near 4 MHz before. The change cost the loop its gain margin, 4.8 to 5.3 dB
-against 17 to 20 dB before (`stability` prints it): a feedforward from `inn` across the tail into
-the other half of the pair reaches `out` through the capacitor and holds the loop gain near
--5 dB from about 20 to 60 MHz, where the phase passes -180 degrees. The phase margin stays 74 to
-76 degrees at every load, and the far end's own pole pair 82.5 degrees or more. The supply
-current rose from 147 to 157 uA, and the noise did not move (37.1 against 37.2 nV/rtHz at ff_hot
-and 10 pF). The design review works the change out.
+supply reaches the far end at -41.1 to -42.5 dB at 10 MHz and 10 pF and at -61.1 to -62.5 dB at
+100 pF, against -20.9 to -22.9 dB near 4 MHz before. The cascode's 1/gm sits in series with that
+capacitor, so each cascode carries 9 uA more than the pair into a res_high_po sink, and a MOS
+capacitor holds the tail: the loop keeps 10.7 to 11.1 dB of gain margin (17 to 20 dB before),
+and 72.6 to 74.0 degrees of phase margin at every load. The second stage went from 80 to 60 uA
+to pay for that current, so the supply current is 154 uA (147 before), the OTA's systematic
+offset is 0.4 to 0.8 mV (0.1 mV or less before, `function` and `late_reference`), and the noise
+at ff_hot and 10 pF is 37.4 nV/rtHz (37.2 before). Into 10 pF the far end now overshoots on
+release by 7.0, 20.7 and 61.6 mV (`ds_wake`, `make datasheet`), where it was 19.7, 19.4 and
+32.7 mV, and is back within 1% 0.23 to 0.59 us after the release. The design review works
+the change out.
 
 The same benches with every block a schematic (`signoff sim ... --schematic`, no wire loads, run
 while designing on the same commit's sources), against the CI run's extraction:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Phase margin, 10 and 100 pF (deg), schematic / extracted | 76.1 / 74.2 | 77.5 / 75.6 | 76.4 / 74.5 |
-| Gain margin, 10 and 100 pF (dB), schematic / extracted | 5.87 / 4.85 | 6.54 / 5.28 | 5.64 / 4.81 |
-| Wake follower's margin (deg), schematic / extracted | 63.5 / 61.3 | 68.6 / 66.7 | 61.4 / 59.3 |
-| Kickback recovery, 10 pF (us), schematic / extracted | 0.44 / 0.44 | 0.48 / 0.49 | 0.40 / 0.40 |
-| Kickback recovery, 100 pF (us), schematic / extracted | 1.70 / 1.71 | 1.85 / 1.86 | 1.55 / 1.56 |
-| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 30.2 / 29.4 | 25.2 / 24.7 | 38.3 / 37.1 |
+| Phase margin, 10 and 100 pF (deg), schematic / extracted | 74.4 / 72.6 | 74.5 / 72.9 | 75.6 / 73.8 |
+| Gain margin, 10 and 100 pF (dB), schematic / extracted | 14.0 / 10.7 | 14.8 / 11.1 | 13.7 / 10.9 |
+| Wake follower's margin (deg), schematic / extracted | 63.2 / 61.2 | 66.4 / 64.8 | 63.4 / 61.3 |
+| Kickback recovery, 10 pF (us), schematic / extracted | 0.44 / 0.44 | 0.48 / 0.49 | 0.40 / 0.41 |
+| Kickback recovery, 100 pF (us), schematic / extracted | 1.70 / 1.71 | 1.86 / 1.86 | 1.55 / 1.56 |
+| Noise at 100 kHz, 10 pF (nV/rtHz), schematic / extracted | 30.3 / 29.5 | 25.3 / 24.8 | 38.6 / 37.4 |
 
-The noise bench also prints each block's share. At tt and 10 pF, of 29.4 nV/rtHz at 100 kHz,
-`fbnet` (Riso and RF) gives 26.4, `ota` 11.1, `master` with its filter 5.8, and the bench's own
-load and reference source 2.9. The loop crosses over at 15.1 MHz (tt), 15.1 MHz (ss_cold) and
-13.6 MHz (ff_hot) at 10 pF. The wake follower's margin is measured by double injection at the
+The noise bench also prints each block's share. At tt and 10 pF, of 29.5 nV/rtHz at 100 kHz,
+`fbnet` (Riso and RF) gives 26.4, `ota` 11.6, `master` with its filter 5.7, and the bench's own
+load and reference source 2.9. The loop crosses over at 13.3 MHz (tt), 13.4 MHz (ss_cold) and
+11.9 MHz (ff_hot) at 10 pF. The wake follower's margin is measured by double injection at the
 OTA's input on the `follower` bench, with pdctl's own bypass and CF-short devices, the bench line
 and the built `fbnet`. A reference break of 1 us leaves no `en` edge and `fast` low at every
 corner and load, and the far end moves by the filter's droop alone; the loss timer trips the hold
@@ -205,11 +209,13 @@ Every bench was run once at ten crossings of the specification's ranges before `
 `pdctl` were drawn, and the `noise`, `stability` and `kickback` benches again with the 12 kOhm
 network (`doc/crossings.rst`, outside CI). Every row of the specification is met there; the own
 row of kickback at 100 pF reads 2.13 us at one crossing (ff, 1.98 V, 110 °C, high passives), which
-`signoff/pending` notes. On this design only `ref_break` was run at the ten crossings, at 10 pF
-(`signoff sim crossings/bias_driver.toml ref_break`, while designing on the committed sources):
-the shortest tripping break is 2.24 us at ss_cold_plow (slow and cold with low passives) and up to
-7.3 us at ff_hot_phigh, with no `en` edge, `fast` low and the far end within 4.2 mV at every one.
-The other benches have not been rerun at the crossings on this design.
+`signoff/pending` notes. On this design `ref_break`, `psrr`, `stability` and the saturation
+margins were run at the ten crossings, at 10 pF (`signoff sim crossings/bias_driver.toml`, while
+designing on the committed sources). The shortest tripping break is 2.24 us at ss_cold_plow (slow
+and cold with low passives) and up to 7.3 us at ff_hot_phigh, with no `en` edge, `fast` low and
+the far end within 4.1 mV at every one. The rejection is 40.2 dB at worst (ss_lowv_hot), the gain
+margin 9.8 dB (ss_cold_plow) and the phase margin 68.8 degrees; every device keeps 53 mV of
+saturation margin or more. The other benches have not been rerun at the crossings on this design.
 
 ## Layout
 
