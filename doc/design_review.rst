@@ -358,7 +358,7 @@ Review of the whole macro drawn
 With all four blocks drawn and assembled, the macro was reviewed on a clean clone as a chip team
 receives it: its LEF and GDS placed with the flow's stock sky130hd grid and routed, and runs of
 supply rejection, reference breaks and steps, power-down and kickback at every load (E1 to E6 and
-four lesser notes). "Before" figures are from the review or from the new benches run on the
+five lesser notes, L6 to L10). "Before" figures are from the review or from the new benches run on the
 blocks as they were; "after" figures are from the CI run named in the README's Results, every
 block extracted.
 

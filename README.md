@@ -67,7 +67,7 @@ blocks included.
 
 In normal mode the far end sits at `vg` plus the OTA's offset, whatever current leaks through
 Riso, because RF carries the loop below about 16 kHz (RF·CF is 10 us). Above that, CF closes the loop at `out`, and
-Riso puts the load's pole and zero far below the 11 to 13 MHz crossover, so the phase margin
+Riso puts the load's pole and zero far below the 12 to 13 MHz crossover, so the phase margin
 barely moves with the load. The reference filter cuts the master's flicker noise before it
 reaches the OTA.
 
