@@ -867,55 +867,57 @@ recovery time is held by a row (``model_agreement``, within 15%).
      - ff_hot, model / transistors
    * - Kickback recovery to 1 mV (us)
      - 0.440 / 0.443
-     - 0.482 / 0.485
+     - 0.481 / 0.486
      - 0.403 / 0.405
    * - Recovery error of the model (%)
-     - -0.51
-     - -0.78
-     - -0.42
+     - -0.68
+     - -0.92
+     - -0.66
    * - Peak of the kick (mV)
      - 94.5 / 92.5
      - 94.2 / 91.8
      - 94.6 / 92.7
    * - Undershoot after the kick (mV)
-     - 0.553 / 0.564
-     - 0.497 / 0.505
-     - 0.619 / 0.634
+     - 0.553 / 0.557
+     - 0.497 / 0.501
+     - 0.619 / 0.624
    * - Wake-up to 1%, 100 pF (us)
-     - 1.24 / 1.22
-     - 1.41 / 1.34
-     - 0.976 / 0.957
+     - 1.06 / 1.04
+     - 1.20 / 1.15
+     - 0.964 / 0.932
    * - Wake-up to 1%, 10 pF (us)
-     - 0.444 / 0.449
-     - 0.621 / 0.650
-     - 0.250 / 0.261
+     - 0.264 / 0.234
+     - 0.490 / 0.592
+     - 0.235 / 0.284
    * - Overshoot on release, 10 pF (mV)
-     - 0.08 / 0.01
-     - 11.1 / 12.3
-     - 0.11 / 4.30
+     - 0.08 / 7.26
+     - 17.2 / 21.2
+     - 0.11 / 73.3
    * - Release step as the switches open, 10 pF (mV)
-     - -1.48 / -2.10
-     - -1.39 / -1.45
-     - -1.54 / -2.78
+     - -1.50 / -2.07
+     - -1.40 / -1.45
+     - -1.58 / -2.39
    * - Return within 1 mV after a 3 us ``pd`` pulse, 10 pF (us)
-     - 3.00 / 2.93
-     - 3.18 / 3.01
-     - 2.90 / 2.93
+     - 3.01 / 2.92
+     - 3.18 / 3.00
+     - 2.90 / 2.89
    * - Far end minus ``vg`` before the kick (mV)
-     - -0.109 / -0.103
-     - -0.090 / -0.084
-     - -0.157 / -0.162
+     - 0.465 / 0.457
+     - 0.360 / 0.362
+     - 0.741 / 0.727
 
-The model is good for kickback at every load (within 1%), for wake-up into 100 pF (within 5%),
-into 10 pF (within 5%), and for the return after a ``pd`` pulse (within 6%, the model late, since
-the block decks sink exactly 2 uA of ``itime`` where the macro gives about 2.1 uA, so its one-shot
-runs about 4% long). It is weakest on the release. With the cascode-compensated OTA the
-transistors barely overshoot into 10 pF (0.01, 12.3 and 4.3 mV), and the model gives 0.08, 11.1
-and 0.11 mV, since its one-pole OTA does not end its slew as the transistors' does; the step as the
-switches open is 30% small at tt and 45% small at ff_hot, where the model divides the charge into
-``out`` between ``RO`` and the line by their conductances alone. Before the release charge and the
-wake-up slew were added, the return after a ``pd`` pulse was 77 to 81% early and wake-up into
-10 pF 14% slow.
+The model is good for kickback at every load (within 1%), for wake-up into 100 pF (within 5%), for
+the far end's level, offset included, and for the return after a ``pd`` pulse (within 7%, the model
+late, since the block decks sink exactly 2 uA of ``itime`` where the macro gives about 2.1 uA, so
+its one-shot runs about 4% long). It is weakest on the release into 10 pF. The transistors'
+cascode-compensated OTA overshoots there by 7, 21 and 73 mV, where the model's one-pole OTA gives
+0.1, 17 and 0.1 mV, since it does not end its slew as the transistors' does; its wake-up there is
+13% slow at tt and 17% fast at ss_cold and ff_hot, and the step as the switches open is 28% and
+34% small at tt and ff_hot, where the model divides the charge into ``out`` between ``RO`` and the
+line by their conductances alone. The transistors' overshoot here comes from the model bench's
+run of the ``wake`` deck, which steps at most 10 ns; ``ds_wake`` at 2 ns gives 7.0, 20.7 and
+61.6 mV (Power-down and release). Before the release charge and the wake-up slew were added, the
+return after a ``pd`` pulse was 77 to 81% early and wake-up into 10 pF 14% slow.
 
 The model's line has the bench line's four sections, so in both the far section takes the charge
 first, and the kick's peaks agree.
