@@ -99,7 +99,7 @@ datasheet: netlists layout
 	$(DATASHEET_SIM) ds_kickback --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/kickback
 	-$(DATASHEET_SIM) stability zout noise --at cload=$(DATASHEET_LOADS) --out $(DATASHEET_RUNS)/stability
 	-$(DATASHEET_SIM) kickback_1pc --at cload=10p --out $(DATASHEET_RUNS)/kick_1pc
-	-$(DATASHEET_SIM) noise ds_noise_wide ds_psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
+	-$(DATASHEET_SIM) noise ds_noise_wide psrr ds_wake --at cload=10p,100p --out $(DATASHEET_RUNS)/loads
 	$(DATASHEET_SIM) supply ds_powerdown ds_power_up ds_cell_delay --out $(DATASHEET_RUNS)/supply
 	$(DATASHEET_SIM) ref_ramp ref_return --at tail=700u --out $(DATASHEET_RUNS)/reference
 	signoff sim $(DATASHEET) accuracy --corner tt --samples 50 -j 3 --out $(DATASHEET_RUNS)/accuracy

@@ -261,10 +261,11 @@ def psrr(runs):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
     for corner in CORNERS:
         for load in NOISE_LOADS:
-            folder = runs.folder("loads", "ds_psrr", corner, load)
+            folder = runs.folder("loads", "psrr", corner, load)
             record = rawfile.read(folder / "psrr.raw")
             freq = np.real(record["frequency"])
-            rejection = -20 * np.log10(np.abs(record["v(sense)"]))
+            gain = np.abs(record["v(sense)"])
+            rejection = -20 * np.log10(gain)
             for name, label in (("psrr_1k_db", "PSRR at 1 kHz"), ("psrr_100k_db", "PSRR at 100 kHz"),
                                 ("psrr_1meg_db", "PSRR at 1 MHz"), ("psrr_worst_db", "PSRR, worst to 100 MHz")):
                 runs.record("psrr", label, runs.printed(folder, name)[0], "dB", corner, load, folder)
@@ -273,7 +274,6 @@ def psrr(runs):
             # supply noise that the noise rows leave room for, on top of the macro's own
             own_density, own_integral = runs.printed(runs.folder("loads", "noise", corner, load),
                                                      "vn_100k_nv", "vn_int_uv")
-            gain = np.abs(record["v(sense)"])
             band = (freq >= SHARE_BAND[0]) & (freq <= SHARE_BAND[1])
             spot = float(np.interp(np.log(1e5), np.log(freq), gain))
             runs.record("psrr", "supply noise allowed at 100 kHz", np.sqrt(40**2 - own_density**2) / spot / 1e3,
@@ -288,7 +288,7 @@ def psrr(runs):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("vdd to far end, rejection (dB)")
     axis.legend(fontsize=7)
-    axis.set_title(f"Supply rejection, macro vdd only, {NETLIST} (ds_psrr)", fontsize=9)
+    axis.set_title(f"Supply rejection, macro vdd only, {NETLIST} (psrr)", fontsize=9)
     save(figure, "psrr.png")
 
 

@@ -442,10 +442,11 @@ Supply rejection
 .. image:: plots/psrr.png
 
 The far-end response to a small signal on the ``vdd`` pin alone, against frequency, at each
-corner and at 10 and 100 pF (``ds_psrr`` bench of ``make datasheet``, every block extracted). The
-load, the reference source and the ``pd`` buffer keep their quiet supplies. The project's row
+corner and at 10 and 100 pF (``psrr`` bench, swept from 1 Hz to 100 MHz, in the runs of ``make
+datasheet``, every block extracted). The load, the reference source and the ``pd`` buffer keep
+their quiet supplies. The project's row
 ``supply_rejection`` holds at least 40 dB from 1 kHz to 10 MHz; beyond its band the rejection
-at 10 pF dips to 39.9 to 40.5 dB near 16 to 20 MHz, where the loop gain is gone and only Riso·CL
+at 10 pF dips to 39.9 to 40.5 dB near 17 to 20 MHz, where the loop gain is gone and only Riso·CL
 filters ``out``. The last two columns give the supply noise that the noise rows leave room for
 beside the macro's own: at 100 kHz, the density on ``vdd`` that would bring the far end to
 40 nV/rtHz, and over 1 kHz to 10 MHz, the white density on ``vdd`` that would bring the far end
@@ -465,46 +466,46 @@ to 200 uVrms.
      - 73.9
      - 68.1
      - 54.0
-     - 40.5 at 20 MHz
+     - 40.5 at 19 MHz
      - 68
-     - 12.2
+     - 13.0
    * - ss_cold, 10 pF
      - 67.0
      - 65.8
      - 52.6
      - 40.0 at 20 MHz
      - 61
-     - 11.5
+     - 12.2
    * - ff_hot, 10 pF
      - 72.8
      - 65.7
      - 53.2
-     - 39.9 at 16 MHz
+     - 39.9 at 17 MHz
      - 27
-     - 10.5
+     - 11.2
    * - tt, 100 pF
      - 73.9
      - 69.4
      - 69.6
      - 61.3 at 16 MHz
      - 91
-     - 115
+     - 122
    * - ss_cold, 100 pF
      - 67.0
      - 67.5
      - 68.6
      - 60.9 at 16 MHz
      - 81
-     - 107
+     - 113
    * - ff_hot, 100 pF
      - 72.8
      - 66.7
      - 68.5
      - 60.5 at 14 MHz
      - 47
-     - 99
+     - 105
 
-So the macro takes about 10 uV/rtHz of white noise on ``vdd`` (about 30 mVrms over 1 kHz to
+So the macro takes about 11 uV/rtHz of white noise on ``vdd`` (about 35 mVrms over 1 kHz to
 10 MHz) at 10 pF, or 27 uV/rtHz at 100 kHz, before the noise rows fail. A tone on ``vdd`` reaches
 the far end divided by the rejection at its frequency: 10 mV at 4 MHz gives about 50 uV at 10 pF
 and ff_hot (46.3 dB there).

@@ -211,8 +211,8 @@ on (D1 to D7 and five lesser notes). "Before" figures are from the CI run of com
        supply may carry.
      - moderate
      - Cascode compensation, under E3 below.
-     - ``supply_rejection`` and ``supply_step_move``; ``ds_psrr`` (``make datasheet``) plots the
-       rejection to 100 MHz and states the supply noise that the noise rows allow.
+     - ``supply_rejection`` and ``supply_step_move``; ``make datasheet`` plots the rejection
+       that ``psrr`` sweeps to 100 MHz and states the supply noise that the noise rows allow.
    * - L1
      - ``follower.sp`` typed the sizes of ``fbnet`` and pdctl's switches.
      - minor
