@@ -1003,7 +1003,6 @@ These limits of what was run apply to every figure above.
   and RF·CF the thermal noise of Riso and RF alone is about 25 nV/rtHz at 27 °C, and a network that
   recovers 1 pC within 2 us at ff_hot would pass the 40 nV/rtHz limit there (design review,
   Margins at every load).
-* Supply rejection near 4 MHz at 10 pF is 21 to 23 dB (see Supply rejection); no row holds it.
 * The far end overshoots on release into 10 pF (see Power-down and release), which no row holds.
 * At the sf_cold crossing the ``itime`` cascode in ``master`` keeps 53 mV of saturation margin,
   the least of any device at any corner (``saturation`` on the schematic).

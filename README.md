@@ -239,16 +239,8 @@ macro's also checks its LEF against its layout; all pass in the run named under 
 
 ![bias_driver layout](doc/bias_driver_layout.png)
 
-The macro's LEF pins, all at its edge, with the lower-left corner at (0, 0):
-
-| Pin | Layer | Edge | Position (um) |
-|---|---|---|---|
-| `vdd` | met5 | top | strap across the width, y 229.9 to 234.9 |
-| `vss` | met5 | bottom | strap across the width, y 0 to 5.0; LEF port x 155.1 to 292.8 |
-| `iref` | met2 | left | y 100.0 |
-| `pd` | met3 | bottom | x 104.5 |
-| `line` | met2 | right | y 231.4 |
-| `sense` | met2 | right | y 13.9 |
+The macro's LEF pins, all at its edge, are given shape by shape in the datasheet (Integration,
+table LEF pins).
 
 `master` sits at the left, `ota` at the bottom of the middle column with `pdctl` above it, and
 `fbnet` at the right, mirrored so that its `line` pin faces pdctl's switches. The OTA's inputs and
